@@ -1,0 +1,7 @@
+# INV_X2: a fixed drive of two, as the kit's inverter of that drive
+cell INV_X2
+topology inv
+devices {
+    MN {w 0.74 nf 2}
+    MP {w 1.12 nf 2}
+}

@@ -1,0 +1,4 @@
+# TAP: well and substrate ties, nothing to size
+cell TAP
+topology tap
+devices {}

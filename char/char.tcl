@@ -1,0 +1,174 @@
+# the characteriser: Liberty at each corner and Verilog, from signoff extract's netlists
+# usage: tclsh char/char.tcl ?-out DIR? ?-jobs N? ?-corners {typ slow}? CELL ...
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root irloop]
+package require irloop
+foreach part {spice grid combinational liberty verilog} {
+    source [file join $here $part.tcl]
+}
+
+proc stop {message} {
+    puts stderr [lindex [split $message \n] 0]
+    exit 1
+}
+
+proc cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+        return $count
+    }
+    return 1
+}
+
+proc main {argv} {
+    set out build
+    set jobs [cores]
+    set corners {typ slow}
+    set cells {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -out     { set argv [lassign $argv out] }
+            -jobs    { set argv [lassign $argv jobs] }
+            -corners { set argv [lassign $argv corners] }
+            default {
+                if {[string match -* $word]} {
+                    return -code error "char: unknown option $word"
+                }
+                lappend cells $word
+            }
+        }
+    }
+    if {![llength $cells]} {
+        return -code error "char: no cells given"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error "char: -jobs $jobs is not a count"
+    }
+    ::spice::kit
+    foreach corner $corners {
+        if {[catch {::corners::get $corner} message]} {
+            return -code error "char: $message"
+        }
+    }
+    set lef [file join $out lef irpulse.lef]
+    set netlists [file join $out extracted]
+
+    # decks for every cell and corner, run together
+    set work {}
+    set plan {}
+    foreach cell $cells {
+        set space [::irloop::topology::for_cell $cell]
+        set model [${space}::model]
+        set kind [dict get $model kind]
+        set area [::liberty::area $lef $cell]
+        foreach corner $corners {
+            set data [dict create name $cell area $area kind $kind leakage {} pins {} arcs {}]
+            if {$kind eq "tap"} {
+                dict set plan $cell.$corner $data
+                continue
+            }
+            if {$kind ne "combinational"} {
+                return -code error "char: $cell is a $kind cell, which this characteriser does not handle yet"
+            }
+            set netlist [file normalize [file join $netlists $cell.spice]]
+            set ports [::spice::ports $netlist $cell]
+            set inputs {}
+            set outputs {}
+            dict for {port info} [${space}::ports] {
+                switch -- [lindex $info 0] {
+                    input  { lappend inputs $port }
+                    output { lappend outputs $port }
+                }
+            }
+            set folder [file normalize [file join $out char $corner $cell]]
+            lappend work [list [file join $folder static] \
+                [::comb::static_deck $cell $corner $netlist $ports $inputs $outputs]]
+            foreach {output info} [dict get $model outputs] {
+                foreach arc [dict get $info arcs] {
+                    lassign $arc related sense
+                    lappend work [list [file join $folder arc_${related}_$output] \
+                        [::comb::arc_deck $cell $corner $netlist $ports [list $related $output $sense] $inputs]]
+                }
+            }
+            dict set data inputs $inputs
+            dict set data outputs $outputs
+            dict set plan $cell.$corner $data
+        }
+    }
+
+    set started [clock milliseconds]
+    set logs [::spice::run_all $work $jobs]
+    puts [format "char: %d ngspice runs on %d workers in %.1f s" [llength $work] $jobs \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+    # tables from the logs
+    foreach corner $corners {
+        set vdd [dict get [::corners::get $corner] vdd]
+        set library {}
+        foreach cell $cells {
+            set data [dict get $plan $cell.$corner]
+            if {[dict get $data kind] eq "tap"} {
+                lappend library $data
+                continue
+            }
+            set space [::irloop::topology::for_cell $cell]
+            set model [${space}::model]
+            set folder [file normalize [file join $out char $corner $cell]]
+            set inputs [dict get $data inputs]
+
+            set static [::spice::results [dict get $logs [file join $folder static]] \
+                [concat {*}[lmap pin $inputs {list cap_rise.$pin cap_fall.$pin}]] "$cell static at $corner"]
+            set count [llength $inputs]
+            set leakage {}
+            for {set state 0} {$state < (1 << $count)} {incr state} {
+                set when {}
+                set index 0
+                foreach pin $inputs {
+                    lappend when [expr {($state >> $index) & 1 ? $pin : "!$pin"}]
+                    incr index
+                }
+                if {![dict exists $static leak.$state]} {
+                    return -code error "char: $cell static at $corner: no leakage for state $state"
+                }
+                set watts [dict get $static leak.$state]
+                lappend leakage [join $when &] [format %.6g [expr {$watts * 1e12}]]
+            }
+            dict set data leakage $leakage
+
+            set pins [dict create]
+            foreach pin $inputs {
+                set rise [expr {abs([dict get $static cap_rise.$pin]) / $vdd * 1e12}]
+                set fall [expr {abs([dict get $static cap_fall.$pin]) / $vdd * 1e12}]
+                dict set pins $pin [dict create direction input \
+                    capacitance [format %.6g [expr {($rise + $fall) / 2}]] \
+                    rise_capacitance [format %.6g $rise] fall_capacitance [format %.6g $fall]]
+            }
+            set arcs {}
+            foreach {output info} [dict get $model outputs] {
+                dict set pins $output [dict create direction output function [dict get $info function] \
+                    max_capacitance [lindex [::grid::loads $cell] end]]
+                foreach arc [dict get $info arcs] {
+                    lassign $arc related sense
+                    set log [dict get $logs [file join $folder arc_${related}_$output]]
+                    set results [::spice::results $log [::comb::arc_keys $cell] "$cell $related to $output at $corner"]
+                    lappend arcs [dict create related $related pin $output sense $sense type combinational \
+                        tables [::comb::arc_tables $cell $corner $results]]
+                }
+            }
+            dict set data pins $pins
+            dict set data arcs $arcs
+            lappend library $data
+        }
+        set name [dict get [::corners::get $corner] name]
+        ::liberty::write [file join $out lib irpulse_$name.lib] irpulse_$name $corner $library
+        if {$corner eq "typ"} {
+            ::verilog::write [file join $out verilog irpulse.v] $library
+        }
+    }
+}
+
+if {[catch {main $argv} message]} {
+    stop $message
+}

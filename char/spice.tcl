@@ -1,0 +1,170 @@
+# ngspice runs for the characteriser: decks, run folders and a pool of workers
+
+namespace eval ::spice {
+    variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    variable running 0
+    variable queue {}
+    variable done {}
+    variable failures {}
+}
+
+proc ::spice::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        return -code error "char: PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        return -code error "char: PDK_ROOT $env(PDK_ROOT) holds no ihp-sg13g2 kit"
+    }
+    return $kit
+}
+
+proc ::spice::header {corner} {
+    variable options
+    set row [::corners::get $corner]
+    set models [file join [kit] libs.tech ngspice models cornerMOSlv.lib]
+    return [join [list \
+        ".lib $models [dict get $row lib]" \
+        ".option $options" \
+        ".temp [dict get $row temp]" \
+        ".param vdd=[dict get $row vdd]"] \n]
+}
+
+# the subcircuit's ports, in order, from an extracted netlist
+proc ::spice::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        return -code error "char: no netlist for $cell ($netlist); run signoff extract first"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
+            return $ports
+        }
+    }
+    return -code error "char: $netlist has no subcircuit $cell"
+}
+
+# the kit's start-up file, with one thread a run
+proc ::spice::spiceinit {folder} {
+    set handle [open [file join [kit] libs.tech ngspice .spiceinit] r]
+    set text [read $handle]
+    close $handle
+    append text "\nset num_threads=1\nset ng_nomodcheck\n"
+    set handle [open [file join $folder .spiceinit] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc ::spice::write_deck {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+}
+
+# runs every {folder deck} job, at most JOBS at a time; returns
+# {folder log ...}, or stops on the first run that failed
+proc ::spice::run_all {jobs workers} {
+    variable running 0
+    variable queue {}
+    variable done {}
+    variable failures {}
+    global env
+    set env(PDK) ihp-sg13g2
+    foreach job $jobs {
+        lassign $job folder deck
+        write_deck $folder $deck
+        lappend queue $folder
+    }
+    set total [llength $queue]
+    while {[llength $queue] || $running} {
+        while {$running < $workers && [llength $queue]} {
+            set queue [lassign $queue folder]
+            start $folder
+        }
+        vwait ::spice::running
+    }
+    if {[llength $failures]} {
+        return -code error "char: [llength $failures] of $total ngspice runs failed, first: [lindex $failures 0]"
+    }
+    return $done
+}
+
+proc ::spice::start {folder} {
+    variable running
+    global env
+    set env(SPICE_USERINIT_DIR) $folder
+    set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
+    set pipe [open |$command r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::spice::finished $pipe $folder]
+    incr running
+}
+
+proc ::spice::finished {pipe folder} {
+    variable running
+    variable done
+    variable failures
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    set log [file join $folder run.log]
+    set text ""
+    if {[file exists $log]} {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+    }
+    set problem [errors $text]
+    if {$status} {
+        lappend failures "$folder: ngspice exited with an error ($problem)"
+    } elseif {$problem ne ""} {
+        lappend failures "$folder: $problem"
+    } else {
+        lappend done $folder $text
+    }
+    incr running -1
+}
+
+# the first line of a log that makes its results worthless
+proc ::spice::errors {text} {
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|Too (few|many) parameters|failed!?\s*$}
+    foreach line [split $text \n] {
+        if {[regexp -- $pattern $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# {key value ...} from the lines "RESULT key value" of a log; every key in
+# WANTED must be there with a number
+proc ::spice::results {text wanted where} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} [string trim $line] -> key value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                return -code error "char: $where: $key = '$value' is not a number"
+            }
+            dict set found $key $value
+        }
+    }
+    foreach key $wanted {
+        if {![dict exists $found $key]} {
+            return -code error "char: $where: no value for $key"
+        }
+    }
+    return $found
+}
+
+proc ::spice::num {value} {
+    return [format %.6g $value]
+}

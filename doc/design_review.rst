@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was read
+against the plan and the specification later. Each finding below gives the failing
+case, its severity, the fix, and the test or run that holds it. A part that is not
+built yet is named, and its rows stand in ``signoff/pending`` until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Magic writes the save time into every ``.mag``, so a committed view never equals
+       the rebuilt one.
+     - serious
+     - ``irloop::emit`` sets ``cellname timestamp NAME 1`` before saving, fixes the
+       random seed and flattens the generated devices.
+     - ``[[rebuilt]]`` pair of every ``.mag`` in ``signoff run``; tests emit-twice-runs,
+       emit-twice-session and emit-timestamp.
+   * - R2
+     - The loop stored figures from its own extraction while the benches read the
+       netlist of ``signoff extract``, which differs by more than 5 %.
+     - serious
+     - Stored figures are measured again on the ``signoff extract`` netlist. The
+       characteriser reads only that netlist.
+     - Characteriser: the ``arcs`` check of ``signoff run``. Stored figures come with
+       the loop's measurement code and the agreement rows of the benches (not built).
+   * - R3
+     - Setup taken at the least D-Q sits on a flat curve, so two correct measurements
+       differ by several ps.
+     - serious
+     - Setup is the least CK-D with D-Q within 10 % of its minimum, by bisection; CK-Q
+       with D settled 1 ns early.
+     - Not built: the loop's measurement and the ``setup_sweep`` bench, with a unit
+       test on a recorded flat curve.
+   * - R4
+     - A constant function on CPR is a tie to OpenSTA, so no path reaches a CSP3L D pin.
+     - serious
+     - No function on CPR and CPFN, a rising and a falling arc from the rising CK, and
+       ``pulse_clock``.
+     - Not built: PGEN_X2 and the OpenSTA test on ``regbank8``.
+   * - R5
+     - CPFN closes about one inverter delay before CPR while CSP3L is characterised with
+       the pair together, and the hold bench used the wrong reference edge.
+     - serious
+     - Both pulses from one window through a matched output stage, aligned within 10 %
+       of the pulse width; CSP3L setup and hold refer to the falling CPR.
+     - Not built: PGEN_X2, the ``pgen_pulse`` skew row and the ``hold`` agreement row.
+   * - R6
+     - With ideal sources the input capacitance costs nothing, so the optimiser grows
+       the input stage.
+     - serious
+     - D and CK are driven through fixed drivers whose energy is counted; W1 is fixed by
+       the drive name.
+     - Not built: the loop and the ``energy`` bench with its hand check.
+   * - R7
+     - A keeper on the wrong pulse leaves Q dynamic, and a logic check with steps of a
+       few ns still passes.
+     - serious
+     - A ``retention`` bench: 2 us with the clock stopped, recovery within 1 ns after a
+       30 % kick.
+     - Not built: the ``retention`` bench and the fault "keeper on the wrong pulse".
+   * - R8
+     - The energy fault as first written froze the latch, and the faithful one adds
+       only 0.9 to 3.4 % of energy.
+     - serious
+     - The patch follows the paper's Fig. 7, judged by a one-sided row of no more than
+       0.5 % above the stored energy; a miss is listed.
+     - Not built: CP3L_X1 and the fault "no delay stage".
+   * - R9
+     - ``tapcell -distance 25`` places a TAP every 50 um, which breaks LU.b in a narrow
+       block.
+     - serious
+     - ``tapcell -distance 12.5``, a TAP every 25 um.
+     - ``tap_distance`` in the row template. Not built: the routed DRC of ``regbank8``.
+   * - R10
+     - Eight CSP3L inputs and 100 um of routing load CPR, and a small NOR2 gives a runt
+       at the slow corner.
+     - serious
+     - Drive names count loads; PGEN_X2 is sized for 32 minimum inverters.
+     - Not built: the ``pgen_pulse`` bench with 20 fF of routing on each net.
+   * - R11
+     - Counted runs put CI at 63 to 153 min on two cores.
+     - serious
+     - 5 by 5 delay grids and 3 by 3 constraint grids with warm-started bisections; CI
+       prints each stage's time beside its budget.
+     - ``.ci/run`` stage times. The 5 by 5 grids are built; the constraint grids come
+       with the latches.
+   * - R12
+     - One candidate costs 210 to 480 s, and a CSP3L run inside a whole bank 6 to 9 h.
+     - minor
+     - Budgets restated; the PGEN_X2 share comes from one run on a fixed load.
+     - Not built: the loop and its release run logs.
+   * - R13
+     - A pin on Metal1 track 1 starts 0.10 um from the rail.
+     - minor
+     - Pins on tracks 2 to 10 only.
+     - ``tech/pincheck.tcl`` with its tests (tracks 1, 2, 10 and 11, 5 nm off a centre,
+       garbled LEF); test pins-library on the committed LEF.
+   * - R14
+     - Shrinking the phase generator always lowers the metric, so the pulse widens until
+       QD falls inside the CPR window.
+     - minor
+     - Candidates with a CPR or CPFN glitch, or a hold above 1.5 times the start's, are
+       rejected.
+     - Not built: the optimiser and its test on recorded candidates.
+   * - R15
+     - Once BUF_X4 replaced the INV_X2 pair, ``regbank8`` no longer used every row cell.
+     - minor
+     - Every new row cell joins the block when it is drawn.
+     - Not built: ``regbank8`` and the ``routed`` check.
+   * - R16
+     - A third corner adds about 17 min to CI, and the project cannot add a locked corner.
+     - minor
+     - The fast corner is added to the lock by its owner once stage times show room.
+     - ``.ci/run`` stage times.
+   * - R17
+     - The D and CK swap is caught by ``lvs`` only if the fault's build leaves the
+       patched CDL alone.
+     - minor
+     - The fault's build regenerates nothing from the topology.
+     - Not built: CP3L_X1 and the fault "D and CK swapped".
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - An ``ff`` model launches Q at CK plus CK-Q, while a pulsed latch that takes D
+       after the edge switches at D plus D-Q. A setup that lets D arrive after CK
+       therefore passes paths that fail. It held on the kit's ``sg13g2_dlhq_1`` at
+       typ_1p20V_25C with a 200 ps gate pulse and 5 fF on Q: CK-Q was 170.7 ps with D
+       settled 1 ns early, and with D 30 ps after the edge Q switched 210.5 ps after it.
+     - serious
+     - For the ``ff`` cells the Liberty setup is the least CK-D at which CK-Q from the
+       clock edge stays within 5 % of its table value. The D-Q based setup stays a
+       datasheet figure.
+     - Not built: sequential characterisation of TGPL_X1 and CP3L_X1.
+   * - C2
+     - CSP3L is characterised on ideal pulses and PGEN_X2 on equal loads, so a bank whose
+       pulses are narrower than CSP3L needs, or whose routed CPR and CPFN differ, passes
+       both benches and does not capture.
+     - serious
+     - CSP3L is characterised with the pulse of PGEN_X2 at the far end of its loaded
+       nets. A bench on the extracted, routed ``regbank8`` requires all eight latches to
+       capture both values at both corners and measures the skew there.
+     - Not built: PGEN_X2, CSP3L_X1 and ``regbank8``.
+   * - C3
+     - Q of CP3L and CSP3L is driven only during the pulse, so with D at its setup limit
+       a load above the one the setup was measured at leaves Q short of half supply and
+       the keeper pulls it back. No maximum load bounds this.
+     - serious
+     - Each latch carries a ``max_capacitance``; its Liberty setup is measured at that
+       load and requires Q to reach and keep the new value after the pulse ends.
+     - Not built: CP3L_X1 and CSP3L_X1.

@@ -1,0 +1,73 @@
+# sizes records: a Tcl dict, read as data and never sourced
+
+namespace eval ::irloop::record {}
+
+proc ::irloop::record::path {cell {root ""}} {
+    if {$root eq ""} {
+        set root $::irloop::home
+    }
+    return [file join $root cells $cell $cell.sizes.tcl]
+}
+
+proc ::irloop::record::read {cell {file ""}} {
+    if {$file eq ""} {
+        set file [path $cell]
+    }
+    if {![file readable $file]} {
+        ::irloop::fail "no sizes record for $cell ($file)"
+    }
+    set handle [open $file r]
+    set text [::read $handle]
+    close $handle
+
+    # comments are whole lines only
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trimleft $line]]} {
+            continue
+        }
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        ::irloop::fail "sizes record of $cell is not a dict ($file)"
+    }
+    foreach key {cell topology devices} {
+        if {![dict exists $body $key]} {
+            ::irloop::fail "sizes record of $cell has no '$key' ($file)"
+        }
+    }
+    if {[dict get $body cell] ne $cell} {
+        ::irloop::fail "sizes record in $file is for [dict get $body cell], not $cell"
+    }
+    set devices [dict get $body devices]
+    if {[catch {dict size $devices}]} {
+        ::irloop::fail "devices of $cell are not a dict ($file)"
+    }
+    dict for {device size} $devices {
+        check_device $cell $device $size
+    }
+    return $body
+}
+
+# a device is {w W nf N}: w per finger in um
+proc ::irloop::record::check_device {cell device size} {
+    if {[catch {dict size $size}] || ![dict exists $size w] || ![dict exists $size nf]} {
+        ::irloop::fail "device $device of $cell needs w and nf"
+    }
+    set w [dict get $size w]
+    set nf [dict get $size nf]
+    if {![string is double -strict $w]} {
+        ::irloop::fail "device $device of $cell has width '$w', not a number"
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        ::irloop::fail "device $device of $cell has $nf fingers"
+    }
+    set wmin $::template::device_wmin
+    if {$w < $wmin - 1e-9} {
+        ::irloop::fail "device $device of $cell is $w um wide, under the kit's $wmin um"
+    }
+    # manufacturing grid of 5 nm
+    if {abs($w * 200 - round($w * 200)) > 1e-6} {
+        ::irloop::fail "device $device of $cell is $w um wide, off the 5 nm grid"
+    }
+}

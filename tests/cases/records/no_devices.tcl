@@ -1,0 +1,2 @@
+cell INV_X2
+topology inv

@@ -1,0 +1,3 @@
+cell INV_X2
+topology inv
+devices

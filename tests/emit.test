@@ -1,0 +1,132 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+# runs irloop's command line with SCRIPT; returns {exit stderr}
+proc irloop {script args} {
+    set home $::root
+    set kit $::env(PDK_ROOT)
+    foreach {key value} $args {
+        switch -- $key {
+            -home { set home $value }
+            -kit  { set kit $value }
+        }
+    }
+    set file [makeFile $script script.tcl]
+    set command [list env PDK_ROOT=$kit IRLOOP_SCRIPT=$file magic -dnull -noconsole \
+        -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc [file join $home loop.tcl]]
+    set errors [makeFile {} errors.txt]
+    set status [catch {exec {*}$command > /dev/null 2> $errors}]
+    set handle [open $errors r]
+    set text [string trim [read $handle]]
+    close $handle
+    return [list $status $text]
+}
+
+proc slurp {file} {
+    set handle [open $file rb]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# every view under DIR with its contents; the GDS carries Magic's write
+# time and is never committed, so it is left out
+proc snapshot {dir} {
+    set files {}
+    foreach file [lsort [exec find $dir -type f -not -name *.gds]] {
+        lappend files [string range $file [string length $dir] end] [slurp $file]
+    }
+    return $files
+}
+
+# a copy of the parts irloop reads, for records the tests spoil
+proc copy_project {} {
+    set copy [makeDirectory project]
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {irloop tech cells loop.tcl} {
+        file copy [file join $::root $part] $copy
+    }
+    return $copy
+}
+
+set first [makeDirectory first]
+set second [makeDirectory second]
+
+test emit-inv {INV_X2 emits its views} -body {
+    irloop "irloop::emit INV_X2 -into $first"
+} -result {0 {}}
+
+test emit-twice-runs {two runs give byte-equal views} -body {
+    irloop "irloop::emit INV_X2 -into $second"
+    expr {[snapshot $first] eq [snapshot $second]}
+} -result 1
+
+test emit-twice-session {two emits in one session give byte-equal views} -body {
+    set third [makeDirectory third]
+    irloop "irloop::emit INV_X2 -into $third\nirloop::emit INV_X2 -into $third"
+    expr {[snapshot $first] eq [snapshot $third]}
+} -result 1
+
+test emit-committed {the emitted .mag and CDL are the committed ones} -body {
+    list [expr {[slurp $first/cells/INV_X2/INV_X2.mag] eq [slurp $root/cells/INV_X2/INV_X2.mag]}] \
+        [expr {[slurp $first/cells/INV_X2/INV_X2.cdl] eq [slurp $root/cells/INV_X2/INV_X2.cdl]}]
+} -result {1 1}
+
+test emit-timestamp {the .mag carries the fixed timestamp} -body {
+    lindex [split [slurp $first/cells/INV_X2/INV_X2.mag] \n] 2
+} -result {timestamp 1}
+
+test emit-unknown {an unknown cell stops with one line and writes nothing} -body {
+    set out [makeDirectory unknown]
+    list {*}[irloop "irloop::emit FOO_X1 -into $out"] [snapshot $out]
+} -result {1 {irloop: unknown cell 'FOO_X1'} {}}
+
+test emit-missing {a missing record stops and leaves the good views} -body {
+    set before [snapshot $first]
+    set result [irloop "irloop::emit INV_X9 -into $first"]
+    list [lindex $result 0] [string match "irloop: no sizes record for INV_X9 *" [lindex $result 1]] \
+        [expr {[snapshot $first] eq $before}]
+} -result {1 1 1}
+
+test emit-garbled {a garbled record stops and leaves the good views} -body {
+    set copy [copy_project]
+    set handle [open $copy/cells/INV_X2/INV_X2.sizes.tcl a]
+    puts $handle "devices \{MN \{w 0.74"
+    close $handle
+    set before [snapshot $first]
+    set result [irloop "irloop::emit INV_X2 -into $first" -home $copy]
+    list {*}$result [expr {[snapshot $first] eq $before}]
+} -match glob -result {1 {irloop: sizes record of INV_X2 is not a dict *} 1}
+
+test emit-too-wide {a draw that fails half way leaves the good views} -body {
+    set copy [copy_project]
+    set handle [open $copy/cells/INV_X2/INV_X2.sizes.tcl w]
+    puts $handle "cell INV_X2\ntopology inv\ndevices {MN {w 2.0 nf 2} MP {w 1.12 nf 2}}"
+    close $handle
+    set before [snapshot $first]
+    set result [irloop "irloop::emit INV_X2 -into $first" -home $copy]
+    list {*}$result [expr {[snapshot $first] eq $before}] [file exists $first/.stage]
+} -result {1 {irloop: MN of INV_X2 is too wide for the row} 1 0}
+
+test emit-nokit {a PDK_ROOT without the kit stops with one line} -body {
+    set kit [makeDirectory nokit]
+    set out [makeDirectory nokit_out]
+    list {*}[irloop "irloop::emit INV_X2 -into $out" -kit $kit] [snapshot $out]
+} -result [list 1 "irloop: PDK_ROOT [file join [temporaryDirectory] nokit] holds no ihp-sg13g2 kit" {}]
+
+test emit-option {an unknown option stops} -body {
+    irloop "irloop::emit INV_X2 -to $first"
+} -result {1 {irloop: emit: unknown option -to}}
+
+test emit-tap {TAP emits as a well tap} -body {
+    set out [makeDirectory tap]
+    irloop "irloop::emit TAP -into $out"
+    regexp {MACRO TAP\s+CLASS CORE WELLTAP ;} [slurp $out/lef/irpulse.lef]
+} -result 1
+
+cleanupTests

@@ -1,0 +1,67 @@
+# irpulse
+
+irpulse is a library of pulsed latches and their support cells for IHP SG13G2,
+drawn on a 12-track row (`ir12t`, 0.48 um sites, 5.04 um high) with sg13_lv devices
+at 1.2 V. The latches are the transmission-gate pulsed latch (TGPL) and the
+conditional push-pull pulsed latches CP3L and CSP3L of Consoli, Palumbo, Rabaey and
+Alioto, with a shared pulse generator (PGEN), an inverter, a buffer and a well tap.
+
+Every cell is drawn by irloop, a Tcl package that runs inside Magic in batch mode.
+It places the kit's generated devices, flattens them into the cell, wires them on
+the row template and writes the cell's views from its sizes record
+(`cells/NAME/NAME.sizes.tcl`). The characteriser in `char/` drives ngspice on the
+netlists that `signoff extract` writes and produces the Liberty and Verilog views.
+
+## Fresh machine
+
+The machine needs Magic 8.3, ngspice 45, Netgen, KLayout, tclsh 8.6 with tcllib, the
+kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) and the sign-off command `signoff`.
+
+    make            # rebuilds every view into build/ and characterises the library
+    make check      # runs the tests and signoff run signoff/irpulse.toml
+
+`signoff` is the project's sign-off and the project writes no checks of its own for
+what it judges. Only a last line of `SIGNOFF PASS` is signed off. While parts of the
+release are still to be built, the run ends in `SIGNOFF OPEN` and every open item
+stands in `signoff/pending` with its reason. No release is cut while that file
+holds a row.
+
+## Drawing a cell
+
+irloop is loaded by Magic's own command line:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc loop.tcl
+
+`loop.tcl` reads irloop commands from standard input, or from the file named in
+`IRLOOP_SCRIPT`, and stops at the first error with a one-line message and exit
+status 1.
+
+| command | result |
+|---|---|
+| `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds` |
+| `irloop::emit NAME -into DIR` | the same views under DIR |
+
+The views are written to a staging folder and moved into place only when all of
+them exist, so a failed emit leaves the previous views untouched. Emitting the same
+sizes record twice gives byte-equal `.mag`, CDL and LEF.
+
+## Views
+
+| view | file |
+|---|---|
+| layout | `cells/NAME/NAME.mag` |
+| schematic | `cells/NAME/NAME.cdl` (from the topology and the sizes, never from the layout) |
+| abstract | `lef/irpulse.lef`, site `lef/ir12t_site.lef` |
+| timing and power | `lib/irpulse_typ_1p20V_25C.lib`, `lib/irpulse_slow_1p08V_125C.lib` |
+| behaviour | `verilog/irpulse.v` |
+| datasheet | `doc/datasheet.rst` |
+
+`make` rebuilds all of them into `build/`, and `signoff run` holds every committed
+view equal to the rebuilt one. After a change to a generator or a sizes record,
+`make update` copies the rebuilt views over the committed ones, and
+`make datasheet` writes the datasheet from the last sign-off run.
+
+## Other checks
+
+`tclsh tech/pincheck.tcl lef/irpulse.lef` checks that each signal pin covers the
+crossing of a Metal1 pin track (tracks 2 to 10) with a Metal2 track.
