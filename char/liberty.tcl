@@ -7,9 +7,7 @@ proc ::liberty::area {lef cell} {
     if {![file readable $lef]} {
         return -code error "char: no LEF $lef"
     }
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
+    set text [::irloop::read_file $lef]
     set macro {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -146,9 +144,5 @@ proc ::liberty::write {file library corner cells} {
         append text [cell $data]
     }
     append text "\}\n"
-    file mkdir [file dirname $file]
-    set handle [open $file.new w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $file.new $file
+    ::irloop::write_file $file $text
 }

@@ -36,9 +36,7 @@ proc ::spice::ports {netlist cell} {
     if {![file readable $netlist]} {
         return -code error "char: no netlist for $cell ($netlist); run signoff extract first"
     }
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
+    set text [::irloop::read_file $netlist]
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
             return $ports
@@ -49,22 +47,16 @@ proc ::spice::ports {netlist cell} {
 
 # the kit's start-up file, with one thread a run
 proc ::spice::spiceinit {folder} {
-    set handle [open [file join [kit] libs.tech ngspice .spiceinit] r]
-    set text [read $handle]
-    close $handle
+    set text [::irloop::read_file [file join [kit] libs.tech ngspice .spiceinit]]
     append text "\nset num_threads=1\nset ng_nomodcheck\n"
-    set handle [open [file join $folder .spiceinit] w]
-    puts -nonewline $handle $text
-    close $handle
+    ::irloop::write_file [file join $folder .spiceinit] $text
 }
 
 proc ::spice::write_deck {folder deck} {
     file delete -force $folder
     file mkdir $folder
     spiceinit $folder
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
+    ::irloop::write_file [file join $folder deck.sp] $deck
 }
 
 # runs every {folder deck} job, at most JOBS at a time; returns
@@ -119,9 +111,7 @@ proc ::spice::finished {pipe folder} {
     set log [file join $folder run.log]
     set text ""
     if {[file exists $log]} {
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
+        set text [::irloop::read_file $log]
     }
     set problem [errors $text]
     if {$status} {

@@ -48,9 +48,5 @@ proc ::verilog::write {file cells} {
     foreach data $cells {
         append text [module $data] \n
     }
-    file mkdir [file dirname $file]
-    set handle [open $file.new w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $file.new $file
+    ::irloop::write_file $file $text
 }

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was read
-against the plan and the specification later. Each finding below gives the failing
-case, its severity, the fix, and the test or run that holds it. A part that is not
+The findings below come from the review of the plan, made before any design work,
+and from a second set of cases read against the plan and the specification later.
+Each gives the failing case, its severity, the fix, and the test or run that holds it. A part that is not
 built yet is named, and its rows stand in ``signoff/pending`` until it is.
 
 First review

@@ -42,9 +42,7 @@ proc ::irloop::emit {cell args} {
         save $cell
         lef write $cell
         gds write $cell
-        set handle [open $cell.cdl w]
-        puts -nonewline $handle [netlist::cdl $cell $space $sizes $source]
-        close $handle
+        write_file $cell.cdl [netlist::cdl $cell $space $sizes $source]
     } message options]
     cd $here
     foreach other [cellname list allcells] {
@@ -67,12 +65,17 @@ proc ::irloop::emit {cell args} {
         }
     }
 
-    file mkdir [file join $into cells $cell] [file join $into gds] [file join $into lef]
+    # the GDS is never committed: from the project's own root it goes to build/
+    set gds [file join $into gds]
+    if {$into eq $::irloop::home} {
+        set gds [file join $into build gds]
+    }
+    file mkdir [file join $into cells $cell] $gds [file join $into lef]
     set library [file join $into lef irpulse.lef]
     lef::merge $library [file join $stage $cell.lef] $cell
     file rename -force [file join $stage $cell.mag] [file join $into cells $cell $cell.mag]
     file rename -force [file join $stage $cell.cdl] [file join $into cells $cell $cell.cdl]
-    file rename -force [file join $stage $cell.gds] [file join $into gds $cell.gds]
+    file rename -force [file join $stage $cell.gds] [file join $gds $cell.gds]
     file delete -force $stage
     catch {file delete [file join $into .stage]}
     puts "irloop: emitted $cell into $into"

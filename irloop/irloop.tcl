@@ -11,6 +11,22 @@ proc ::irloop::fail {message} {
     return -code error -errorcode IRLOOP "irloop: $message"
 }
 
+proc ::irloop::read_file {file} {
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# written beside the target and renamed over it, so no reader sees half a file
+proc ::irloop::write_file {file text} {
+    file mkdir [file dirname $file]
+    set handle [open $file.new w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $file.new $file
+}
+
 source [file join $::irloop::home tech template.tcl]
 source [file join $::irloop::home tech corners.tcl]
 source [file join $::irloop::home irloop record.tcl]

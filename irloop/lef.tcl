@@ -21,18 +21,14 @@ proc ::irloop::lef::macros {text} {
 }
 
 proc ::irloop::lef::merge {library cellfile cell} {
-    set handle [open $cellfile r]
-    set new [macros [read $handle]]
-    close $handle
+    set new [macros [::irloop::read_file $cellfile]]
     if {![dict exists $new $cell]} {
         ::irloop::fail "Magic's LEF of $cell has no MACRO $cell"
     }
 
     set macros [dict create]
     if {[file exists $library]} {
-        set handle [open $library r]
-        set macros [macros [read $handle]]
-        close $handle
+        set macros [macros [::irloop::read_file $library]]
     }
     dict set macros $cell [dict get $new $cell]
 
@@ -42,8 +38,5 @@ proc ::irloop::lef::merge {library cellfile cell} {
         append text [dict get $macros $name] \n
     }
     append text "END LIBRARY\n"
-    set handle [open $library.new w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $library.new $library
+    ::irloop::write_file $library $text
 }

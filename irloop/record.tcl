@@ -16,9 +16,7 @@ proc ::irloop::record::read {cell {file ""}} {
     if {![file readable $file]} {
         ::irloop::fail "no sizes record for $cell ($file)"
     }
-    set handle [open $file r]
-    set text [::read $handle]
-    close $handle
+    set text [::irloop::read_file $file]
 
     # comments are whole lines only
     set body {}

@@ -58,7 +58,7 @@ test grid-loads {loads scale with the drive in the name} -body {
     list [lindex [::grid::loads INV_X2] end] [lindex [::grid::loads CP3L_X1] end] [lindex [::grid::loads TGPL_X4] 0]
 } -result {0.12 0.06 0.002}
 
-# energy of one edge, by hand: 12 fC from VDD over a 2 ns window with 1 nA
+# a hand calculation of one edge: 12 fC from VDD over a 2 ns window with 1 nA
 # leakage at 1.2 V is 1.2 * (12e-15 - 2e-18) J; a rising output also
 # gives back the load's C V^2 (1 fF at 1.2 V is 1.44 fJ)
 test energy-hand {the energy tables match a hand calculation} -body {

@@ -7,7 +7,7 @@ module INV_X2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0785753, 0.0740798);
+    (A => Y) = (0.0786403, 0.0741239);
   endspecify
 endmodule
 `endcelldefine

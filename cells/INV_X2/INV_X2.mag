@@ -70,13 +70,12 @@ rect 83 344 88 442
 rect 104 344 109 442
 rect 134 344 139 442
 rect 155 344 160 442
-rect 83 273 109 344
-rect 14 218 50 232
+rect 83 302 109 344
+rect 83 244 130 302
 rect 14 202 24 218
 rect 40 202 50 218
-rect 14 188 50 202
-rect 83 231 130 273
-rect 83 122 109 231
+rect 14 160 50 202
+rect 83 122 109 244
 rect 32 62 37 122
 rect 53 62 58 122
 rect 83 62 88 122

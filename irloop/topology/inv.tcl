@@ -82,6 +82,10 @@ proc ::irloop::topology::inv::draw {cell sizes} {
     # gates joined by a poly bar on track 5, contacted at the left for A
     set ya [::template::htrack 5]
     set yy [::template::htrack 6]
+    if {[::template::htrack 4] - 0.08 < [lindex [dict get $n strip] 1] + 0.18
+            || [::template::htrack 7] + 0.08 > [lindex [dict get $p strip] 0] - 0.18} {
+        ::irloop::fail "$cell leaves no room for its pins between the devices"
+    }
     foreach x [dict get $n gates] {
         rect poly [expr {$x - 0.065}] [dict get $n top] [expr {$x + 0.065}] [dict get $p bottom]
     }
@@ -90,14 +94,17 @@ proc ::irloop::topology::inv::draw {cell sizes} {
     rect poly [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xa + 0.15}] [expr {$ya + 0.15}]
     rect poly $xa [expr {$ya - 0.15}] [expr {$last + 0.065}] [expr {$ya + 0.15}]
     rect polycont [expr {$xa - 0.08}] [expr {$ya - 0.08}] [expr {$xa + 0.08}] [expr {$ya + 0.08}]
-    rect metal1 [expr {[::template::vtrack 0] - 0.10}] [expr {$ya - 0.22}] \
-        [expr {$xa + 0.18}] [expr {$ya + 0.22}]
 
-    # Y joined on track 6 and reaching the Metal2 track to its right
+    # A on tracks 4 and 5, Y on tracks 6 and 7: two access points each
+    rect metal1 [expr {[::template::vtrack 0] - 0.10}] [expr {[::template::htrack 4] - 0.08}] \
+        [expr {$xa + 0.18}] [expr {$ya + 0.08}]
+
+    # Y joined across its straps and reaching the Metal2 track to its right
     set odd [lrange [dict get $n contacts] 1 end-1]
     set first [lindex $odd 0]
     set yx [::template::vtrack [expr {int(floor(([lindex $odd end] - 0.24) / 0.48)) + 1}]]
-    rect metal1 [expr {$first - 0.13}] [expr {$yy - 0.21}] [expr {$yx + 0.10}] [expr {$yy + 0.21}]
+    rect metal1 [expr {$first - 0.13}] [expr {$yy - 0.08}] [expr {$yx + 0.10}] \
+        [expr {[::template::htrack 7] + 0.08}]
 
     set ports [dict create \
         A   [list input signal metal1 [::template::vtrack 0] $ya] \
