@@ -2,6 +2,8 @@
 # usage: tclsh doc/datasheet.tcl ?RUN_FOLDER?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root irloop]
+package require irloop
 source [file join $root char liberty.tcl]
 
 proc stop {message} {
