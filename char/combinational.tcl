@@ -20,6 +20,7 @@ proc ::comb::fixture {cell corner netlist ports} {
 proc ::comb::arc_deck {cell corner netlist ports arc inputs} {
     lassign $arc related output sense
     set vdd [dict get [::corners::get $corner] vdd]
+    # more settling time at the slow corner
     set slow [expr {[dict get [::corners::get $corner] process] eq "ss" ? 1.6 : 1.0}]
     set deck [fixture $cell $corner $netlist $ports]
     append deck "\n.param ramp=0.1n t1=2n load=1f\n"

@@ -68,9 +68,9 @@ proc ::irloop::draw::mos {kind name xc yc w nf} {
         strip [list [um [expr {$yc - $w / 2.0 + $inset}]] [um [expr {$yc + $w / 2.0 - $inset}]]]]
 }
 
-# flattens the scratch cell into CELL and gives it labels, ports and the
-# row properties; ports is an ordered dict NAME {direction use x y layer}
-proc ::irloop::draw::finish {cell sites ports labels psd} {
+# flattens the scratch cell into CELL and gives it ports and the row
+# properties; ports is an ordered dict NAME {direction use layer x y}
+proc ::irloop::draw::finish {cell sites ports psd {class CORE}} {
     variable scratch
     set width [::template::width $sites]
     set height $::template::row_height
@@ -85,11 +85,6 @@ proc ::irloop::draw::finish {cell sites ports labels psd} {
         }
     }
 
-    foreach {name spot} $labels {
-        lassign $spot layer x y
-        box values [um $x] [um $y] [um $x] [um $y]
-        label $name c $layer
-    }
     set index 0
     dict for {name info} $ports {
         lassign $info direction use layer x y
@@ -112,7 +107,7 @@ proc ::irloop::draw::finish {cell sites ports labels psd} {
         # mask hint, so abutted cells share one pSD edge
         property MASKHINTS_PSD {*}[lmap value $psd {um $value}]
     }
-    property LEFclass [expr {$cell eq "TAP" ? "CORE WELLTAP" : "CORE"}]
+    property LEFclass $class
     property LEFsite $::template::site_name
     property LEFsymmetry "X Y"
     select clear

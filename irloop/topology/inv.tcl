@@ -112,6 +112,6 @@ proc ::irloop::topology::inv::draw {cell sizes} {
         VDD [list inout power metal1 [expr {$width / 2.0}] $top] \
         VSS [list inout ground metal1 [expr {$width / 2.0}] 0]]
     set psd [list 0 $::template::well_edge $width $top]
-    ::irloop::draw::finish $cell $sites $ports {} $psd
+    ::irloop::draw::finish $cell $sites $ports $psd
     return $sites
 }

@@ -51,6 +51,6 @@ proc ::irloop::topology::tap::draw {cell sizes} {
 
     # the row's pSD stops 0.24 under the n-tap
     set psd [list 0 $::template::well_edge $width 3.92]
-    ::irloop::draw::finish $cell $sites $ports {} $psd
+    ::irloop::draw::finish $cell $sites $ports $psd "CORE WELLTAP"
     return $sites
 }
