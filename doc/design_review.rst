@@ -3,8 +3,9 @@ Design review
 
 The findings below come from the review of the plan, made before any design work,
 and from a second set of cases read against the plan and the specification later.
-Each gives the failing case, its severity, the fix, and the test or run that holds it. A part that is not
-built yet is named, and its rows stand in ``signoff/pending`` until it is.
+Each gives the failing case, its severity, the fix, and the test or run that holds
+it. A part that is not built yet is named, and its rows stand in
+``signoff/pending`` until it is.
 
 First review
 ------------

@@ -79,13 +79,15 @@ proc ::irloop::topology::inv::draw {cell sizes} {
         incr i
     }
 
-    # gates joined by a poly bar on track 5, contacted at the left for A
+    # pins between the devices, on tracks 4 to 7
     set ya [::template::htrack 5]
     set yy [::template::htrack 6]
     if {[::template::htrack 4] - 0.08 < [lindex [dict get $n strip] 1] + 0.18
             || [::template::htrack 7] + 0.08 > [lindex [dict get $p strip] 0] - 0.18} {
         ::irloop::fail "$cell leaves no room for its pins between the devices"
     }
+
+    # gates joined by a poly bar on track 5, contacted at the left for A
     foreach x [dict get $n gates] {
         rect poly [expr {$x - 0.065}] [dict get $n top] [expr {$x + 0.065}] [dict get $p bottom]
     }
@@ -102,7 +104,8 @@ proc ::irloop::topology::inv::draw {cell sizes} {
     # Y joined across its straps and reaching the Metal2 track to its right
     set odd [lrange [dict get $n contacts] 1 end-1]
     set first [lindex $odd 0]
-    set yx [::template::vtrack [expr {int(floor(([lindex $odd end] - 0.24) / 0.48)) + 1}]]
+    set column [expr {int(floor(([lindex $odd end] - $::template::vtrack_offset) / $::template::vtrack_pitch)) + 1}]
+    set yx [::template::vtrack $column]
     rect metal1 [expr {$first - 0.13}] [expr {$yy - 0.08}] [expr {$yx + 0.10}] \
         [expr {[::template::htrack 7] + 0.08}]
 
