@@ -8,9 +8,11 @@ CONFIG := signoff/irpulse.toml
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sizes.tcl))))
 
-.PHONY: all library views extract char check test signoff update datasheet clean
+.PHONY: all library views extract char block check test signoff update datasheet clean
 
-all: library
+all:
+	$(MAKE) library
+	$(MAKE) block
 
 library:
 	$(MAKE) views
@@ -31,6 +33,10 @@ extract:
 
 char:
 	tclsh char/char.tcl -out build -jobs $(JOBS) $(CELLS)
+
+# the routed block and its GDS, from the views in build/
+block:
+	tclsh block/build.tcl block/rowcells
 
 check: test signoff
 

@@ -15,28 +15,34 @@ if {[catch {irloop::check_kit} message]} {
     irloop_stop $message
 }
 
-if {[info exists env(IRLOOP_SCRIPT)] && $env(IRLOOP_SCRIPT) ne ""} {
-    if {![file readable $env(IRLOOP_SCRIPT)]} {
-        irloop_stop "irloop: cannot read IRLOOP_SCRIPT $env(IRLOOP_SCRIPT)"
+# the reader keeps its state in locals, so a command may set any global
+proc irloop_read {} {
+    global env
+    if {[info exists env(IRLOOP_SCRIPT)] && $env(IRLOOP_SCRIPT) ne ""} {
+        if {![file readable $env(IRLOOP_SCRIPT)]} {
+            irloop_stop "irloop: cannot read IRLOOP_SCRIPT $env(IRLOOP_SCRIPT)"
+        }
+        set handle [open $env(IRLOOP_SCRIPT) r]
+    } else {
+        set handle stdin
     }
-    set handle [open $env(IRLOOP_SCRIPT) r]
-} else {
-    set handle stdin
+
+    # one complete command at a time, so an error stops at its own line
+    set command {}
+    while {[gets $handle line] >= 0} {
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {uplevel #0 $command} message]} {
+            irloop_stop $message
+        }
+        set command {}
+    }
+    if {[string trim $command] ne ""} {
+        irloop_stop "irloop: incomplete command at end of input"
+    }
 }
 
-# one complete command at a time, so an error stops at its own line
-set command {}
-while {[gets $handle line] >= 0} {
-    append command $line \n
-    if {![info complete $command]} {
-        continue
-    }
-    if {[catch {uplevel #0 $command} message]} {
-        irloop_stop $message
-    }
-    set command {}
-}
-if {[string trim $command] ne ""} {
-    irloop_stop "irloop: incomplete command at end of input"
-}
+irloop_read
 exit 0

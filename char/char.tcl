@@ -65,7 +65,7 @@ proc main {argv} {
         set area [::liberty::area $lef $cell]
         foreach corner $corners {
             set data [dict create name $cell area $area kind $kind leakage {} pins {} arcs {}]
-            if {$kind eq "tap"} {
+            if {$kind eq "physical"} {
                 dict set plan $cell.$corner $data
                 continue
             }
@@ -109,7 +109,7 @@ proc main {argv} {
         set library {}
         foreach cell $cells {
             set data [dict get $plan $cell.$corner]
-            if {[dict get $data kind] eq "tap"} {
+            if {[dict get $data kind] eq "physical"} {
                 lappend library $data
                 continue
             }

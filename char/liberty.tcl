@@ -86,7 +86,7 @@ proc ::liberty::cell {data} {
     set name [dict get $data name]
     set text "  cell ($name) {\n"
     append text "    area : [dict get $data area];\n"
-    if {[dict get $data kind] eq "tap"} {
+    if {[dict get $data kind] eq "physical"} {
         append text "    is_physical_only : true;\n"
         append text "    dont_use : true;\n"
     }

@@ -92,13 +92,19 @@ foreach row {delay_rise delay_fall} {
         set spread [expr {max($spread, abs([figure inv_x2_$row $corner] - [figure kit_inv_2_$row $corner]))}]
     }
 }
-append text "\nThe taller row makes INV_X2 [format %.2f [expr {$ours / $kit}]] times the area of the kit cell.\n"
+append text "\nThe taller row, and the 0.31 um that P+ Activ keeps from each side edge, make INV_X2\n"
+append text "[format %.2f [expr {$ours / $kit}]] times the area of the kit cell, which is four sites wide to its five.\n"
 append text "Its delays lie within [format %.2g $spread] ps of the kit cell's at both corners.\n\n"
 
 append text "TAP\n---\n\n"
 append text "A two-site well tap ($tap um2) that ties the NWell to VDD and the substrate to VSS.\n"
 append text "The row cells hold no ties. TAP is meant to be placed by OpenROAD with ``tapcell -distance 12.5``,\n"
-append text "one every 25 um along each row.\n"
+append text "one every 25 um along each row.\n\n"
+
+append text "FILL_X1, FILL_X2, FILL_X4\n-------------------------\n\n"
+set fills [lmap cell {FILL_X1 FILL_X2 FILL_X4} {::liberty::area [file join $root lef irpulse.lef] $cell}]
+append text "Fillers of one, two and four sites ([join $fills {, }] um2) that carry the rails, the NWell\n"
+append text "and the pSD band and hold no device. The block flow closes every gap of a placed row with them.\n"
 
 set out [file join $root doc datasheet.rst]
 set handle [open $out.new w]

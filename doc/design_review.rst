@@ -2,7 +2,8 @@ Design review
 =============
 
 The findings below come from the review of the plan, made before any design work,
-and from a second set of cases read against the plan and the specification later.
+from a second set of cases read against the plan and the specification later, and
+from a routed probe of the row template and a random draw of inverter sizes.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -82,7 +83,8 @@ First review
        block.
      - serious
      - ``tapcell -distance 12.5``, a TAP every 25 um.
-     - ``tap_distance`` in the row template. Not built: the routed DRC of ``regbank8``.
+     - ``tap_distance`` in the row template, read by ``block/flow.tcl``; the routed
+       DRC of ``rowcells`` in ``signoff run``. Not built: the routed DRC of ``regbank8``.
    * - R10
      - Eight CSP3L inputs and 100 um of routing load CPR, and a small NOR2 gives a runt
        at the slow corner.
@@ -105,7 +107,7 @@ First review
      - A pin on Metal1 track 1 starts 0.10 um from the rail.
      - minor
      - Pins on tracks 2 to 10 only.
-     - ``tech/pincheck.tcl`` with its tests (tracks 1, 2, 10 and 11, 5 nm off a centre,
+     - ``tech/pincheck.tcl`` with its tests (tracks 1, 2, 10 and 11, pads 5 nm short,
        garbled LEF); test pins-library on the committed LEF.
    * - R14
      - Shrinking the phase generator always lowers the metric, so the pulse widens until
@@ -171,3 +173,98 @@ Second review
      - Each latch carries a ``max_capacitance``; its Liberty setup is measured at that
        load and requires Q to reach and keep the new value after the pulse ends.
      - Not built: CP3L_X1 and CSP3L_X1.
+
+Routed probe and random draw
+----------------------------
+
+A block of 63 INV_X2 with TAP was placed and routed on the ``ir12t`` row and run
+through the kit's KLayout deck, and 50 inverter size vectors were drawn at random,
+emitted and run through the same deck. The last three rows below were found while
+the fixes were made: A1 by the ``abutment`` check of ``signoff run`` on the first
+FILL cells, A2 and A3 by the tests written for D1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - The NWell of INV_X2 stops at its side edge and its P+ Activ started 0.30 um
+       inside, so NW.c (0.31) failed wherever the neighbour site was empty.
+     - serious
+     - P+ Activ at least 0.31 um from each side edge (``side_clearance`` of the
+       template). INV_X2 is five sites wide, because a two-finger device of 1.32 um
+       needs 1.94 um between the clearances.
+     - tests/rows.test (each inverter variant at both row ends, the kit's main deck
+       and full rule set, with a case of P+ Activ 0.30 um inside the NWell edge that
+       must give NW.c); ``rowcells`` has an inverter at a row end on each side.
+   * - P2
+     - With no filler, gaps split the NWell into patches (NW.b1, NW.b, LU.a, NW.a,
+       pSD.a and pSD.b).
+     - serious
+     - FILL_X1, FILL_X2 and FILL_X4 carry the rails, the NWell and the pSD band, and
+       the block flow fills every gap and stops if a site is left empty.
+     - ``routed`` check of ``signoff run`` on ``rowcells``; the FILL items of every
+       drawn check.
+   * - P3
+     - The pin check passed pins that could not hold a whole Via1 pad.
+     - minor
+     - An access point is a crossing of a pin track with an inner Metal2 track at which
+       the pin holds a 0.29 by 0.21 um pad either way round, and every signal pin needs
+       one.
+     - tests/pincheck.test (pads 5 nm short on each side, two rectangles that only
+       together hold the pad, a gap of 5 nm, edge tracks, garbled LEF); the variants
+       of tests/rows.test.
+   * - P4
+     - The template's Metal2 grid was offset by 0.24 um from the kit's technology LEF
+       and LibreLane tracks.
+     - minor
+     - Metal2 tracks at x = 0.48 k, with no pin on a cell's side-edge track.
+     - tests/record.test (template-tracks, template-inner); the block flow makes its
+       tracks from the kit's ``tracks.info``; ``rowcells`` routes with no pin-access
+       warning.
+   * - D1
+     - Under 0.30 um the generator draws a dogbone device with contacts 0.57 um apart,
+       and the drawing code wired them at 0.51 um.
+     - serious
+     - ``irloop::draw::mos`` reads every contact, gate and diffusion edge back from the
+       device it has just placed, and refuses a device that is not drawn at the
+       requested width.
+     - tests/draw.test (nmos and pmos of 0.15, 0.29, 0.295 and 0.30 um with 1, 2 and 6
+       fingers, wired where the code says, with Magic's DRC count at zero); the narrow
+       variants of tests/rows.test.
+   * - D2
+     - NW.c at a free side edge hit every two-finger inverter and the six-finger ones
+       whose narrow pmos came within 0.30 um of the edge.
+     - serious
+     - As P1, with the cell width taken from the diffusion that was drawn.
+     - tests/rows.test.
+   * - A1
+     - A TAP's pSD stops under its n-tap while every other cell's pSD band reached the
+       VDD rail, so a TAP below a cell of the flipped row, offset by the TAP's width,
+       left pSD corner to corner (pSD.a, pSD.b). The narrower substrate tie also gave
+       pSD under 0.25 um2 (pSD.k).
+     - serious
+     - The pSD band of every cell stops at the VDD rail (``psd_top`` of the template),
+       so the bands of two rows stay 0.48 um apart, and the substrate tie is 0.62 um
+       tall.
+     - ``abutment`` and ``drc`` checks of ``signoff run``; the flipped rows of
+       tests/rows.test.
+   * - A2
+     - The generator grows a channel by w/2 each way on Magic's 5 nm grid, so a device
+       of 0.295 um is drawn 0.30 um wide, 1.7 % more than the CDL says.
+     - serious
+     - The sizes record takes widths on the 0.01 um grid only, and the drawing code
+       refuses a device drawn at another width.
+     - tests/record.test (record-halfgrid); tests/draw.test (the 0.295 um cases).
+   * - A3
+     - A command read by ``loop.tcl`` that set the global ``handle`` closed the
+       reader's own input and stopped the run.
+     - minor
+     - The reader keeps its state in a procedure's locals.
+     - tests/emit.test (emit-globals).
+

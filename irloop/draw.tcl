@@ -1,13 +1,9 @@
 # drawing in Magic: generated devices, paint, labels and ports
 
 namespace eval ::irloop::draw {
-    # sg13_lv generator geometry: contact pitch along the device, diffusion
-    # beyond the outer contact centres, contact strip inside the device width
-    variable pitch     0.51
-    variable end       0.15
-    variable inset     0.07
     variable seed      1
     variable scratch   {}
+    variable devices   {}
     namespace export rect
 }
 
@@ -25,56 +21,160 @@ proc ::irloop::draw::rect {layer x1 y1 x2 y2} {
 proc ::irloop::draw::begin {cell} {
     variable scratch
     variable seed
+    variable devices
     foreach old [cellname list allcells] {
         if {$old eq $cell || $old eq "${cell}_draw"} {
             ::irloop::fail "cell $old is already in memory"
         }
     }
     set scratch ${cell}_draw
+    set devices [file join [pwd] .devices]
     random seed $seed
     load $scratch -silent
     select clear
     return $scratch
 }
 
-# places a device with its diffusion centred at (xc, yc) and returns
-# where its contacts and gates are
+# the paint of a generated cell in its own coordinates, in um, as a dict
+# of layer and rectangles; Magic has no command that lists paint, so the
+# cell is saved into a private folder and its file read back
+proc ::irloop::draw::paint_of {celldef} {
+    variable scratch
+    variable devices
+    file mkdir $devices
+    set here [pwd]
+    load $celldef -silent
+    cd $devices
+    set failed [catch {save} message]
+    cd $here
+    load $scratch -silent
+    set file [file join $devices $celldef.mag]
+    if {$failed || ![file readable $file]} {
+        ::irloop::fail "cannot read back the generated device $celldef: $message"
+    }
+    set text [::irloop::read_file $file]
+    file delete $file
+
+    # file units are lambda times the magscale ratio; checkpaint is
+    # Magic's DRC halo, not paint
+    lassign [tech lambda] lambda_num lambda_den
+    set unit [expr {[cif scale out] * $lambda_den / $lambda_num}]
+    set paint [dict create]
+    set layer {}
+    foreach line [split $text \n] {
+        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> num den]} {
+            set unit [expr {$unit * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {$layer ne "checkpaint" && [regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend paint $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $unit * 1000) / 1000.0}}]
+        }
+    }
+    return $paint
+}
+
+proc ::irloop::draw::bounds {rects} {
+    lassign [lindex $rects 0] left bottom right top
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# places a generated device with its diffusion centred near (xc, yc) and
+# returns where its contacts, gates and diffusion lie; every position is
+# read from the device, because under 0.30 um the generator draws a
+# dogbone with its contacts 0.57 um apart instead of 0.51
 proc ::irloop::draw::mos {kind name xc yc w nf} {
-    variable pitch
-    variable end
-    variable inset
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$kind $name w $w l $::template::device_length \
         nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$xc - ($x2 - $x1) / 2.0}]] [um [expr {$yc - ($y2 - $y1) / 2.0}]]
-    select clear
+    set paint [paint_of [instance list celldef $name]]
 
-    set contacts {}
-    set gates {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$xc + $pitch * ($i - $nf / 2.0)}]
-        lappend contacts [um $x]
-        if {$i < $nf} {
-            lappend gates [um [expr {$x + $pitch / 2.0}]]
+    set diff [string index $kind 0]diff
+    foreach layer [list $kind $diff ${diff}c] {
+        if {![dict exists $paint $layer]} {
+            ::irloop::fail "generated $kind $name has no $layer"
         }
     }
-    set half [expr {($pitch * $nf) / 2.0 + $end}]
-    return [dict create \
-        contacts $contacts gates $gates \
-        left [um [expr {$xc - $half}]] right [um [expr {$xc + $half}]] \
-        bottom [um [expr {$yc - $w / 2.0}]] top [um [expr {$yc + $w / 2.0}]] \
-        strip [list [um [expr {$yc - $w / 2.0 + $inset}]] [um [expr {$yc + $w / 2.0 - $inset}]]]]
+    set channels [lsort -real -index 0 [dict get $paint $kind]]
+    set contacts [lsort -real -index 0 [dict get $paint ${diff}c]]
+    if {[llength $channels] != $nf || [llength $contacts] != $nf + 1} {
+        ::irloop::fail "generated $kind $name has [llength $channels] gates and\
+            [llength $contacts] contact columns for $nf fingers"
+    }
+    foreach channel $channels {
+        lassign $channel x1 y1 x2 y2
+        if {abs(($y2 - $y1) - $w) > 1e-6 || abs(($x2 - $x1) - $::template::device_length) > 1e-6} {
+            ::irloop::fail "the generator drew $kind $name [um [expr {$y2 - $y1}]] um wide\
+                and [um [expr {$x2 - $x1}]] um long for w $w"
+        }
+    }
+
+    # move the diffusion centre onto (xc, yc), on the 5 nm grid
+    set all {}
+    dict for {layer rects} $paint {
+        lappend all {*}$rects
+    }
+    lassign [bounds $all] px1 py1 px2 py2
+    lassign [bounds [concat [dict get $paint $diff] [dict get $paint ${diff}c] $channels]] dx1 dy1 dx2 dy2
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    if {abs(($bx2 - $bx1) - ($px2 - $px1)) > 1e-6 || abs(($by2 - $by1) - ($py2 - $py1)) > 1e-6} {
+        ::irloop::fail "generated $kind $name reads back [um [expr {$px2 - $px1}]] by\
+            [um [expr {$py2 - $py1}]] um but is placed as [um [expr {$bx2 - $bx1}]] by [um [expr {$by2 - $by1}]]"
+    }
+    set x0 [expr {round(($xc - ($dx1 + $dx2) / 2.0 + $px1) * 200) / 200.0}]
+    set y0 [expr {round(($yc - ($dy1 + $dy2) / 2.0 + $py1) * 200) / 200.0}]
+    move to [um $x0] [um $y0]
+    lassign [box values] bx1 by1
+    select clear
+    set dx [expr {$bx1 - $px1}]
+    set dy [expr {$by1 - $py1}]
+
+    set geometry [dict create name $name kind $kind]
+    dict set geometry contacts [lmap rect $contacts {um [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0 + $dx}]}]
+    dict set geometry gates [lmap rect $channels {um [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0 + $dx}]}]
+    lassign [bounds $contacts] - sy1 - sy2
+    lassign [bounds $channels] - gy1 - gy2
+    lassign [bounds [dict get $paint poly]] - poly_low - poly_high
+    dict set geometry strip [list [um [expr {$sy1 + $dy}]] [um [expr {$sy2 + $dy}]]]
+    dict set geometry left [um [expr {$dx1 + $dx}]]
+    dict set geometry right [um [expr {$dx2 + $dx}]]
+    dict set geometry diffusion [list [um [expr {$dy1 + $dy}]] [um [expr {$dy2 + $dy}]]]
+    dict set geometry bottom [um [expr {$gy1 + $dy}]]
+    dict set geometry top [um [expr {$gy2 + $dy}]]
+    dict set geometry poly [list [um [expr {$poly_low + $dy}]] [um [expr {$poly_high + $dy}]]]
+    return $geometry
+}
+
+# moves a placed device and its geometry by (dx, dy)
+proc ::irloop::draw::shift {geometry dx dy} {
+    select cell [dict get $geometry name]
+    lassign [box values] x1 y1
+    move to [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]]
+    select clear
+    foreach key {contacts gates left right} {
+        dict set geometry $key [lmap x [dict get $geometry $key] {um [expr {$x + $dx}]}]
+    }
+    foreach key {strip diffusion bottom top poly} {
+        dict set geometry $key [lmap y [dict get $geometry $key] {um [expr {$y + $dy}]}]
+    }
+    return $geometry
 }
 
 # flattens the scratch cell into CELL and gives it ports and the row
 # properties; ports is an ordered dict NAME {direction use layer x y}
 proc ::irloop::draw::finish {cell sites ports psd {class CORE}} {
     variable scratch
+    variable devices
     set width [::template::width $sites]
     set height $::template::row_height
 
+    file delete -force $devices
     load $scratch
     select top cell
     flatten -nolabels $cell

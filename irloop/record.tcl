@@ -64,8 +64,9 @@ proc ::irloop::record::check_device {cell device size} {
     if {$w < $wmin - 1e-9} {
         ::irloop::fail "device $device of $cell is $w um wide, under the kit's $wmin um"
     }
-    # manufacturing grid of 5 nm
-    if {abs($w * 200 - round($w * 200)) > 1e-6} {
-        ::irloop::fail "device $device of $cell is $w um wide, off the 5 nm grid"
+    # the kit's generator grows the channel by w/2 each way on Magic's 5 nm
+    # grid, so a width off the 10 nm grid is drawn 5 nm wider than recorded
+    if {abs($w * 100 - round($w * 100)) > 1e-6} {
+        ::irloop::fail "device $device of $cell is $w um wide, off the 0.01 um grid"
     }
 }

@@ -1,5 +1,5 @@
-# pin check: every signal pin's Metal1 covers a crossing of a pin track
-# (k = 2 to 10) with a Metal2 track
+# pin check: every signal pin's Metal1 holds a whole Via1 pad centred on
+# at least one crossing of a pin track with an inner Metal2 track
 # usage: tclsh tech/pincheck.tcl LEF ...
 
 source [file join [file dirname [file normalize [info script]]] template.tcl]
@@ -84,6 +84,20 @@ proc ::pincheck::parse {text} {
                     dict set macros $macro size [list $width $height]
                 }
             }
+            ORIGIN {
+                if {$macro ne "" && $pin eq ""} {
+                    lassign $statement - x y
+                    if {![string is double -strict $x] || ![string is double -strict $y]
+                            || abs($x) > 1e-6 || abs($y) > 1e-6} {
+                        return -code error "pincheck: ORIGIN of $macro reads '[join $statement]', only 0 0 is read"
+                    }
+                }
+            }
+            POLYGON - PATH {
+                if {$inport} {
+                    return -code error "pincheck: $key of $macro/$pin is not read, only RECT"
+                }
+            }
             LAYER {
                 if {$inport} {
                     set layer [lindex $statement 1]
@@ -129,28 +143,202 @@ proc ::pincheck::parse {text} {
     return -code error "pincheck: no END LIBRARY"
 }
 
-# the first crossing a signal pin covers, or "" when it covers none
-proc ::pincheck::crossing {rects width} {
+# true when the point lies in one of the rectangles or on its edge
+proc ::pincheck::covers {rects x y} {
     set eps 1e-6
     foreach rect $rects {
-        lassign $rect layer x1 y1 x2 y2
-        if {$layer ne "Metal1"} {
-            continue
+        lassign $rect x1 y1 x2 y2
+        if {$x >= $x1 - $eps && $x <= $x2 + $eps && $y >= $y1 - $eps && $y <= $y2 + $eps} {
+            return 1
         }
-        foreach k $::template::pin_tracks {
-            set y [::template::htrack $k]
-            if {$y < $y1 - $eps || $y > $y2 + $eps} {
+    }
+    return 0
+}
+
+# cut positions for a span: its ends and every rectangle edge strictly inside
+proc ::pincheck::cuts {low high edges} {
+    set eps 1e-6
+    set cuts [list $low $high]
+    foreach edge $edges {
+        if {$edge > $low + $eps && $edge < $high - $eps} {
+            lappend cuts $edge
+        }
+    }
+    return [lsort -real -unique $cuts]
+}
+
+# pieces of a box that no rectangle holds, as {x1 y1 x2 y2}
+proc ::pincheck::uncovered {rects box} {
+    set eps 1e-6
+    lassign $box bx1 by1 bx2 by2
+    set xedges {}
+    set yedges {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xedges $x1 $x2
+        lappend yedges $y1 $y2
+    }
+    set xcuts [cuts $bx1 $bx2 $xedges]
+    set ycuts [cuts $by1 $by2 $yedges]
+
+    # with a cut at every rectangle edge, each piece lies wholly inside or outside any rectangle
+    set missing {}
+    foreach px1 [lrange $xcuts 0 end-1] px2 [lrange $xcuts 1 end] {
+        foreach py1 [lrange $ycuts 0 end-1] py2 [lrange $ycuts 1 end] {
+            if {$px2 - $px1 < $eps || $py2 - $py1 < $eps} {
                 continue
             }
-            for {set column 0} {[::template::vtrack $column] < $width} {incr column} {
-                set x [::template::vtrack $column]
-                if {$x >= $x1 - $eps && $x <= $x2 + $eps} {
-                    return [list $k $column]
+            set held 0
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                if {$x1 <= $px1 + $eps && $x2 >= $px2 - $eps && $y1 <= $py1 + $eps && $y2 >= $py2 - $eps} {
+                    set held 1
+                    break
                 }
+            }
+            if {!$held} {
+                lappend missing [list $px1 $py1 $px2 $py2]
             }
         }
     }
-    return {}
+    return $missing
+}
+
+# sides of the centre on which Metal1 is missing
+proc ::pincheck::short {missing x y} {
+    set eps 1e-6
+    set sides {}
+    foreach piece $missing {
+        lassign $piece x1 y1 x2 y2
+        set before [llength $sides]
+        if {$x2 <= $x + $eps} {lappend sides left}
+        if {$x1 >= $x - $eps} {lappend sides right}
+        if {$y2 <= $y + $eps} {lappend sides bottom}
+        if {$y1 >= $y - $eps} {lappend sides top}
+        if {[llength $sides] == $before} {lappend sides centre}
+    }
+    set ordered {}
+    foreach side {left right bottom top centre} {
+        if {$side in $sides} {
+            lappend ordered $side
+        }
+    }
+    return $ordered
+}
+
+proc ::pincheck::words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc ::pincheck::size {width height} {
+    return [format "%g x %g" $width $height]
+}
+
+proc ::pincheck::tracks {numbers} {
+    set numbers [lsort -integer -unique $numbers]
+    if {[llength $numbers] == 1} {
+        return "track $numbers"
+    }
+    return "tracks [join $numbers {, }]"
+}
+
+# {pass|fail detail} for one signal pin of a cell of this width
+proc ::pincheck::judge {rects width} {
+    set metal {}
+    set layers {}
+    foreach rect $rects {
+        set layer [lindex $rect 0]
+        if {$layer eq "Metal1"} {
+            lappend metal [lrange $rect 1 end]
+        } elseif {$layer ni $layers} {
+            lappend layers $layer
+        }
+    }
+    if {![llength $metal]} {
+        if {[llength $layers]} {
+            return [list fail "claims no access point, no Metal1 (only [join $layers {, }])"]
+        }
+        return [list fail "claims no access point, no Metal1"]
+    }
+
+    # every crossing of the row the Metal1 reaches, sorted into claimed and not
+    set inner [::template::inner_vtracks $width]
+    set claimed {}
+    set offtrack {}
+    set edge {}
+    set rows [expr {int(round($::template::row_height / $::template::track_pitch))}]
+    for {set k 0} {$k <= $rows} {incr k} {
+        set y [::template::htrack $k]
+        for {set column 0} {[::template::vtrack $column] <= $width + 1e-6} {incr column} {
+            set x [::template::vtrack $column]
+            if {![covers $metal $x $y]} {
+                continue
+            }
+            if {$column ni $inner} {
+                if {$k in $::template::pin_tracks} {
+                    lappend edge [format %.3f $x]
+                }
+            } elseif {$k in $::template::pin_tracks} {
+                lappend claimed [list $k $column $x $y]
+            } else {
+                lappend offtrack $k
+            }
+        }
+    }
+    if {![llength $claimed]} {
+        set reasons {}
+        if {[llength $offtrack]} {
+            lappend reasons "meets inner Metal2 tracks only on [tracks $offtrack]"
+        }
+        if {[llength $edge]} {
+            lappend reasons "meets pin tracks only on the edge Metal2 track at x = [join [lsort -unique $edge] { and }]"
+        }
+        if {![llength $reasons]} {
+            set first [lindex $::template::pin_tracks 0]
+            set last [lindex $::template::pin_tracks end]
+            lappend reasons "covers no crossing of tracks $first to $last with an inner Metal2 track"
+        }
+        return [list fail "claims no access point, [join $reasons {, }]"]
+    }
+
+    # a crossing is an access point only where a whole Via1 pad fits
+    lassign $::template::via1_pad long narrow
+    set held {}
+    set partial {}
+    foreach point $claimed {
+        lassign $point k column x y
+        set sides {}
+        set fits {}
+        foreach {across up} [list $long $narrow $narrow $long] {
+            set box [list [expr {$x - $across / 2.0}] [expr {$y - $up / 2.0}] \
+                [expr {$x + $across / 2.0}] [expr {$y + $up / 2.0}]]
+            set missing [uncovered $metal $box]
+            if {![llength $missing]} {
+                set fits [size $across $up]
+                break
+            }
+            lappend sides "[size $across $up] short [words [short $missing $x $y]]"
+        }
+        if {$fits ne ""} {
+            lappend held "track $k, Metal2 track $column ($fits)"
+        } else {
+            lappend partial "no Via1 pad at track $k, Metal2 track $column (x = [format %.3f $x]): [join $sides {, }]"
+        }
+    }
+    if {![llength $held]} {
+        return [list fail "claims no access point, [join $partial {; }]"]
+    }
+    set detail "Via1 pad at [lindex $held 0]"
+    if {[llength $held] > 1} {
+        set detail "Via1 pad at [llength $held] access points, first at [lindex $held 0]"
+    }
+    if {[llength $partial]} {
+        append detail ", and [llength $partial] covered crossing[expr {[llength $partial] > 1 ? {s} : {}}] without a whole pad not counted"
+    }
+    return [list pass $detail]
 }
 
 # a list of {cell pin verdict detail}; errors on a file it cannot read
@@ -175,13 +363,8 @@ proc ::pincheck::check {file} {
             if {[dict get $info use] in {POWER GROUND}} {
                 continue
             }
-            set hit [crossing [dict get $info rects] $width]
-            if {[llength $hit]} {
-                lassign $hit k column
-                lappend verdicts [list $macro $pin pass "track $k, Metal2 track $column"]
-            } else {
-                lappend verdicts [list $macro $pin fail "covers no crossing of tracks 2 to 10 with a Metal2 track"]
-            }
+            lassign [judge [dict get $info rects] $width] status detail
+            lappend verdicts [list $macro $pin $status $detail]
         }
     }
     return $verdicts

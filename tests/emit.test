@@ -78,8 +78,8 @@ test emit-committed {the emitted .mag and CDL are the committed ones} -body {
 } -result {1 1}
 
 test emit-timestamp {the .mag carries the fixed timestamp} -body {
-    lindex [split [slurp $first/cells/INV_X2/INV_X2.mag] \n] 2
-} -result {timestamp 1}
+    regexp -all -inline -line {^timestamp .*$} [slurp $first/cells/INV_X2/INV_X2.mag]
+} -result {{timestamp 1}}
 
 test emit-unknown {an unknown cell stops with one line and writes nothing} -body {
     set out [makeDirectory unknown]
@@ -118,6 +118,11 @@ test emit-nokit {a PDK_ROOT without the kit stops with one line} -body {
     set out [makeDirectory nokit_out]
     list {*}[irloop "irloop::emit INV_X2 -into $out" -kit $kit] [snapshot $out]
 } -result [list 1 "irloop: PDK_ROOT [file join [temporaryDirectory] nokit] holds no ihp-sg13g2 kit" {}]
+
+test emit-globals {a command may set the names the reader uses} -body {
+    set out [makeDirectory globals]
+    irloop "set handle stdin\nset command {}\nset line x\nirloop::emit TAP -into $out"
+} -result {0 {}}
 
 test emit-option {an unknown option stops} -body {
     irloop "irloop::emit INV_X2 -to $first"

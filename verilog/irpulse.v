@@ -2,12 +2,27 @@
 `timescale 1ns/1ps
 
 `celldefine
+module FILL_X1 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module FILL_X2 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module FILL_X4 ();
+endmodule
+`endcelldefine
+
+`celldefine
 module INV_X2 (A, Y);
   input A;
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0786403, 0.0741239);
+    (A => Y) = (0.0786016, 0.0740923);
   endspecify
 endmodule
 `endcelldefine

@@ -1,103 +1,105 @@
 magic
 tech ihp-sg13g2
+magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1100 -1100 1292 1604
+rect -2200 -2200 2680 3208
 << nwell >>
-rect 0 252 192 528
+rect 0 504 480 1056
 << nmos >>
-rect 64 55 77 129
-rect 115 55 128 129
+rect 176 110 202 258
+rect 278 110 304 258
 << pmos >>
-rect 64 337 77 449
-rect 115 337 128 449
+rect 176 674 202 898
+rect 278 674 304 898
 << ndiff >>
-rect 30 122 64 129
-rect 30 62 37 122
-rect 53 62 64 122
-rect 30 55 64 62
-rect 77 122 115 129
-rect 77 62 88 122
-rect 104 62 115 122
-rect 77 55 115 62
-rect 128 122 162 129
-rect 128 62 139 122
-rect 155 62 162 122
-rect 128 55 162 62
+rect 108 244 176 258
+rect 108 124 122 244
+rect 154 124 176 244
+rect 108 110 176 124
+rect 202 244 278 258
+rect 202 124 224 244
+rect 256 124 278 244
+rect 202 110 278 124
+rect 304 244 372 258
+rect 304 124 326 244
+rect 358 124 372 244
+rect 304 110 372 124
 << pdiff >>
-rect 30 442 64 449
-rect 30 344 37 442
-rect 53 344 64 442
-rect 30 337 64 344
-rect 77 442 115 449
-rect 77 344 88 442
-rect 104 344 115 442
-rect 77 337 115 344
-rect 128 442 162 449
-rect 128 344 139 442
-rect 155 344 162 442
-rect 128 337 162 344
+rect 108 884 176 898
+rect 108 688 122 884
+rect 154 688 176 884
+rect 108 674 176 688
+rect 202 884 278 898
+rect 202 688 224 884
+rect 256 688 278 884
+rect 202 674 278 688
+rect 304 884 372 898
+rect 304 688 326 884
+rect 358 688 372 884
+rect 304 674 372 688
 << ndiffc >>
-rect 37 62 53 122
-rect 88 62 104 122
-rect 139 62 155 122
+rect 122 124 154 244
+rect 224 124 256 244
+rect 326 124 358 244
 << pdiffc >>
-rect 37 344 53 442
-rect 88 344 104 442
-rect 139 344 155 442
+rect 122 688 154 884
+rect 224 688 256 884
+rect 326 688 358 884
 << poly >>
-rect 64 449 77 467
-rect 115 449 128 467
-rect 64 225 77 337
-rect 115 225 128 337
-rect 17 218 128 225
-rect 17 202 24 218
-rect 40 202 128 218
-rect 17 195 128 202
-rect 64 129 77 195
-rect 115 129 128 195
-rect 64 37 77 55
-rect 115 37 128 55
+rect 176 898 202 934
+rect 278 898 304 934
+rect 176 450 202 674
+rect 278 450 304 674
+rect 66 436 304 450
+rect 66 404 80 436
+rect 112 404 304 436
+rect 66 390 304 404
+rect 176 258 202 390
+rect 278 258 304 390
+rect 176 74 202 110
+rect 278 74 304 110
 << polycont >>
-rect 24 202 40 218
+rect 80 404 112 436
 << metal1 >>
-rect 0 480 192 528
-rect 32 442 58 480
-rect 134 442 160 480
-rect 32 344 37 442
-rect 53 344 58 442
-rect 83 344 88 442
-rect 104 344 109 442
-rect 134 344 139 442
-rect 155 344 160 442
-rect 83 302 109 344
-rect 83 244 130 302
-rect 14 202 24 218
-rect 40 202 50 218
-rect 14 160 50 202
-rect 83 122 109 244
-rect 32 62 37 122
-rect 53 62 58 122
-rect 83 62 88 122
-rect 104 62 109 122
-rect 134 62 139 122
-rect 155 62 160 122
-rect 32 24 58 62
-rect 134 24 160 62
-rect 0 -24 192 24
+rect 0 960 480 1056
+rect 112 884 164 960
+rect 316 884 368 960
+rect 112 688 122 884
+rect 154 688 164 884
+rect 214 688 224 884
+rect 256 688 266 884
+rect 316 688 326 884
+rect 358 688 368 884
+rect 214 609 266 688
+rect 214 483 317 609
+rect 67 436 125 441
+rect 67 404 80 436
+rect 112 404 125 436
+rect 67 315 125 404
+rect 214 244 266 483
+rect 112 124 122 244
+rect 154 124 164 244
+rect 214 124 224 244
+rect 256 124 266 244
+rect 316 124 326 244
+rect 358 124 368 244
+rect 112 48 164 124
+rect 316 48 368 124
+rect 0 -48 480 48
 << labels >>
-rlabel metal1 24 210 24 210 0 A
+rlabel polycont 96 420 96 420 0 A
 port 1 nsew signal input
-rlabel metal1 120 252 120 252 0 Y
+rlabel metal1 288 504 288 504 0 Y
 port 2 nsew signal output
-rlabel metal1 96 504 96 504 0 VDD
+rlabel metal1 240 1008 240 1008 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 96 0 96 0 0 VSS
+rlabel metal1 240 0 240 0 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 192 504
+string FIXED_BBOX 0 0 480 1008
 string LEFclass CORE
 string LEFsite ir12t
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 252 192 504
+string MASKHINTS_PSD 0 504 480 960
 << end >>

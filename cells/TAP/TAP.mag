@@ -6,17 +6,17 @@ rect -1100 -1100 1196 1604
 << nwell >>
 rect 0 252 96 528
 << psubdiff >>
-rect 24 81 72 88
-rect 24 47 31 81
-rect 65 47 72 81
-rect 24 40 72 47
+rect 31 95 65 102
+rect 31 47 38 95
+rect 58 47 65 95
+rect 31 40 65 47
 << nsubdiff >>
 rect 24 457 72 464
 rect 24 423 31 457
 rect 65 423 72 457
 rect 24 416 72 423
 << psubdiffcont >>
-rect 31 47 65 81
+rect 38 47 58 95
 << nsubdiffcont >>
 rect 31 423 65 457
 << metal1 >>
@@ -25,10 +25,10 @@ rect 26 457 70 480
 rect 26 423 31 457
 rect 65 423 70 457
 rect 26 418 70 423
-rect 26 81 70 86
-rect 26 47 31 81
-rect 65 47 70 81
-rect 26 24 70 47
+rect 33 95 63 100
+rect 33 47 38 95
+rect 58 47 63 95
+rect 33 24 63 47
 rect 0 -24 96 24
 << labels >>
 rlabel metal1 48 504 48 504 0 VDD

@@ -11,7 +11,7 @@ proc ::irloop::topology::tap::devices {sizes} {
 }
 
 proc ::irloop::topology::tap::model {} {
-    return {kind tap outputs {}}
+    return {kind physical outputs {}}
 }
 
 proc ::irloop::topology::tap::check {cell sizes} {
@@ -30,20 +30,22 @@ proc ::irloop::topology::tap::draw {cell sizes} {
     ::irloop::draw::rails $sites
     ::irloop::draw::nwell $sites
 
-    # diffusion 0.24 from the sides keeps the NWell enclosure (NW.e) and
-    # the substrate tap's pSD clear of a neighbour's n+ diffusion
-    set x1 0.24
-    set x2 [expr {$width - 0.24}]
+    # the n-tap sits 0.24 from the sides (NW.e, the NWell stops at the edge),
+    # the substrate tap's P+ Activ as far as any other
+    set n1 0.24
+    set n2 [expr {$width - $n1}]
+    set p1 $::template::side_clearance
+    set p2 [expr {$width - $p1}]
 
     # n-tap below the VDD rail
-    rect nsubdiff $x1 4.16 $x2 4.64
-    rect nsubdiffcont [expr {$x1 + 0.07}] 4.23 [expr {$x2 - 0.07}] 4.57
-    rect metal1 [expr {$x1 + 0.02}] 4.18 [expr {$x2 - 0.02}] $top
+    rect nsubdiff $n1 4.16 $n2 4.64
+    rect nsubdiffcont [expr {$n1 + 0.07}] 4.23 [expr {$n2 - 0.07}] 4.57
+    rect metal1 [expr {$n1 + 0.02}] 4.18 [expr {$n2 - 0.02}] $top
 
-    # substrate tap above the VSS rail
-    rect psubdiff $x1 0.40 $x2 0.88
-    rect psubdiffcont [expr {$x1 + 0.07}] 0.47 [expr {$x2 - 0.07}] 0.81
-    rect metal1 [expr {$x1 + 0.02}] 0 [expr {$x2 - 0.02}] 0.86
+    # substrate tap above the VSS rail, tall enough for its pSD (pSD.k)
+    rect psubdiff $p1 0.40 $p2 1.02
+    rect psubdiffcont [expr {$p1 + 0.07}] 0.47 [expr {$p2 - 0.07}] 0.95
+    rect metal1 [expr {$p1 + 0.02}] 0 [expr {$p2 - 0.02}] 1.00
 
     set ports [dict create \
         VDD [list inout power metal1 [expr {$width / 2.0}] $top] \

@@ -1,3 +1,4 @@
+# a pin whose lower edge is 5 nm above track 2
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 2.105 0.500 2.400 ;
+        RECT 0.300 0.845 0.660 1.100 ;
     END
   END A
   PIN VDD

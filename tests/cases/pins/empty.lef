@@ -1,3 +1,0 @@
-VERSION 5.7 ;
-
-END LIBRARY

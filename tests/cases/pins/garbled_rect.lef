@@ -1,3 +1,4 @@
+# a RECT with letters O for zeros
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 0.700 0.5OO 0.980 ;
+        RECT 0.335 0.735 0.6OO 0.945 ;
     END
   END A
   PIN VDD

@@ -1,3 +1,4 @@
+# a pin that stops 5 nm short of Metal2 track 1
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 1.900 0.235 2.300 ;
+        RECT 0.100 0.700 0.475 0.980 ;
     END
   END A
   PIN VDD

@@ -1,3 +1,4 @@
+# a MACRO without SIZE
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -12,7 +13,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 0.700 0.500 0.980 ;
+        RECT 0.335 0.735 0.625 0.945 ;
     END
   END A
   PIN VDD

@@ -1,3 +1,4 @@
+# a pin whose corner sits on the crossing
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.240 2.100 0.500 2.400 ;
+        RECT 0.480 0.840 0.900 1.100 ;
     END
   END A
   PIN VDD

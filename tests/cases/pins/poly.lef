@@ -1,3 +1,4 @@
+# a pin with GatPoly only
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER GatPoly ;
-        RECT 0.140 0.700 0.500 0.980 ;
+        RECT 0.335 0.735 0.625 0.945 ;
     END
   END A
   PIN VDD

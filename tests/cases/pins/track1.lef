@@ -1,3 +1,4 @@
+# a pin on track 1 only
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 0.280 0.500 0.560 ;
+        RECT 0.300 0.280 0.660 0.560 ;
     END
   END A
   PIN VDD

@@ -1,3 +1,4 @@
+# a pin on track 10
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 4.060 0.500 4.340 ;
+        RECT 0.300 4.060 0.660 4.340 ;
     END
   END A
   PIN VDD

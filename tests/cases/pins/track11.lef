@@ -1,3 +1,4 @@
+# a pin on track 11 only
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 4.480 0.500 4.760 ;
+        RECT 0.300 4.480 0.660 4.760 ;
     END
   END A
   PIN VDD

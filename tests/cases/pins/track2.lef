@@ -1,3 +1,4 @@
+# a pin on track 2 with room for the pad, and a ground pin
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +14,7 @@ MACRO CASE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 0.700 0.500 0.980 ;
+        RECT 0.300 0.700 0.660 0.980 ;
     END
   END A
   PIN VDD
@@ -24,6 +25,14 @@ MACRO CASE_X1
         RECT 0.000 4.800 0.960 5.280 ;
     END
   END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+    END
+  END VSS
 END CASE_X1
 
 END LIBRARY

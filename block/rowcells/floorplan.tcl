@@ -1,0 +1,15 @@
+set core_sites 84
+set core_rows 6
+set margin_sites 2
+set margin_rows 1
+set place_density 0.7
+
+set strap_width 1.64
+set strap_pitch 20.0
+set strap_offset 5.0
+
+# an inverter at each end of a row, with no neighbour beyond its side edge
+set fixed {
+    u0_0 0 0
+    u5_9 3 79
+}

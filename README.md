@@ -14,10 +14,11 @@ netlists that `signoff extract` writes and produces the Liberty and Verilog view
 
 ## Fresh machine
 
-The machine needs Magic 8.3, ngspice 45, Netgen, KLayout, tclsh 8.6 with tcllib, the
-kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) and the sign-off command `signoff`.
+The machine needs Magic 8.3, ngspice 45, Netgen, KLayout with its Python module
+(`PYTHON_EXE`, or `python3`), OpenROAD, tclsh 8.6 with tcllib, the kit under
+`PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) and the sign-off command `signoff`.
 
-    make            # rebuilds every view into build/ and characterises the library
+    make            # rebuilds every view into build/, characterises the library and routes the block
     make check      # runs the tests and signoff run signoff/irpulse.toml
 
 `signoff` is the project's sign-off and the project writes no checks of its own for
@@ -61,7 +62,35 @@ view equal to the rebuilt one. After a change to a generator or a sizes record,
 `make update` copies the rebuilt views over the committed ones, and
 `make datasheet` writes the datasheet from the last sign-off run.
 
+## Row
+
+The row template is set once, in `tech/template.tcl`. Metal2 tracks lie at
+x = 0.48 k as in the kit's technology LEF, and the tracks on a cell's side edges
+carry no pin. P+ Activ stays 0.31 um from each side edge, so a cell is clean at a
+row end. The pSD band runs from the well edge (2.52 um) to the VDD rail (4.80 um),
+so two rows flipped about that rail never share pSD. FILL_X1, FILL_X2 and FILL_X4
+carry the rails, the NWell and the pSD band, and close every gap of a placed row.
+TAP is placed by OpenROAD's `tapcell` every 25 um along each row.
+
+Device widths are kept on the 0.01 um grid, because the kit's generator grows each
+side of a channel by half the width on Magic's 5 nm grid. The drawing code reads
+every contact and gate back from the device it has just placed, since devices under
+0.30 um are drawn as dogbones with their contacts 0.57 um apart.
+
+## Block
+
+`make block` places and routes `block/rowcells` (inverter chains, with TAP and the
+fillers) from the views in `build/` and writes `build/block/rowcells/` with its
+database, DEF and GDS. It is the `[routed]` block of the sign-off. The flow is
+described in `block/README.md`.
+
 ## Other checks
 
-`tclsh tech/pincheck.tcl lef/irpulse.lef` checks that each signal pin covers the
-crossing of a Metal1 pin track (tracks 2 to 10) with a Metal2 track.
+`tclsh tech/pincheck.tcl lef/irpulse.lef` checks that each signal pin holds a whole
+Via1 pad (0.29 by 0.21 um, either way round) centred on at least one crossing of a
+Metal1 pin track (tracks 2 to 10) with an inner Metal2 track.
+
+`tests/rows.test` emits inverters at the corners of the sizes that the record and
+the row accept, places each at both row ends, abutted to itself in both flips and
+to a filler, under a row flipped about the VDD rail, and runs the kit's KLayout
+deck on them.
