@@ -268,3 +268,14 @@ FILL cells, A2 and A3 by the tests written for D1.
      - The reader keeps its state in a procedure's locals.
      - tests/emit.test (emit-globals).
 
+The change of A1 changes the row template, so it was given to one reviewer who had
+no part in it, with the template and the kit's deck, to break it. The reviewer built
+rows from the committed GDS (every ordered pair of the five row cells in both flips,
+TAP between any two cells, 3456 pairs of rows sharing the VDD or the VSS rail with
+shifts of 0 to 7 sites, 48 random blocks of six rows with a TAP every 25 um, and
+``rowcells``) and ran the main deck and the full rule set. None gave a marker. The
+same rig with the band back at the top edge gave pSD.a and pSD.b at shifts of two and
+four sites. Rows that end at different places, which OpenROAD does not make, gave
+NW.a and NW.b1 at the NWell's step, and the cells that are not drawn yet could not be
+tried.
+
