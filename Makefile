@@ -8,7 +8,7 @@ CONFIG := signoff/irpulse.toml
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sizes.tcl))))
 
-.PHONY: all library views extract char block check test signoff update datasheet clean
+.PHONY: all library views extract char block check test signoff update datasheet clean cinv
 
 all:
 	$(MAKE) library
@@ -57,6 +57,10 @@ update:
 
 datasheet:
 	tclsh doc/datasheet.tcl
+
+# the minimum inverter's input capacitance at every corner, into tech/cinv.tcl
+cinv:
+	tclsh tech/cinv_record.tcl
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root irloop]
 package require irloop
-foreach part {spice grid combinational liberty verilog} {
+foreach part {spice grid combinational sequential liberty verilog} {
     source [file join $here $part.tcl]
 }
 
@@ -55,7 +55,8 @@ proc main {argv} {
     set lef [file join $out lef irpulse.lef]
     set netlists [file join $out extracted]
 
-    # decks for every cell and corner, run together
+    # decks for every cell and corner, run together, search sessions first
+    set sessions {}
     set work {}
     set plan {}
     foreach cell $cells {
@@ -69,11 +70,20 @@ proc main {argv} {
                 dict set plan $cell.$corner $data
                 continue
             }
-            if {$kind ne "combinational"} {
+            if {$kind ni {combinational ff}} {
                 return -code error "char: $cell is a $kind cell, which this characteriser does not handle yet"
             }
             set netlist [file normalize [file join $netlists $cell.spice]]
             set ports [::spice::ports $netlist $cell]
+            if {$kind eq "ff"} {
+                ::seq::check $cell $model $ports [${space}::probes]
+                lassign [::seq::jobs $cell $corner $netlist $ports \
+                    [file normalize [file join $out char $corner $cell]]] searches runs
+                lappend sessions {*}$searches
+                lappend work {*}$runs
+                dict set plan $cell.$corner $data
+                continue
+            }
             set inputs {}
             set outputs {}
             dict for {port info} [${space}::ports] {
@@ -98,6 +108,7 @@ proc main {argv} {
         }
     }
 
+    set work [concat $sessions $work]
     set started [clock milliseconds]
     set logs [::spice::run_all $work $jobs]
     puts [format "char: %d ngspice runs on %d workers in %.1f s" [llength $work] $jobs \
@@ -111,6 +122,11 @@ proc main {argv} {
             set data [dict get $plan $cell.$corner]
             if {[dict get $data kind] eq "physical"} {
                 lappend library $data
+                continue
+            }
+            if {[dict get $data kind] eq "ff"} {
+                lappend library [::seq::cell_data $cell $corner \
+                    [file normalize [file join $out char $corner $cell]] $logs $data]
                 continue
             }
             set space [::irloop::topology::for_cell $cell]

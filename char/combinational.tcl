@@ -94,9 +94,11 @@ proc ::comb::arc_deck {cell corner netlist ports arc inputs} {
 }
 
 # energy per output edge less leakage and, on a rising output, the load's C V^2
-proc ::comb::arc_tables {cell corner results} {
+proc ::comb::arc_tables {cell corner results {slews {}}} {
     set vdd [dict get [::corners::get $corner] vdd]
-    set slews [::grid::slews $cell]
+    if {![llength $slews]} {
+        set slews [::grid::slews $cell]
+    }
     set loads [::grid::loads $cell]
     set tables [dict create slews $slews loads $loads]
     foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {

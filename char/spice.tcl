@@ -6,6 +6,8 @@ namespace eval ::spice {
     variable queue {}
     variable done {}
     variable failures {}
+    variable asked 0
+    variable session [file join [file dirname [file normalize [info script]]] session.tcl]
 }
 
 proc ::spice::kit {} {
@@ -59,8 +61,9 @@ proc ::spice::write_deck {folder deck} {
     ::irloop::write_file [file join $folder deck.sp] $deck
 }
 
-# runs every {folder deck} job, at most JOBS at a time; returns
-# {folder log ...}, or stops on the first run that failed
+# runs every {folder deck ?plan?} job, at most JOBS at a time; returns
+# {folder log ...}, or stops on the first run that failed. A job with a
+# plan is a search session, which char/session.tcl drives trial by trial.
 proc ::spice::run_all {jobs workers} {
     variable running 0
     variable queue {}
@@ -69,8 +72,11 @@ proc ::spice::run_all {jobs workers} {
     global env
     set env(PDK) ihp-sg13g2
     foreach job $jobs {
-        lassign $job folder deck
+        lassign $job folder deck plan
         write_deck $folder $deck
+        if {$plan ne ""} {
+            ::irloop::write_file [file join $folder plan.tcl] $plan
+        }
         lappend queue $folder
     }
     set total [llength $queue]
@@ -91,7 +97,12 @@ proc ::spice::start {folder} {
     variable running
     global env
     set env(SPICE_USERINIT_DIR) $folder
-    set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
+    if {[file exists [file join $folder plan.tcl]]} {
+        set program "'[info nameofexecutable]' '$::spice::session' plan.tcl"
+    } else {
+        set program "ngspice -b deck.sp"
+    }
+    set command [list sh -c "cd '$folder' && exec $program > run.log 2>&1"]
     set pipe [open |$command r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ::spice::finished $pipe $folder]
@@ -157,4 +168,44 @@ proc ::spice::results {text wanted where} {
 
 proc ::spice::num {value} {
     return [format %.6g $value]
+}
+
+# ngspice in pipe mode, in the current folder, for a session of trials
+proc ::spice::open_session {deck} {
+    set channel [open |[list ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line
+    ask $channel {"set wr_singlescale"}
+    return $channel
+}
+
+# sends COMMANDS and copies ngspice's answer to standard output, stopping
+# at the first line that makes it worthless
+proc ::spice::ask {channel commands} {
+    variable asked
+    incr asked
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo SYNC $asked"
+    set text ""
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq "SYNC $asked"} {
+            set problem [errors $text]
+            if {$problem ne ""} {
+                return -code error "char: ngspice: $problem"
+            }
+            return $text
+        }
+        puts $line
+        append text $line \n
+    }
+    return -code error "char: ngspice ended in the middle of a session"
+}
+
+proc ::spice::close_session {channel} {
+    puts $channel quit
+    while {[gets $channel line] >= 0} {
+        puts $line
+    }
+    close $channel
 }

@@ -14,6 +14,31 @@ proc ::verilog::middle {rows} {
     return [lindex $row [expr {[llength $row] / 2}]]
 }
 
+# the greater of two values, as numbers
+proc ::verilog::greater {a b} {
+    return [expr {$a >= $b ? $a : $b}]
+}
+
+# one $setuphold from the greater of the rise and fall middle points
+proc ::verilog::checks {constraints} {
+    set limits [dict create]
+    foreach group $constraints {
+        set type [dict get $group type]
+        if {$type ni {setup_rising hold_rising}} {
+            continue
+        }
+        set tables [dict get $group tables]
+        dict set limits $type [greater [middle [dict get $tables rise_constraint]] \
+            [middle [dict get $tables fall_constraint]]]
+        dict set limits pins [list [dict get $group related] [dict get $group pin]]
+    }
+    if {![dict exists $limits setup_rising] || ![dict exists $limits hold_rising]} {
+        return ""
+    }
+    lassign [dict get $limits pins] clock data
+    return "    \$setuphold(posedge $clock, $data, [dict get $limits setup_rising], [dict get $limits hold_rising]);\n"
+}
+
 proc ::verilog::module {data} {
     set name [dict get $data name]
     set pins [dict keys [dict get $data pins]]
@@ -21,6 +46,11 @@ proc ::verilog::module {data} {
     append text "module $name ([join $pins {, }]);\n"
     dict for {pin info} [dict get $data pins] {
         append text "  [dict get $info direction] $pin;\n"
+    }
+    if {[dict exists $data ff]} {
+        set ff [dict get $data ff]
+        append text "  reg [dict get $ff state];\n"
+        append text "  always @(posedge [dict get $ff clocked_on]) [dict get $ff state] <= [expression [dict get $ff next_state]];\n"
     }
     dict for {pin info} [dict get $data pins] {
         if {[dict get $info direction] eq "output"} {
@@ -34,7 +64,15 @@ proc ::verilog::module {data} {
             set tables [dict get $arc tables]
             set rise [middle [dict get $tables cell_rise]]
             set fall [middle [dict get $tables cell_fall]]
-            append text "    ([dict get $arc related] => [dict get $arc pin]) = ($rise, $fall);\n"
+            if {[dict get $arc type] eq "rising_edge"} {
+                set ff [dict get $data ff]
+                append text "    (posedge [dict get $arc related] => ([dict get $arc pin] : [dict get $ff next_state])) = ($rise, $fall);\n"
+            } else {
+                append text "    ([dict get $arc related] => [dict get $arc pin]) = ($rise, $fall);\n"
+            }
+        }
+        if {[dict exists $data constraints]} {
+            append text [checks [dict get $data constraints]]
         }
         append text "  endspecify\n"
     }

@@ -58,6 +58,235 @@ set kit [::liberty::area $kitlef sg13g2_inv_2]
 set tap [::liberty::area [file join $root lef irpulse.lef] TAP]
 set source "``signoff run signoff/irpulse.toml`` (signoff $version, $stamp), bench ``inv_pair``"
 
+namespace eval ::sheet {}
+
+proc ::sheet::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Liberty as nested groups: {name args attributes children}, comments and
+# line continuations dropped
+proc ::sheet::groups {text} {
+    regsub -all {/\*.*?\*/} $text {} text
+    regsub -all {\\\n} $text { } text
+    set stack [list [list root {} {} {}]]
+    set word {}
+    set length [string length $text]
+    set position 0
+    while {$position < $length} {
+        if {![regexp -start $position -indices {[{};]} $text match]} {
+            if {[string trim [string range $text $position end]] ne ""} {
+                return -code error "datasheet: Liberty ends inside a statement"
+            }
+            break
+        }
+        set at [lindex $match 0]
+        set piece [string trim [string range $text $position [expr {$at - 1}]]]
+        set mark [string index $text $at]
+        set position [expr {$at + 1}]
+        switch -- $mark {
+            "\{" {
+                if {![regexp {^(\w+)\s*\((.*)\)$} $piece -> name arguments]} {
+                    return -code error "datasheet: Liberty group '$piece' is not read"
+                }
+                lappend stack [list $name [string trim $arguments " \""] {} {}]
+            }
+            "\}" {
+                if {[llength $stack] < 2 || $piece ne ""} {
+                    return -code error "datasheet: Liberty has an unmatched '\}'"
+                }
+                set group [lindex $stack end]
+                set stack [lrange $stack 0 end-1]
+                set parent [lindex $stack end]
+                lset parent 3 [concat [lindex $parent 3] [list $group]]
+                lset stack end $parent
+            }
+            ";" {
+                if {$piece eq ""} {
+                    continue
+                }
+                set top [lindex $stack end]
+                if {[regexp {^(\w+)\s*:\s*(.*)$} $piece -> key value]} {
+                    lset top 2 [concat [lindex $top 2] [list $key [string trim $value " \""]]]
+                } elseif {[regexp {^(\w+)\s*\((.*)\)$} $piece -> key value]} {
+                    lset top 2 [concat [lindex $top 2] [list $key $value]]
+                } else {
+                    return -code error "datasheet: Liberty statement '$piece' is not read"
+                }
+                lset stack end $top
+            }
+        }
+    }
+    if {[llength $stack] != 1} {
+        return -code error "datasheet: Liberty ends inside a group"
+    }
+    return [lindex $stack 0 3]
+}
+
+proc ::sheet::children {group name {argument *}} {
+    set found {}
+    foreach child [lindex $group 3] {
+        if {[lindex $child 0] eq $name && [string match $argument [lindex $child 1]]} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc ::sheet::attribute {group key} {
+    foreach {name value} [lindex $group 2] {
+        if {$name eq $key} {
+            return $value
+        }
+    }
+    return -code error "datasheet: [lindex $group 0] ([lindex $group 1]) has no $key"
+}
+
+proc ::sheet::numbers {text} {
+    set values {}
+    foreach value [split [string map {\" " " , " "} $text] " "] {
+        if {$value eq ""} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            return -code error "datasheet: '$value' in a Liberty table is no number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# a Liberty cell as parsed groups, and values at a table's middle point
+proc liberty_cell {corner cell} {
+    set file [file join $::root lib irpulse_$corner.lib]
+    if {![file readable $file]} {
+        stop "datasheet: no $file"
+    }
+    set handle [open $file r]
+    set groups [::sheet::groups [read $handle]]
+    close $handle
+    set library [lindex [::sheet::children [list root {} {} $groups] library] 0]
+    set found [lindex [::sheet::children $library cell $cell] 0]
+    if {$found eq ""} {
+        stop "datasheet: $file has no $cell"
+    }
+    return $found
+}
+
+proc middle {table} {
+    set rows [llength [::sheet::numbers [::sheet::attribute $table index_1]]]
+    set values [::sheet::numbers [::sheet::attribute $table values]]
+    if {[catch {::sheet::attribute $table index_2} columns]} {
+        return [lindex $values [expr {$rows / 2}]]
+    }
+    set columns [llength [::sheet::numbers $columns]]
+    return [lindex $values [expr {($rows / 2) * $columns + $columns / 2}]]
+}
+
+proc timing {pin type} {
+    foreach group [::sheet::children $pin timing] {
+        if {[::sheet::attribute $group timing_type] eq $type} {
+            return $group
+        }
+    }
+    stop "datasheet: pin [lindex $pin 1] has no $type"
+}
+
+proc ps {ns} {
+    return [format %.1f [expr {$ns * 1000}]]
+}
+
+proc tgpl_section {} {
+    set cell TGPL_X1
+    set record [::irloop::record::read $cell]
+    set chosen [dict get $record devices]
+    rename ::puts ::puts_quiet
+    proc ::puts {args} {}
+    set failed [catch {irloop::effort $cell -load [dict get $record start load] \
+        -corner [dict get $record start corner]} start]
+    rename ::puts {}
+    rename ::puts_quiet ::puts
+    if {$failed} {
+        stop "datasheet: $start"
+    }
+    set files [lmap corner $::corners {file join lib irpulse_$corner.lib}]
+    set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
+    set run "``make char`` ($stamp), ``char/char.tcl`` on the netlists of ``signoff extract``, read from [join [lmap file $files {string cat ``$file``}] { and }]"
+
+    set text "TGPL_X1\n-------\n\n"
+    append text "The transmission-gate pulsed latch of the paper's Fig. 2, capturing D at the rising CK.\n"
+    append text "Its own pulse generator (three delay inverters with 0.24 um channels and a NAND) opens\n"
+    append text "the transmission gate M3 and M4 after each rising edge, and the gated keeper M7 to M12\n"
+    append text "holds the storage node X while the pulse is closed. Its widths are the logical-effort\n"
+    append text "start of ``irloop::effort`` for [dict get $record start load] minimum inverters\n"
+    append text "([dict get $record start cinv_fF] fF each at [dict get $record start corner]).\n\n"
+
+    append text ".. list-table::\n   :header-rows: 1\n\n"
+    append text "   * - device\n     - net (drain, gate, source)\n     - start (um x fingers)\n     - drawn (um x fingers)\n"
+    foreach {name kind drain gate source bulk} $::irloop::topology::tgpl::table {
+        set show {}
+        foreach sizes [list $start $chosen] {
+            set size [dict get $sizes $name]
+            set word "[dict get $size w] x [dict get $size nf]"
+            if {[dict exists $size l]} {
+                append word ", l [dict get $size l]"
+            }
+            lappend show $word
+        }
+        append text "   * - $name ($kind)\n     - $drain, $gate, $source\n     - [lindex $show 0]\n     - [lindex $show 1]\n"
+    }
+
+    append text "\nThe figures below come from $run. Table values are taken at the middle\n"
+    append text "point of each table (0.12 ns on both slews, 8 fF on Q).\n\n"
+    append text ".. list-table::\n   :header-rows: 1\n\n"
+    append text "   * - figure\n"
+    foreach corner $::corners {
+        append text "     - $corner\n"
+    }
+    set rows {}
+    foreach corner $::corners {
+        set group [liberty_cell $corner $cell]
+        set d [lindex [::sheet::children $group pin D] 0]
+        set ck [lindex [::sheet::children $group pin CK] 0]
+        set q [lindex [::sheet::children $group pin Q] 0]
+        set arc [timing $q rising_edge]
+        set setup [timing $d setup_rising]
+        set hold [timing $d hold_rising]
+        set pulse [timing $ck min_pulse_width]
+        foreach {label value} [list \
+            "CK to Q, Q rising (ps)" [ps [middle [lindex [::sheet::children $arc cell_rise] 0]]] \
+            "CK to Q, Q falling (ps)" [ps [middle [lindex [::sheet::children $arc cell_fall] 0]]] \
+            "setup, D rising (ps)" [ps [middle [lindex [::sheet::children $setup rise_constraint] 0]]] \
+            "setup, D falling (ps)" [ps [middle [lindex [::sheet::children $setup fall_constraint] 0]]] \
+            "hold, D rising (ps)" [ps [middle [lindex [::sheet::children $hold rise_constraint] 0]]] \
+            "hold, D falling (ps)" [ps [middle [lindex [::sheet::children $hold fall_constraint] 0]]] \
+            "least CK high pulse (ps)" [ps [middle [lindex [::sheet::children $pulse rise_constraint] 0]]] \
+            "least CK low pulse (ps)" [ps [middle [lindex [::sheet::children $pulse fall_constraint] 0]]] \
+            "max_capacitance on Q (fF)" [format %.1f [expr {[::sheet::attribute $q max_capacitance] * 1000}]] \
+            "D capacitance (fF)" [format %.3f [expr {[::sheet::attribute $d capacitance] * 1000}]] \
+            "CK capacitance (fF)" [format %.3f [expr {[::sheet::attribute $ck capacitance] * 1000}]] \
+            "leakage, mean of eight states (pW)" [format %.1f [::sheet::attribute $group cell_leakage_power]] \
+            "area (um2)" [::sheet::attribute $group area]] {
+            dict lappend rows $label $value
+        }
+    }
+    dict for {label values} $rows {
+        append text "   * - $label\n"
+        foreach value $values {
+            append text "     - $value\n"
+        }
+    }
+    append text "\nThe setup is the Liberty's: the least time from D to the rising CK at which CK to Q\n"
+    append text "stays within 5 % of its value with D settled 1 ns early, with ``max_capacitance`` on Q.\n"
+    append text "It is negative because D may arrive while the pulse is open. The hold is taken with\n"
+    append text "the lightest load of the delay tables on Q. The comparison with the kit's latch and\n"
+    append text "flip-flop on one bench comes with the independent benches.\n\n"
+    return $text
+}
+
 set text ".. generated by doc/datasheet.tcl from $source; do not edit\n\n"
 append text "irpulse datasheet\n=================\n\n"
 append text "The cells sit on the 12-track ``ir12t`` row (0.48 um sites, 5.04 um high) and run from\n"
@@ -95,6 +324,8 @@ foreach row {delay_rise delay_fall} {
 append text "\nThe taller row, and the 0.31 um that P+ Activ keeps from each side edge, make INV_X2\n"
 append text "[format %.2f [expr {$ours / $kit}]] times the area of the kit cell, which is four sites wide to its five.\n"
 append text "Its delays lie within [format %.2g $spread] ps of the kit cell's at both corners.\n\n"
+
+append text [tgpl_section]
 
 append text "TAP\n---\n\n"
 append text "A two-site well tap ($tap um2) that ties the NWell to VDD and the substrate to VSS.\n"

@@ -2,8 +2,10 @@ Design review
 =============
 
 The findings below come from the review of the plan, made before any design work,
-from a second set of cases read against the plan and the specification later, and
-from a routed probe of the row template and a random draw of inverter sizes.
+from a second set of cases read against the plan and the specification later, from
+the review of the changed measurement section, from the runs that drew and
+characterised TGPL_X1, and from a routed probe of the row template and a random draw
+of inverter sizes.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -63,7 +65,8 @@ First review
      - serious
      - D and CK are driven through fixed drivers whose energy is counted; W1 is fixed by
        the drive name.
-     - Not built: the loop and the ``energy`` bench with its hand check.
+     - ``irloop::effort`` sets W1 from the drive name (tests effort-x1 and effort-x4).
+       Not built: the loop and the ``energy`` bench with its hand check.
    * - R7
      - A keeper on the wrong pulse leaves Q dynamic, and a logic check with steps of a
        few ns still passes.
@@ -96,8 +99,10 @@ First review
      - serious
      - 5 by 5 delay grids and 3 by 3 constraint grids with warm-started bisections; CI
        prints each stage's time beside its budget.
-     - ``.ci/run`` stage times. The 5 by 5 grids are built; the constraint grids come
-       with the latches.
+     - ``.ci/run`` stage times. The 5 by 5 delay grids and the 3 by 3 constraint grids
+       of TGPL_X1 are built, each search six bisection steps from its neighbour's
+       result (eight from a cold start), with tests on recorded pass and fail
+       functions in tests/sequential.test.
    * - R12
      - One candidate costs 210 to 480 s, and a CSP3L run inside a whole bank 6 to 9 h.
      - minor
@@ -108,7 +113,8 @@ First review
      - minor
      - Pins on tracks 2 to 10 only.
      - ``tech/pincheck.tcl`` with its tests (tracks 1, 2, 10 and 11, pads 5 nm short,
-       garbled LEF); test pins-library on the committed LEF.
+       garbled LEF, an obstruction block); test pins-library on the committed LEF,
+       which now holds TGPL_X1.
    * - R14
      - Shrinking the phase generator always lowers the metric, so the pulse widens until
        QD falls inside the CPR window.
@@ -155,7 +161,10 @@ Second review
      - For the ``ff`` cells the Liberty setup is the least CK-D at which CK-Q from the
        clock edge stays within 5 % of its table value. The D-Q based setup stays a
        datasheet figure.
-     - Not built: sequential characterisation of TGPL_X1 and CP3L_X1.
+     - ``char/sequential.tcl`` searches the Liberty setup of TGPL_X1 by this rule with
+       ``max_capacitance`` on Q, and the ``arcs`` items of ``signoff run`` find the
+       cell working at each setup and disturbed 30 % short of it at both corners.
+       Not built: CP3L_X1.
    * - C2
      - CSP3L is characterised on ideal pulses and PGEN_X2 on equal loads, so a bank whose
        pulses are narrower than CSP3L needs, or whose routed CPR and CPFN differ, passes
@@ -172,7 +181,115 @@ Second review
      - serious
      - Each latch carries a ``max_capacitance``; its Liberty setup is measured at that
        load and requires Q to reach and keep the new value after the pulse ends.
-     - Not built: CP3L_X1 and CSP3L_X1.
+     - TGPL_X1 carries 60 fF, the last load of its delay tables, and its setup trials
+       require Q to end within 10 % of the new rail (tests setup-short and setup-sag).
+       Not built: CP3L_X1 and CSP3L_X1.
+
+Review of the changed measurement section
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - A hold measured at ``max_capacitance`` is the best case, about 21 to 27 ps short
+       for a lightly loaded latch.
+     - serious
+     - Hold at the lightest load of the delay tables; setup stays at
+       ``max_capacitance``.
+     - ``char/sequential.tcl`` searches the hold of TGPL_X1 with 0.5 fF on Q, and the
+       ``arcs`` hold items of ``signoff run`` pass at both corners. Not built: the
+       loop's measurement and the ``hold`` bench.
+   * - M2
+     - CSP3L tables built on the skewed pulses of PGEN_X2 leave the 5 % band when
+       ``signoff`` drives the pair together.
+     - serious
+     - CSP3L is characterised as ``signoff`` drives it; the real pulse is held by
+       ``min_pulse_width``, ``pgen_pulse`` and ``bank_capture``.
+     - Not built: PGEN_X2, CSP3L_X1 and ``regbank8``.
+   * - M3
+     - A negative setup may not be disturbed 30 % short of it, where a pulsed latch
+       still captures.
+     - serious
+     - The reading of ``signoff`` is tried on TGPL_X1 first; where it contradicts the
+       transistors, a ``tool:`` row and two pushout rows stand in.
+     - Tried on TGPL_X1 (``signoff run``, 2026-12-19): a setup of -188.9 ps (typ, D
+       rising, CK 120 ps, D 10 ps) was run at -179.5 ps, where the cell works, and at
+       -245.6 ps, where it is disturbed, so ``signoff`` moves D later by 30 % of the
+       setup's size, as the latch needs. No ``tool:`` row was needed, and the
+       pushout rows were not written.
+   * - M4
+     - A hold bound of 1.5 times the start's hold rejects the start itself when that
+       hold is negative.
+     - serious
+     - The bound is the start's hold plus a quarter of the start's pulse width.
+     - Not built: the optimiser and its tests on recorded candidates.
+   * - M5
+     - Without M25 and M26 the net energy rise of about 0.3 % may sit under a 0.5 %
+       one-sided row.
+     - serious
+     - The margin is set from the measured clean scatter, never wider than 0.5 %; a
+       miss is listed.
+     - Not built: CP3L_X1 and the fault "no delay stage".
+
+Findings while drawing TGPL_X1
+------------------------------
+
+These were found by the project's own runs and by ``signoff run`` while TGPL_X1 was
+drawn and characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The first hold trials started from the value that the edge captured again, so
+       D's change only had to leave Q alone. The Liberty gave 264 ps (typ, D falling,
+       CK 120 ps, D 10 ps), and ``signoff`` found the cell failing at 277 ps. In that
+       trial the cell captures a 1 over a 0 and fails for any change of D before
+       about 320 ps.
+     - serious
+     - A hold trial stores the other value first; the edge captures D's first value,
+       and Q must settle within 10 % of its rail and then move by no more than 10 %
+       of the supply. The search range is 2 ns, because a 1 ns D slew at the slow
+       corner puts the hold past 1 ns.
+     - tests/sequential.test (hold-inside, hold-past, hold-kept-one, hold-never);
+       the ``arcs`` hold items of ``signoff run`` at both corners.
+   * - T2
+     - Delay inverters with 0.30 um channels gave a window of about 175 ps on the
+       schematic but 350 ps at typ and 590 ps at slow once extracted, because each
+       inner node of the chain carries about 2 fF of wiring. At 0.20 um the extracted
+       cell missed data arriving 105 ps after the edge at typ.
+     - minor
+     - The window is chosen on the extracted cell: 0.24 um channels give about
+       285 ps at typ and 480 ps at slow.
+     - The ``arcs`` pulse-width and setup items of ``signoff run``; the hold of the
+       Liberty follows the window.
+   * - T3
+     - The pSD that Magic derives reaches 0.15 um past a pmos gate's poly, so pmos
+       strips drawn 0.46 um from the top edge left pSD 0.1 um from that of a row
+       flipped about the VDD rail (62 pSD.b markers in the ``abutment`` check).
+     - serious
+     - pmos gate poly ends 0.32 um below the top edge (``pmos_poly_top`` of
+       ``irloop/channel.tcl``).
+     - ``abutment`` check of ``signoff run``; TGPL_X1 in tests/rows.test.
+   * - T4
+     - With a 1 ns CK slew the NAND of the pulse generator opens for about 88 ps, and
+       TGPL_X1 no longer captures a 0 on its schematic at typ (it still did at 0.6 ns).
+     - minor
+     - The CK tables of TGPL end at 0.35 ns, and CK carries ``max_transition : 0.35``.
+     - The ``liberty`` and ``arcs`` items of ``signoff run``.
 
 Routed probe and random draw
 ----------------------------

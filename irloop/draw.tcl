@@ -88,9 +88,12 @@ proc ::irloop::draw::bounds {rects} {
 # returns where its contacts, gates and diffusion lie; every position is
 # read from the device, because under 0.30 um the generator draws a
 # dogbone with its contacts 0.57 um apart instead of 0.51
-proc ::irloop::draw::mos {kind name xc yc w nf} {
+proc ::irloop::draw::mos {kind name xc yc w nf {l ""}} {
+    if {$l eq ""} {
+        set l $::template::device_length
+    }
     box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $::template::device_length \
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l \
         nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
     set paint [paint_of [instance list celldef $name]]
 
@@ -108,7 +111,7 @@ proc ::irloop::draw::mos {kind name xc yc w nf} {
     }
     foreach channel $channels {
         lassign $channel x1 y1 x2 y2
-        if {abs(($y2 - $y1) - $w) > 1e-6 || abs(($x2 - $x1) - $::template::device_length) > 1e-6} {
+        if {abs(($y2 - $y1) - $w) > 1e-6 || abs(($x2 - $x1) - $l) > 1e-6} {
             ::irloop::fail "the generator drew $kind $name [um [expr {$y2 - $y1}]] um wide\
                 and [um [expr {$x2 - $x1}]] um long for w $w"
         }
@@ -136,6 +139,12 @@ proc ::irloop::draw::mos {kind name xc yc w nf} {
     set dy [expr {$by1 - $py1}]
 
     set geometry [dict create name $name kind $kind]
+    dict set geometry metal1 [lmap rect [expr {[dict exists $paint metal1] ? [dict get $paint metal1] : {}}] {
+        list [um [expr {[lindex $rect 0] + $dx}]] [um [expr {[lindex $rect 1] + $dy}]] \
+            [um [expr {[lindex $rect 2] + $dx}]] [um [expr {[lindex $rect 3] + $dy}]]
+    }]
+    dict set geometry outline [list [um [expr {$px1 + $dx}]] [um [expr {$py1 + $dy}]] \
+        [um [expr {$px2 + $dx}]] [um [expr {$py2 + $dy}]]]
     dict set geometry contacts [lmap rect $contacts {um [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0 + $dx}]}]
     dict set geometry gates [lmap rect $channels {um [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0 + $dx}]}]
     lassign [bounds $contacts] - sy1 - sy2
@@ -163,12 +172,20 @@ proc ::irloop::draw::shift {geometry dx dy} {
     foreach key {strip diffusion bottom top poly} {
         dict set geometry $key [lmap y [dict get $geometry $key] {um [expr {$y + $dy}]}]
     }
+    foreach key {metal1} {
+        dict set geometry $key [lmap rect [dict get $geometry $key] {
+            lassign $rect x1 y1 x2 y2
+            list [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $dy}]]
+        }]
+    }
+    lassign [dict get $geometry outline] x1 y1 x2 y2
+    dict set geometry outline [list [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $dy}]]]
     return $geometry
 }
 
 # flattens the scratch cell into CELL and gives it ports and the row
 # properties; ports is an ordered dict NAME {direction use layer x y}
-proc ::irloop::draw::finish {cell sites ports psd {class CORE}} {
+proc ::irloop::draw::finish {cell sites ports psd {class CORE} {labels {}}} {
     variable scratch
     variable devices
     set width [::template::width $sites]
@@ -179,6 +196,8 @@ proc ::irloop::draw::finish {cell sites ports psd {class CORE}} {
     select top cell
     flatten -nolabels $cell
     load $cell
+    # the scratch cell goes first, so no device is deleted while in use
+    cellname delete $scratch
     foreach other [cellname list allcells] {
         if {$other ne $cell && $other ne "(UNNAMED)"} {
             cellname delete $other
@@ -193,6 +212,13 @@ proc ::irloop::draw::finish {cell sites ports psd {class CORE}} {
         port make [incr index]
         port class $direction
         port use $use
+    }
+
+    # inner nets that benches probe: labels without ports
+    dict for {name info} $labels {
+        lassign $info layer x y
+        box values [um $x] [um $y] [um $x] [um $y]
+        label $name c $layer
     }
 
     property FIXED_BBOX "0 0 [um $width] [um $height]"

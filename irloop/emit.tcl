@@ -26,6 +26,12 @@ proc ::irloop::emit {cell args} {
         ::irloop::fail "sizes record of $cell names topology [dict get $record topology]"
     }
     set sizes [dict get $record devices]
+    if {[dict exists $record start load]} {
+        set load [dict get $record start load]
+        if {![string is double -strict $load] || $load <= 0} {
+            ::irloop::fail "sizes record of $cell starts from a load of '$load' minimum inverters"
+        }
+    }
     ${space}::check $cell $sizes
     set source [file join cells $cell $cell.sizes.tcl]
 

@@ -19,11 +19,13 @@ proc ::irloop::netlist::cdl {cell space sizes source} {
     lappend lines ".SUBCKT $cell [dict keys $ports]"
     lappend lines "*.PININFO [join $pininfo]"
     foreach device [${space}::devices $sizes] {
-        lassign $device name model drain gate source_net bulk w nf
+        lassign $device name model drain gate source_net bulk w nf l
+        if {$l eq ""} {
+            set l $::template::device_length
+        }
         set total [expr {$w * $nf}]
         lappend lines [format "%s %s %s %s %s %s m=1 w=%s l=%s ng=%d" \
-            $name $drain $gate $source_net $bulk $model [um $total] \
-            [um $::template::device_length] $nf]
+            $name $drain $gate $source_net $bulk $model [um $total] [um $l] $nf]
     }
     lappend lines ".ENDS"
     return "[join $lines \n]\n"

@@ -47,10 +47,27 @@ proc ::irloop::record::read {cell {file ""}} {
     return $body
 }
 
-# a device is {w W nf N}: w per finger in um
+# a device is {w W nf N ?l L?}: w per finger and l in um
 proc ::irloop::record::check_device {cell device size} {
     if {[catch {dict size $size}] || ![dict exists $size w] || ![dict exists $size nf]} {
         ::irloop::fail "device $device of $cell needs w and nf"
+    }
+    foreach key [dict keys $size] {
+        if {$key ni {w nf l}} {
+            ::irloop::fail "device $device of $cell has an unknown key '$key'"
+        }
+    }
+    if {[dict exists $size l]} {
+        set l [dict get $size l]
+        if {![string is double -strict $l]} {
+            ::irloop::fail "device $device of $cell has length '$l', not a number"
+        }
+        if {$l < $::template::device_length - 1e-9} {
+            ::irloop::fail "device $device of $cell is $l um long, under the kit's $::template::device_length um"
+        }
+        if {abs($l * 100 - round($l * 100)) > 1e-6} {
+            ::irloop::fail "device $device of $cell is $l um long, off the 0.01 um grid"
+        }
     }
     set w [dict get $size w]
     set nf [dict get $size nf]

@@ -42,6 +42,7 @@ proc ::pincheck::parse {text} {
     set macro {}
     set pin {}
     set inport 0
+    set inobs 0
     set layer {}
     foreach statement [statements $text] {
         set key [lindex $statement 0]
@@ -62,6 +63,12 @@ proc ::pincheck::parse {text} {
                 }
                 set pin [lindex $statement 1]
                 dict set macros $macro pins $pin {use SIGNAL rects {}}
+            }
+            OBS {
+                if {$macro eq "" || $pin ne ""} {
+                    return -code error "pincheck: OBS outside a MACRO or inside a PIN"
+                }
+                set inobs 1
             }
             PORT {
                 if {$pin eq ""} {
@@ -126,9 +133,11 @@ proc ::pincheck::parse {text} {
                 set name [lindex $statement 1]
                 if {$inport && $name eq ""} {
                     set inport 0
+                } elseif {$inobs && $name eq ""} {
+                    set inobs 0
                 } elseif {$pin ne "" && $name eq $pin} {
                     set pin {}
-                } elseif {$macro ne "" && $name eq $macro && $pin eq ""} {
+                } elseif {$macro ne "" && $name eq $macro && $pin eq "" && !$inobs} {
                     set macro {}
                 } elseif {$name eq "LIBRARY" && $macro eq ""} {
                     return $macros

@@ -4,6 +4,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
+lappend auto_path [file join $root irloop]
+package require irloop
 
 # runs irloop's command line with SCRIPT; returns {exit stderr}
 proc irloop {script args} {
@@ -133,5 +135,45 @@ test emit-tap {TAP emits as a well tap} -body {
     irloop "irloop::emit TAP -into $out"
     regexp {MACRO TAP\s+CLASS CORE WELLTAP ;} [slurp $out/lef/irpulse.lef]
 } -result 1
+
+set latch [makeDirectory latch]
+
+test emit-tgpl {TGPL_X1 emits the committed views, with its probed nets labelled} -body {
+    set result [irloop "irloop::emit TGPL_X1 -into $latch"]
+    set mag [slurp $latch/cells/TGPL_X1/TGPL_X1.mag]
+    set labels [lsort [lmap {- name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $mag] {set name}]]
+    list {*}$result [expr {$mag eq [slurp $root/cells/TGPL_X1/TGPL_X1.mag]}] \
+        [expr {[slurp $latch/cells/TGPL_X1/TGPL_X1.cdl] eq [slurp $root/cells/TGPL_X1/TGPL_X1.cdl]}] $labels
+} -result {0 {} 1 1 {CK CP CPN D Q VDD VSS X}}
+
+# a record spoiled in a copy of the project
+proc spoiled {cell text} {
+    set copy [copy_project]
+    set handle [open $copy/cells/$cell/$cell.sizes.tcl w]
+    puts $handle $text
+    close $handle
+    set out [makeDirectory spoiled]
+    file delete -force $out
+    file mkdir $out
+    list {*}[irloop "irloop::emit $cell -into $out" -home $copy] [snapshot $out]
+}
+
+set tgpl_devices [dict get [::irloop::record::read TGPL_X1 $root/cells/TGPL_X1/TGPL_X1.sizes.tcl] devices]
+
+test emit-tgpl-narrow {a latch device under the kit's least width stops} -body {
+    spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\ndevices {[dict replace $tgpl_devices M6 {w 0.10 nf 1}]}"
+} -result {1 {irloop: device M6 of TGPL_X1 is 0.10 um wide, under the kit's 0.15 um} {}}
+
+test emit-tgpl-topology {a record naming a topology that does not exist stops} -body {
+    spoiled TGPL_X1 "cell TGPL_X1\ntopology tgplx\ndevices {$tgpl_devices}"
+} -result {1 {irloop: sizes record of TGPL_X1 names topology tgplx} {}}
+
+test emit-tgpl-load {a record started from no load stops} -body {
+    spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\nstart {load 0 corner typ}\ndevices {$tgpl_devices}"
+} -result {1 {irloop: sizes record of TGPL_X1 starts from a load of '0' minimum inverters} {}}
+
+test emit-tgpl-missing {a record without one of the devices stops} -body {
+    spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\ndevices {[dict remove $tgpl_devices M12]}"
+} -result {1 {irloop: sizes of TGPL_X1 have no M12} {}}
 
 cleanupTests

@@ -124,6 +124,10 @@ test pins-poly {a pin without Metal1 fails} -body {
     list [verdict poly] [detail poly]
 } -result {fail {claims no access point, no Metal1 (only GatPoly)}}
 
+test pins-obs {an obstruction block is read past, and the pin still judged} -body {
+    verdict obs
+} -result pass
+
 test pins-power {supply pins are not judged} -body {
     lmap verdict [::pincheck::check [file join $cases track2.lef]] {lindex $verdict 1}
 } -result A
@@ -145,6 +149,7 @@ foreach {name message} {
     no_size        {*has no SIZE}
     origin         {*ORIGIN of CASE_X1*}
     polygon        {*POLYGON of CASE_X1/A is not read*}
+    obs_open       {*unexpected END CASE_X1*}
 } {
     test pins-$name "a garbled LEF ($name) stops the check" -body {
         ::pincheck::check [file join $cases $name.lef]

@@ -75,7 +75,7 @@ foreach part {irloop tech cells loop.tcl} {
 }
 set script [file join $work emit.tcl]
 set handle [open $script w]
-puts $handle "foreach cell {TAP FILL_X1 FILL_X2} {irloop::emit \$cell -into [file join $work base]}"
+puts $handle "foreach cell {TAP FILL_X1 FILL_X2 TGPL_X1} {irloop::emit \$cell -into [file join $work base]}"
 foreach {name sizes} [concat $variants $refused] {
     lassign $sizes wn nn wp np
     puts $handle [list set record "cell INV_X2\ntopology inv\ndevices {MN {w $wn nf $nn} MP {w $wp nf $np}}\n"]
@@ -87,8 +87,11 @@ close $handle
 set status [catch {exec env IRLOOP_SCRIPT=$script magic -dnull -noconsole \
     -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc [file join $project loop.tcl] 2>@1} output]
 
-test rows-emit {TAP, the fillers and every variant are emitted} -body {
+test rows-emit {TAP, the fillers, TGPL_X1 and every variant are emitted} -body {
     set missing {}
+    if {![file exists [file join $work base gds TGPL_X1.gds]]} {
+        lappend missing TGPL_X1
+    }
     foreach {name sizes} $variants {
         if {![file exists [file join $work $name gds INV_X2.gds]]} {
             lappend missing $name
@@ -115,13 +118,14 @@ set words [list [file join $work base gds TAP.gds] [file join $work base gds FIL
 foreach {name sizes} $variants {
     lappend words INV_$name=[file join $work $name gds INV_X2.gds]
 }
+lappend words TGPL_X1=[file join $work base gds TGPL_X1.gds]
 
 test rows-build {the rows are built} -body {
     exec $::env(PYTHON_EXE) [file join $root tests rows.py] $gds {*}$words
     file exists $gds
 } -result 1
 
-test rows-clean {every variant is clean at both row ends, abutted and under a flipped row} -body {
+test rows-clean {every variant and TGPL_X1 are clean at both row ends, abutted and under a flipped row} -body {
     deck $gds ROWS [file join $work deck]
 } -result {}
 

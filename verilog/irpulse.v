@@ -32,3 +32,18 @@ module TAP ();
 endmodule
 `endcelldefine
 
+`celldefine
+module TGPL_X1 (D, CK, Q);
+  input D;
+  input CK;
+  output Q;
+  reg IQ;
+  always @(posedge CK) IQ <= D;
+  assign Q = IQ;
+  specify
+    (posedge CK => (Q : D)) = (0.35182, 0.381806);
+    $setuphold(posedge CK, D, -0.0852344, 0.3775);
+  endspecify
+endmodule
+`endcelldefine
+

@@ -1,4 +1,4 @@
-set core_sites 84
+set core_sites 102
 set core_rows 6
 set margin_sites 2
 set margin_rows 1
@@ -8,8 +8,11 @@ set strap_width 1.64
 set strap_pitch 20.0
 set strap_offset 5.0
 
-# an inverter at each end of a row, with no neighbour beyond its side edge
+# an inverter and a latch at each end of a row, with no neighbour beyond
+# its side edge
 set fixed {
     u0_0 0 0
-    u5_9 3 79
+    u5_9 3 97
+    l0_0 1 0
+    l5_1 4 80
 }

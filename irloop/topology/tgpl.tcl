@@ -1,0 +1,181 @@
+# transmission-gate pulsed latch with its own pulse generator, after the
+# paper's Fig. 2, capturing at the rising CK
+
+namespace eval ::irloop::topology::tgpl {
+    # name kind drain gate source bulk
+    variable table {
+        M1  pmos DN  D   VDD VDD
+        M2  nmos DN  D   VSS VSS
+        M3  nmos DN  CP  X   VSS
+        M4  pmos DN  CPN X   VDD
+        M5  pmos Q   X   VDD VDD
+        M6  nmos Q   X   VSS VSS
+        M7  pmos K1  XB  VDD VDD
+        M8  pmos X   CP  K1  VDD
+        M9  nmos X   CPN K2  VSS
+        M10 nmos K2  XB  VSS VSS
+        M11 pmos XB  X   VDD VDD
+        M12 nmos XB  X   VSS VSS
+        M13 pmos C1  CK  VDD VDD
+        M14 nmos C1  CK  VSS VSS
+        M15 pmos C2  C1  VDD VDD
+        M16 nmos C2  C1  VSS VSS
+        M17 pmos CKD C2  VDD VDD
+        M18 nmos CKD C2  VSS VSS
+        M19 pmos CPN CK  VDD VDD
+        M20 pmos CPN CKD VDD VDD
+        M21 nmos CPN CK  N1  VSS
+        M22 nmos N1  CKD VSS VSS
+        M23 pmos CP  CPN VDD VDD
+        M24 nmos CP  CPN VSS VSS
+    }
+
+    # the delay inverters set the transparency window: with 0.24 um
+    # channels the extracted start opens for about 285 ps at typ_1p20V_25C
+    # and 480 ps at slow_1p08V_125C; at 0.20 um it misses data 105 ps after
+    # the edge at typ, and minimum channels leave X short of the keeper's trip
+    variable window_length 0.24
+
+    # widest finger that the row takes above and below the channel
+    variable finger_max {nmos 0.90 pmos 1.20}
+}
+
+proc ::irloop::topology::tgpl::ports {} {
+    return {D {input signal} CK {input clock} Q {output signal} VDD {inout power} VSS {inout ground}}
+}
+
+proc ::irloop::topology::tgpl::names {} {
+    variable table
+    set names {}
+    foreach {name kind drain gate source bulk} $table {
+        lappend names $name
+    }
+    return $names
+}
+
+proc ::irloop::topology::tgpl::devices {sizes} {
+    variable table
+    set devices {}
+    foreach {name kind drain gate source bulk} $table {
+        set size [dict get $sizes $name]
+        set l [expr {[dict exists $size l] ? [dict get $size l] : ""}]
+        lappend devices [list $name sg13_lv_$kind $drain $gate $source $bulk \
+            [dict get $size w] [dict get $size nf] $l]
+    }
+    return $devices
+}
+
+proc ::irloop::topology::tgpl::model {} {
+    return {kind ff clocked_on CK next_state D outputs {Q {function IQ}}}
+}
+
+# nets that benches probe, labelled in the top cell
+proc ::irloop::topology::tgpl::probes {} {
+    return {X CP CPN}
+}
+
+proc ::irloop::topology::tgpl::check {cell sizes} {
+    set names [names]
+    foreach device $names {
+        if {![dict exists $sizes $device]} {
+            ::irloop::fail "sizes of $cell have no $device"
+        }
+    }
+    foreach device [dict keys $sizes] {
+        if {$device ni $names} {
+            ::irloop::fail "sizes of $cell list $device, which TGPL does not have"
+        }
+    }
+}
+
+# the output stage and the pulse generator's delay inverters move; the
+# input stage, the transmission gate and the keeper stay
+proc ::irloop::topology::tgpl::free {} {
+    return {{M5 M6} {M13 M14 M15 M16 M17 M18}}
+}
+
+# logical-effort start from the paper's appendix, (A.1) to (A.3); widths in
+# units of the kit's least width, pmos twice the nmos, the load WL as an
+# equivalent width
+proc ::irloop::topology::tgpl::start {wl w1} {
+    variable window_length
+    set w2 [expr {sqrt($wl * $w1 / 5.0)}]
+    set stages [list \
+        [dict create stage "input inverter and transmission gate" devices {M1 M2 M3 M4} \
+            g [expr {5.0 / 3}] h [expr {(3 * $w2 + 4) / (3.0 * $w1)}] p [expr {25.0 / 9}] width $w1] \
+        [dict create stage "output inverter" devices {M5 M6} \
+            g 1.0 h [expr {$wl / (3.0 * $w2)}] p 1.0 width $w2]]
+
+    # units per device; the keeper is minimum, the transmission gate as W1
+    set units [dict create \
+        M1 [expr {2 * $w1}] M2 $w1 M3 $w1 M4 $w1 \
+        M5 [expr {2 * $w2}] M6 $w2 \
+        M7 1 M8 1 M9 1 M10 1 M11 1 M12 1 \
+        M13 2 M14 1 M15 2 M16 1 M17 2 M18 1 \
+        M19 [expr {2 * $w1}] M20 [expr {2 * $w1}] M21 [expr {2 * $w1}] M22 [expr {2 * $w1}] \
+        M23 [expr {2 * $w1}] M24 [expr {2 * $w1}]]
+    set lengths [dict create M13 $window_length M14 $window_length M15 $window_length \
+        M16 $window_length M17 $window_length M18 $window_length]
+    return [dict create stages $stages units $units lengths $lengths]
+}
+
+# device chains of each row, left to right; each link is a device and the
+# net of its first contact, and devices that meet on a shared net with
+# equal sizes share one diffusion
+proc ::irloop::topology::tgpl::rows {} {
+    return {
+        {
+            {{M6 Q}}
+            {{M2 VSS} {M3 DN} {M9 X} {M10 K2} {M12 VSS}}
+            {{M21 CPN} {M22 N1} {M24 VSS}}
+            {{M18 CKD} {M16 VSS}}
+            {{M14 C1}}
+        }
+        {
+            {{M5 Q}}
+            {{M11 XB} {M7 VDD} {M8 K1} {M4 X}}
+            {{M1 DN} {M19 VDD} {M20 CPN} {M23 VDD}}
+            {{M17 CKD} {M15 VDD}}
+            {{M13 C1}}
+        }
+    }
+}
+
+# gates that share a net stand one over the other: the clock pair of the
+# transmission gate and the keeper, and the NAND's CK
+proc ::irloop::topology::tgpl::align {} {
+    return {{M6 M5} {M3 M8} {M21 M19}}
+}
+
+proc ::irloop::topology::tgpl::draw {cell sizes} {
+    variable table
+    set terminals [dict create]
+    foreach {name kind drain gate source bulk} $table {
+        dict set terminals $name [list $kind $drain $gate $source]
+    }
+
+    ::irloop::draw::begin $cell
+    lassign [::irloop::channel::draw $cell $terminals $sizes [rows] [align] {D CK Q} {VDD VSS}] sites routes
+    set width [::template::width $sites]
+    ::irloop::draw::rails $sites
+    ::irloop::draw::nwell $sites
+
+    set top $::template::row_height
+    set ports [dict create]
+    foreach {pin direction use} {D input signal CK input clock Q output signal} {
+        set route [dict get $routes $pin]
+        dict set ports $pin [list $direction $use metal1 [dict get $route access] \
+            [::template::htrack [dict get $route track]]]
+    }
+    dict set ports VDD [list inout power metal1 [expr {$width / 2.0}] $top]
+    dict set ports VSS [list inout ground metal1 [expr {$width / 2.0}] 0]
+
+    set labels [dict create]
+    foreach net [probes] {
+        set route [dict get $routes $net]
+        dict set labels $net [list metal1 [expr {[dict get $route left] + $::irloop::channel::pad_x}] \
+            [::template::htrack [dict get $route track]]]
+    }
+    ::irloop::draw::finish $cell $sites $ports [::template::psd_band $width] CORE $labels
+    return $sites
+}

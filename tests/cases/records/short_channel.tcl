@@ -1,0 +1,3 @@
+cell INV_X2
+topology inv
+devices {MN {w 0.74 nf 2 l 0.12} MP {w 1.12 nf 2}}

@@ -39,8 +39,14 @@ status 1.
 
 | command | result |
 |---|---|
+| `irloop::effort NAME ?-load N? ?-corner C? ?-record?` | the logical-effort start of a latch for N minimum inverters (default 16 per drive), printed as g, h and p of each stage beside the widths; `-record` writes it as `cells/NAME/NAME.sizes.tcl` |
 | `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds` |
 | `irloop::emit NAME -into DIR` | the same views under DIR |
+
+The load is turned into an equivalent gate width with the input capacitance of the
+minimum inverter (0.15 um nmos, 0.30 um pmos), which `make cinv` measures at each
+corner with `benches/cin_inverter.sp` and records in `tech/cinv.tcl`. `make cinv`
+reads the extracted INV_X2 that drives the bench, so it runs after `make extract`.
 
 The views are written to a staging folder and moved into place only when all of
 them exist, so a failed emit leaves the previous views untouched. Emitting the same
@@ -71,6 +77,14 @@ row end. The pSD band runs from the well edge (2.52 um) to the VDD rail (4.80 um
 so two rows flipped about that rail never share pSD. FILL_X1, FILL_X2 and FILL_X4
 carry the rails, the NWell and the pSD band, and close every gap of a placed row.
 TAP is placed by OpenROAD's `tapcell` every 25 um along each row.
+
+Cells of many devices (the latches) are drawn by `irloop/channel.tcl`. The topology
+lists chains of devices for the nmos row and the pmos row, and devices of one size
+that meet on a shared net share one generated diffusion. Every other contact gets a
+Metal2 riser and every gate a poly riser into the channel between the rows, where
+each net runs on one Metal1 track. Tracks are chosen for the shortest risers, with
+risers that meet from both rows ordered so they never overlap. A cell whose nets do
+not fit the channel is refused with the nets that found no track.
 
 Device widths are kept on the 0.01 um grid, because the kit's generator grows each
 side of a channel by half the width on Magic's 5 nm grid. The drawing code reads
