@@ -290,6 +290,25 @@ drawn and characterised.
      - minor
      - The CK tables of TGPL end at 0.35 ns, and CK carries ``max_transition : 0.35``.
      - The ``liberty`` and ``arcs`` items of ``signoff run``.
+   * - T5
+     - A score, not a gate: 16 size vectors of TGPL_X1 drawn with seed 20261219 (the
+       output stage and the delay inverters each scaled by 0.5 to 3) were all
+       emitted, and 4 failed the kit's main deck with Gat.b. Each poly riser was
+       0.13 um wide, so under the pad of a long gate it left a notch of 0.12 um
+       between the gate's end and the pad.
+     - serious
+     - A riser is as wide as its gate.
+     - The variant of tests/rows.test with those widths (a three-finger output stage
+       and delay inverters 2.8 times the start); the same 16 vectors gave no marker
+       in the main deck or the full rule set after the fix.
+   * - T6
+     - The start of TGPL_X4 (input stage of four units, output stage in three and four
+       fingers) finds no channel track for CP, CPN, CK, CKD, C2 and C1, and is
+       refused.
+     - minor
+     - None yet: TGPL_X4 is second group. The refusal names the nets, so no cell is
+       drawn wrongly.
+     - Not built: TGPL_X4.
 
 Routed probe and random draw
 ----------------------------

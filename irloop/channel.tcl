@@ -251,7 +251,7 @@ proc ::irloop::channel::terminals {placed supplies} {
         lassign [dict get $group poly] poly_low poly_high
         foreach x [dict get $group gates] net [dict get $group gates_nets] {
             lappend terminals [dict create net $net x $x side $side layer poly \
-                y [expr {$side eq "bottom" ? $poly_high : $poly_low}]]
+                y [expr {$side eq "bottom" ? $poly_high : $poly_low}] length [dict get $group l]]
         }
     }
     return $terminals
@@ -639,7 +639,9 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
             }
             rect metal2 [expr {$x - $riser}] [expr {min($y0, $y1)}] [expr {$x + $riser}] [expr {max($y0, $y1)}]
         } else {
-            rect poly [expr {$x - 0.065}] [expr {min($y0, $y1)}] [expr {$x + 0.065}] [expr {max($y0, $y1)}]
+            # the riser is as wide as the gate, so a long gate leaves no notch
+            set half [expr {[dict get $terminal length] / 2.0}]
+            rect poly [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
             rect poly [expr {$x - $poly_pad}] [expr {$y1 - $poly_pad}] [expr {$x + $poly_pad}] [expr {$y1 + $poly_pad}]
             rect polycont [expr {$x - $cont}] [expr {$y1 - $cont}] [expr {$x + $cont}] [expr {$y1 + $cont}]
         }

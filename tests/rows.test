@@ -14,6 +14,17 @@ proc slurp {file} {
     return $text
 }
 
+# a sizes record as data, whole-line comments left out
+proc slurp_record {file} {
+    set body {}
+    foreach line [split [slurp $file] \n] {
+        if {![string match "#*" [string trimleft $line]]} {
+            append body $line \n
+        }
+    }
+    return $body
+}
+
 # markers of a KLayout report as a sorted list of {rule count}
 proc markers {report} {
     if {![file readable $report]} {
@@ -65,6 +76,15 @@ set refused {
     I {0.74 2 1.34 2}
 }
 
+# TGPL_X1 with a three-finger output stage and delay inverters 2.8 times
+# its start, from a random draw of its free widths; the poly risers of its
+# long gates once left a Gat.b notch under their pads
+set wide_latch {
+    M5 {w 0.88 nf 3} M6 {w 0.65 nf 2}
+    M13 {w 0.83 nf 1 l 0.24} M14 {w 0.42 nf 1 l 0.24} M15 {w 0.83 nf 1 l 0.24}
+    M16 {w 0.42 nf 1 l 0.24} M17 {w 0.83 nf 1 l 0.24} M18 {w 0.42 nf 1 l 0.24}
+}
+
 set work [makeDirectory rows]
 file delete -force $work
 file mkdir $work
@@ -83,14 +103,21 @@ foreach {name sizes} [concat $variants $refused] {
     puts $handle "puts -nonewline \$handle \$record\nclose \$handle"
     puts $handle "if {\[catch {irloop::emit INV_X2 -into [file join $work $name]} message\]} {puts \"refused $name \$message\"}"
 }
+set record [dict merge [dict get [slurp_record [file join $root cells TGPL_X1 TGPL_X1.sizes.tcl]] devices] $wide_latch]
+puts $handle [list set record "cell TGPL_X1\ntopology tgpl\ndevices {$record}\n"]
+puts $handle "set handle \[open [file join $project cells TGPL_X1 TGPL_X1.sizes.tcl] w\]"
+puts $handle "puts -nonewline \$handle \$record\nclose \$handle"
+puts $handle "irloop::emit TGPL_X1 -into [file join $work wide_latch]"
 close $handle
 set status [catch {exec env IRLOOP_SCRIPT=$script magic -dnull -noconsole \
     -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc [file join $project loop.tcl] 2>@1} output]
 
 test rows-emit {TAP, the fillers, TGPL_X1 and every variant are emitted} -body {
     set missing {}
-    if {![file exists [file join $work base gds TGPL_X1.gds]]} {
-        lappend missing TGPL_X1
+    foreach name {base wide_latch} {
+        if {![file exists [file join $work $name gds TGPL_X1.gds]]} {
+            lappend missing TGPL_X1/$name
+        }
     }
     foreach {name sizes} $variants {
         if {![file exists [file join $work $name gds INV_X2.gds]]} {
@@ -118,7 +145,8 @@ set words [list [file join $work base gds TAP.gds] [file join $work base gds FIL
 foreach {name sizes} $variants {
     lappend words INV_$name=[file join $work $name gds INV_X2.gds]
 }
-lappend words TGPL_X1=[file join $work base gds TGPL_X1.gds]
+lappend words TGPL_X1=[file join $work base gds TGPL_X1.gds] \
+    TGPL_WIDE=[file join $work wide_latch gds TGPL_X1.gds]
 
 test rows-build {the rows are built} -body {
     exec $::env(PYTHON_EXE) [file join $root tests rows.py] $gds {*}$words

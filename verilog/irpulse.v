@@ -41,8 +41,8 @@ module TGPL_X1 (D, CK, Q);
   always @(posedge CK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CK => (Q : D)) = (0.35182, 0.381806);
-    $setuphold(posedge CK, D, -0.0852344, 0.3775);
+    (posedge CK => (Q : D)) = (0.351482, 0.381887);
+    $setuphold(posedge CK, D, -0.0861719, 0.378359);
   endspecify
 endmodule
 `endcelldefine

@@ -333,16 +333,13 @@ rect 910 123 936 306
 rect 1120 138 1146 306
 rect 1222 138 1248 474
 rect 1324 450 1350 848
-rect 1528 812 1576 848
-rect 1652 812 1700 848
-rect 1878 812 1926 848
 rect 1307 436 1367 450
 rect 1307 404 1321 436
 rect 1353 404 1367 436
 rect 1307 390 1367 404
 rect 1324 138 1350 390
-rect 1539 282 1565 812
-rect 1663 450 1689 812
+rect 1528 282 1576 848
+rect 1652 450 1700 848
 rect 1646 436 1724 450
 rect 1646 404 1660 436
 rect 1710 404 1724 436
@@ -351,23 +348,20 @@ rect 1522 268 1588 282
 rect 1522 236 1536 268
 rect 1574 236 1588 268
 rect 1522 222 1588 236
-rect 1545 159 1571 222
-rect 1681 159 1707 390
-rect 1889 366 1915 812
-rect 1872 352 1962 366
-rect 1872 320 1886 352
-rect 1948 320 1962 352
-rect 1872 306 1962 320
-rect 1919 159 1945 306
 rect 910 57 936 93
-rect 1534 123 1582 159
+rect 1534 123 1582 222
 rect 1120 42 1146 78
 rect 1222 42 1248 78
 rect 1324 42 1350 78
 rect 1534 57 1582 93
-rect 1670 123 1718 159
+rect 1670 123 1718 390
+rect 1878 366 1926 848
+rect 1872 352 1962 366
+rect 1872 320 1886 352
+rect 1948 320 1962 352
+rect 1872 306 1962 320
 rect 1670 57 1718 93
-rect 1908 123 1956 159
+rect 1908 123 1956 306
 rect 1908 57 1956 93
 << polycont >>
 rect 451 656 483 688
