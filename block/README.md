@@ -2,8 +2,9 @@
 
 A block is a structural netlist of the row cells, placed and routed by OpenROAD on
 the `ir12t` row and streamed out to GDS by KLayout. The first block is `rowcells`:
-six chains of ten INV_X2 between ports, with an inverter at the left end of one row
-and at the right end of another. With its taps and fillers it holds every row cell
+six chains of ten INV_X2 between ports, two of them ending in a pair of TGPL_X1 on a
+common clock, with an inverter and a latch at the left end of one row and at the
+right end of another. With its taps and fillers it holds every row cell
 drawn so far, and it is the `[routed]` block of `signoff/irpulse.toml`. The register
 bank `regbank8` will use the same flow.
 
@@ -82,4 +83,4 @@ stand-in for `openroad` prints.
 
 | block | size | cells | run time on 2 cores |
 |---|---|---|---|
-| `rowcells` | 42.24 x 40.32 um, 6 rows of 84 sites | INV_X2 60, TAP 12, FILL_X4 31, FILL_X2 19, FILL_X1 18 | about 3 s |
+| `rowcells` | 50.88 x 40.32 um, 6 rows of 102 sites | INV_X2 60, TGPL_X1 4, TAP 12, FILL_X4 38, FILL_X2 20, FILL_X1 8 | 8 s (`.ci/run` on 2 cores) |
