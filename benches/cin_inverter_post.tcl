@@ -15,7 +15,7 @@ proc compare {} {
     if {![file readable $log]} {
         return -code error "cinv: $corner: no run log at $log"
     }
-    set bench [::cinv_record::figure [::cinv_record::read_text $log] "$corner, $log"]
+    set bench [::cinv_record::figure [::irloop::read_file $log] "$corner, $log"]
     set recorded [expr {[::cinv::get $corner] * 1e15}]
     puts [format "cin_recorded_ff = %.4g" $recorded]
     puts [format "cin_diff_pct = %.3f" [expr {($bench - $recorded) / $recorded * 100}]]

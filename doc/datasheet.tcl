@@ -203,15 +203,11 @@ proc tgpl_section {} {
     set cell TGPL_X1
     set record [::irloop::record::read $cell]
     set chosen [dict get $record devices]
-    rename ::puts ::puts_quiet
-    proc ::puts {args} {}
-    set failed [catch {irloop::effort $cell -load [dict get $record start load] \
-        -corner [dict get $record start corner]} start]
-    rename ::puts {}
-    rename ::puts_quiet ::puts
-    if {$failed} {
-        stop "datasheet: $start"
+    if {[catch {::irloop::effort::widths $cell [dict get $record start load] \
+            [dict get $record start corner]} result]} {
+        stop "datasheet: $result"
     }
+    set start [lindex $result 0]
     set files [lmap corner $::corners {file join lib irpulse_$corner.lib}]
     set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
     set run "``make char`` ($stamp), ``char/char.tcl`` on the netlists of ``signoff extract``, read from [join [lmap file $files {string cat ``$file``}] { and }]"

@@ -44,6 +44,29 @@ proc ::irloop::effort::sizes {cell space start} {
     return $sizes
 }
 
+# the start of CELL for LOAD minimum inverters at CORNER, quietly:
+# {sizes start farads wl}
+proc ::irloop::effort::widths {cell load corner} {
+    if {![string is double -strict $load] || $load <= 0} {
+        ::irloop::fail "effort: the load must be a count of minimum inverters above zero, not '$load'"
+    }
+    set space [::irloop::topology::for_cell $cell]
+    if {[info commands ${space}::start] eq ""} {
+        ::irloop::fail "topology [::irloop::topology::of $cell] has no logical-effort start"
+    }
+    if {[catch {::corners::get $corner} message]} {
+        ::irloop::fail "effort: $message"
+    }
+
+    set drive [drive $cell]
+    set farads [cinv $corner]
+    set unit [expr {$farads / $::irloop::effort::inverter_units}]
+    set wl [expr {$load * $farads / $unit}]
+    set start [${space}::start $wl $drive]
+    set sizes [sizes $cell $space $start]
+    return [list $sizes $start $farads $wl]
+}
+
 proc ::irloop::effort {cell args} {
     set drive [effort::drive $cell]
     set load [expr {16 * $drive}]
@@ -58,23 +81,7 @@ proc ::irloop::effort {cell args} {
             default { ::irloop::fail "effort: unknown option $option" }
         }
     }
-    if {![string is double -strict $load] || $load <= 0} {
-        ::irloop::fail "effort: the load must be a count of minimum inverters above zero, not '$load'"
-    }
-    set space [topology::for_cell $cell]
-    if {[info commands ${space}::start] eq ""} {
-        ::irloop::fail "topology [topology::of $cell] has no logical-effort start"
-    }
-    if {[catch {::corners::get $corner} message]} {
-        ::irloop::fail "effort: $message"
-    }
-
-    set farads [effort::cinv $corner]
-    set unit [expr {$farads / $effort::inverter_units}]
-    set wl [expr {$load * $farads / $unit}]
-    set start [${space}::start $wl $drive]
-    set sizes [effort::sizes $cell $space $start]
-
+    lassign [effort::widths $cell $load $corner] sizes start farads wl
     puts [format "irloop: %s for %g minimum inverters of %.3f fF at %s: CL %.2f fF, WL %.2f units of %.2f um" \
         $cell $load [expr {$farads * 1e15}] $corner [expr {$load * $farads * 1e15}] $wl $::template::device_wmin]
     puts [format "  %-38s %6s %6s %6s %6s %8s  %s" stage g h p f width devices]

@@ -6,32 +6,9 @@ namespace eval ::cinv_record {
     variable bench benches/cin_inverter.sp
     variable netlist build/extracted/INV_X2.spice
 }
-source [file join $::cinv_record::root tech corners.tcl]
+lappend auto_path [file join $::cinv_record::root irloop]
+package require irloop
 source [file join $::cinv_record::root char spice.tcl]
-
-proc ::cinv_record::kit {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        return -code error "cinv: PDK_ROOT is not set"
-    }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    if {![file isdirectory $kit]} {
-        return -code error "cinv: PDK_ROOT $::env(PDK_ROOT) holds no ihp-sg13g2 kit"
-    }
-    return $kit
-}
-
-proc ::cinv_record::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc ::cinv_record::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # the input capacitance in fF from a run's log; stops on anything but one
 # positive number
@@ -59,12 +36,12 @@ proc ::cinv_record::deck {corner} {
     variable bench
     variable netlist
     set row [::corners::get $corner]
-    set models [file join [kit] libs.tech ngspice models cornerMOSlv.lib]
+    set models [file join [::spice::kit] libs.tech ngspice models cornerMOSlv.lib]
     set driver [file join $root $netlist]
     if {![file readable $driver]} {
         return -code error "cinv: no extracted INV_X2 at $netlist (make extract writes it)"
     }
-    set lines [split [read_text [file join $root $bench]] \n]
+    set lines [split [::irloop::read_file [file join $root $bench]] \n]
     set header [list \
         ".lib $models [dict get $row lib]" \
         ".temp [dict get $row temp]" \
@@ -84,9 +61,8 @@ proc ::cinv_record::version {} {
 proc ::cinv_record::simulate {corner folder} {
     global env
     file mkdir $folder
-    write_text [file join $folder deck.sp] [deck $corner]
-    set spiceinit [read_text [file join [kit] libs.tech ngspice .spiceinit]]
-    write_text [file join $folder .spiceinit] "$spiceinit\nset num_threads=1\n"
+    ::irloop::write_file [file join $folder deck.sp] [deck $corner]
+    ::spice::spiceinit $folder
 
     set env(PDK) ihp-sg13g2
     set env(SPICE_USERINIT_DIR) $folder
@@ -97,7 +73,7 @@ proc ::cinv_record::simulate {corner folder} {
     cd $here
     set text ""
     if {[file exists $log]} {
-        set text [read_text $log]
+        set text [::irloop::read_file $log]
     }
     if {$status} {
         set problem [::spice::errors $text]
@@ -173,8 +149,7 @@ proc ::cinv_record::main {arguments} {
     }
     file delete -force $folder
 
-    write_text $out.new [generated $farads $run]
-    file rename -force $out.new $out
+    ::irloop::write_file $out [generated $farads $run]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -4,6 +4,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
+lappend auto_path [file join $root irloop]
+package require irloop
 set kit $::env(PDK_ROOT)
 set decks [file join $kit ihp-sg13g2 libs.tech klayout tech drc]
 
@@ -12,17 +14,6 @@ proc slurp {file} {
     set text [read $handle]
     close $handle
     return $text
-}
-
-# a sizes record as data, whole-line comments left out
-proc slurp_record {file} {
-    set body {}
-    foreach line [split [slurp $file] \n] {
-        if {![string match "#*" [string trimleft $line]]} {
-            append body $line \n
-        }
-    }
-    return $body
 }
 
 # markers of a KLayout report as a sorted list of {rule count}
@@ -103,7 +94,7 @@ foreach {name sizes} [concat $variants $refused] {
     puts $handle "puts -nonewline \$handle \$record\nclose \$handle"
     puts $handle "if {\[catch {irloop::emit INV_X2 -into [file join $work $name]} message\]} {puts \"refused $name \$message\"}"
 }
-set record [dict merge [dict get [slurp_record [file join $root cells TGPL_X1 TGPL_X1.sizes.tcl]] devices] $wide_latch]
+set record [dict merge [dict get [::irloop::record::read TGPL_X1] devices] $wide_latch]
 puts $handle [list set record "cell TGPL_X1\ntopology tgpl\ndevices {$record}\n"]
 puts $handle "set handle \[open [file join $project cells TGPL_X1 TGPL_X1.sizes.tcl] w\]"
 puts $handle "puts -nonewline \$handle \$record\nclose \$handle"
