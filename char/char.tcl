@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root irloop]
 package require irloop
-foreach part {spice grid combinational sequential liberty verilog} {
+foreach part {spice combinational sequential liberty verilog} {
     source [file join $here $part.tcl]
 }
 

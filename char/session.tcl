@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] irloop]
 package require irloop
-foreach part {spice grid combinational sequential} {
+foreach part {spice combinational sequential} {
     source [file join $here $part.tcl]
 }
 

@@ -113,12 +113,10 @@ proc ::spice::finished {pipe folder} {
     variable running
     variable done
     variable failures
-    read $pipe
-    if {![eof $pipe]} {
+    set status [::irloop::pipe_status $pipe]
+    if {$status < 0} {
         return
     }
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message]
     set log [file join $folder run.log]
     set text ""
     if {[file exists $log]} {
@@ -137,13 +135,7 @@ proc ::spice::finished {pipe folder} {
 
 # the first line of a log that makes its results worthless
 proc ::spice::errors {text} {
-    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|Too (few|many) parameters|failed!?\s*$}
-    foreach line [split $text \n] {
-        if {[regexp -- $pattern $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
+    return [::irloop::ngspice_problem $text]
 }
 
 # {key value ...} from the lines "RESULT key value" of a log; every key in

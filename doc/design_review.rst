@@ -36,16 +36,23 @@ First review
      - serious
      - Stored figures are measured again on the ``signoff extract`` netlist. The
        characteriser reads only that netlist.
-     - Characteriser: the ``arcs`` check of ``signoff run``. Stored figures come with
-       the loop's measurement code and the agreement rows of the benches (not built).
+     - Characteriser: the ``arcs`` check of ``signoff run``. ``irloop::emit`` measures
+       TGPL_X1 on the netlist that ``signoff extract`` writes and stores its md5 beside
+       the figures; test stored-netlist holds the committed figures to the netlist of
+       every build. Not built: the agreement rows of the benches.
    * - R3
      - Setup taken at the least D-Q sits on a flat curve, so two correct measurements
        differ by several ps.
      - serious
      - Setup is the least CK-D with D-Q within 10 % of its minimum, by bisection; CK-Q
        with D settled 1 ns early.
-     - Not built: the loop's measurement and the ``setup_sweep`` bench, with a unit
-       test on a recorded flat curve.
+     - ``irloop::measure`` searches this setup in 6 bisection steps within the scan
+       step that holds it. In the recorded typ run of TGPL_X1 the D-Q of a rising D
+       stays within 0.1 ps over 12.6 ps of CK-D (218.85 to 218.95 ps), and its setup is
+       -254.21 ps. Tests measure-dq-inside and measure-dq-outside (9.9 and 10.1 % over
+       the minimum), measure-least-earlier, -later and -tie on the recorded curve, and
+       second-setup and second-ckq in a plain deck. Not built: the ``setup_sweep``
+       bench.
    * - R4
      - A constant function on CPR is a tie to OpenSTA, so no path reaches a CSP3L D pin.
      - serious
@@ -66,7 +73,10 @@ First review
      - D and CK are driven through fixed drivers whose energy is counted; W1 is fixed by
        the drive name.
      - ``irloop::effort`` sets W1 from the drive name (tests effort-x1 and effort-x4).
-       Not built: the loop and the ``energy`` bench with its hand check.
+       ``irloop::measure`` drives D and CK through four-times-minimum inverters on
+       their own supply and takes off an unloaded copy of them; on a stand-in cell
+       with 10 fF on D it gives C V^2 per rising D within 3 % (tests hand-energy-100
+       and hand-energy-6). Not built: the loop and the ``energy`` bench.
    * - R7
      - A keeper on the wrong pulse leaves Q dynamic, and a logic check with steps of a
        few ns still passes.
@@ -164,7 +174,8 @@ Second review
      - ``char/sequential.tcl`` searches the Liberty setup of TGPL_X1 by this rule with
        ``max_capacitance`` on Q, and the ``arcs`` items of ``signoff run`` find the
        cell working at each setup and disturbed 30 % short of it at both corners.
-       Not built: CP3L_X1.
+       ``irloop::measure`` stores both setups of TGPL_X1 (tests measure-ckq-inside and
+       measure-ckq-outside at 4.9 and 5.1 %, second-liberty). Not built: CP3L_X1.
    * - C2
      - CSP3L is characterised on ideal pulses and PGEN_X2 on equal loads, so a bank whose
        pulses are narrower than CSP3L needs, or whose routed CPR and CPFN differ, passes
@@ -183,6 +194,8 @@ Second review
        load and requires Q to reach and keep the new value after the pulse ends.
      - TGPL_X1 carries 60 fF, the last load of its delay tables, and its setup trials
        require Q to end within 10 % of the new rail (tests setup-short and setup-sag).
+       The captures of ``irloop::measure`` apply the same rule and take the Liberty
+       setup at 60 fF (tests measure-captured-rise-outside, -fall-outside and -back).
        Not built: CP3L_X1 and CSP3L_X1.
 
 Review of the changed measurement section
@@ -204,8 +217,9 @@ Review of the changed measurement section
      - Hold at the lightest load of the delay tables; setup stays at
        ``max_capacitance``.
      - ``char/sequential.tcl`` searches the hold of TGPL_X1 with 0.5 fF on Q, and the
-       ``arcs`` hold items of ``signoff run`` pass at both corners. Not built: the
-       loop's measurement and the ``hold`` bench.
+       ``arcs`` hold items of ``signoff run`` pass at both corners. ``irloop::measure``
+       takes its hold at the same load (tests measure-hold-rise-inside and -outside at
+       9.9 and 10.1 % of the supply, second-hold). Not built: the ``hold`` bench.
    * - M2
      - CSP3L tables built on the skewed pulses of PGEN_X2 leave the 5 % band when
        ``signoff`` drives the pair together.
@@ -223,7 +237,7 @@ Review of the changed measurement section
        rising, CK 120 ps, D 10 ps) was run at -179.5 ps, where the cell works, and at
        -245.6 ps, where it is disturbed, so ``signoff`` moves D later by 30 % of the
        setup's size, as the latch needs. No ``tool:`` row was needed, and the
-       pushout rows were not written.
+       pushout rows were not written. The loop's Liberty setup uses the rule of C1.
    * - M4
      - A hold bound of 1.5 times the start's hold rejects the start itself when that
        hold is negative.

@@ -27,8 +27,31 @@ proc ::irloop::write_file {file text} {
     file rename -force $file.new $file
 }
 
+# for a fileevent on a child's pipe: -1 while the child runs, else its
+# exit status as 0 or 1
+proc ::irloop::pipe_status {pipe} {
+    read $pipe
+    if {![eof $pipe]} {
+        return -1
+    }
+    fconfigure $pipe -blocking 1
+    return [catch {close $pipe}]
+}
+
+# the first line of an ngspice log that makes its results worthless
+proc ::irloop::ngspice_problem {text} {
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|Too (few|many) parameters|failed!?\s*$}
+    foreach line [split $text \n] {
+        if {[regexp -- $pattern $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
 source [file join $::irloop::home tech template.tcl]
 source [file join $::irloop::home tech corners.tcl]
+source [file join $::irloop::home tech grid.tcl]
 source [file join $::irloop::home irloop record.tcl]
 source [file join $::irloop::home irloop netlist.tcl]
 source [file join $::irloop::home irloop topology.tcl]
@@ -37,3 +60,5 @@ source [file join $::irloop::home irloop channel.tcl]
 source [file join $::irloop::home irloop lef.tcl]
 source [file join $::irloop::home irloop emit.tcl]
 source [file join $::irloop::home irloop effort.tcl]
+source [file join $::irloop::home irloop measure.tcl]
+source [file join $::irloop::home irloop report.tcl]

@@ -87,3 +87,41 @@ proc ::irloop::record::check_device {cell device size} {
         ::irloop::fail "device $device of $cell is $w um wide, off the 0.01 um grid"
     }
 }
+
+# the text of a record, devices and figures one to a line; HEADER is the
+# generated-by line
+proc ::irloop::record::format_record {record header} {
+    set text "# $header\n"
+    foreach key {cell topology start} {
+        if {[dict exists $record $key]} {
+            append text "$key [list [dict get $record $key]]\n"
+        }
+    }
+    append text "devices {\n"
+    dict for {name size} [dict get $record devices] {
+        append text "    $name [list $size]\n"
+    }
+    append text "}\n"
+    if {[dict exists $record measured]} {
+        append text "measured {\n"
+        dict for {key value} [dict get $record measured] {
+            append text "    $key [list $value]\n"
+        }
+        append text "}\n"
+    }
+    foreach key {figures start_figures} {
+        if {![dict exists $record $key]} {
+            continue
+        }
+        append text "$key {\n"
+        dict for {corner figures} [dict get $record $key] {
+            append text "    $corner {\n"
+            dict for {name value} $figures {
+                append text "        $name [list $value]\n"
+            }
+            append text "    }\n"
+        }
+        append text "}\n"
+    }
+    return $text
+}

@@ -83,20 +83,23 @@ foreach {name arguments message} {
     } -returnCodes error -result $message
 }
 
-test effort-record {the committed start record is the one effort writes} -body {
+# emit adds the measured figures below the widths, so the two records
+# agree on every line that effort writes
+test effort-record {the widths and start of the committed record are the ones effort writes} -body {
     set copy [makeDirectory effort_home]
     file mkdir [file join $copy cells TGPL_X1]
     set home $::irloop::home
     set ::irloop::home $copy
     set status [catch {quiet irloop::effort TGPL_X1 -record} message]
     set ::irloop::home $home
-    set handle [open [file join $copy cells TGPL_X1 TGPL_X1.sizes.tcl] r]
-    set written [read $handle]
-    close $handle
-    set handle [open [file join $root cells TGPL_X1 TGPL_X1.sizes.tcl] r]
-    set committed [read $handle]
-    close $handle
-    list $status [expr {$written eq $committed}]
-} -result {0 1}
+    set written [::irloop::record::read TGPL_X1 [file join $copy cells TGPL_X1 TGPL_X1.sizes.tcl]]
+    set committed [::irloop::record::read TGPL_X1]
+    set parts {}
+    foreach record [list $written $committed] {
+        set kept [dict filter $record key cell topology start devices]
+        lappend parts [::irloop::record::format_record $kept header]
+    }
+    list $status [expr {[lindex $parts 0] eq [lindex $parts 1]}] [dict exists $committed figures]
+} -result {0 1 1}
 
 cleanupTests

@@ -160,6 +160,16 @@ proc spoiled {cell text} {
 
 set tgpl_devices [dict get [::irloop::record::read TGPL_X1 $root/cells/TGPL_X1/TGPL_X1.sizes.tcl] devices]
 
+# the user's own command line prints the stored figures of both corners
+test emit-report {irloop::report TGPL_X1 through loop.tcl prints the table and writes it} -body {
+    set command [list env IRLOOP_SCRIPT=[makeFile "irloop::report TGPL_X1" report.tcl] magic -dnull -noconsole \
+        -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc [file join $root loop.tcl]]
+    set output [exec {*}$command 2> /dev/null]
+    set lines [lsearch -all -inline -regexp [split $output \n] {^\s+(figure |minimum D-Q, the worse|highest toggle rate|energy per cycle, 25 % activity)}]
+    set written [file join $root build irloop TGPL_X1 report.txt]
+    list [lmap line $lines {regexp -all -inline {\S+} $line}] [string match "*irloop: wrote $written*" $output]
+} -match glob -result {{{figure unit typ slow} {minimum D-Q, the worse ps * *} {energy per cycle, 25 % activity fJ * *} {highest toggle rate GHz - *}} 1}
+
 test emit-tgpl-narrow {a latch device under the kit's least width stops} -body {
     spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\ndevices {[dict replace $tgpl_devices M6 {w 0.10 nf 1}]}"
 } -result {1 {irloop: device M6 of TGPL_X1 is 0.10 um wide, under the kit's 0.15 um} {}}

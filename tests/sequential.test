@@ -6,7 +6,7 @@ file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 lappend auto_path [file join $root irloop]
 package require irloop
-foreach part {spice grid combinational sequential liberty verilog} {
+foreach part {spice combinational sequential liberty verilog} {
     source [file join $root char $part.tcl]
 }
 ::irloop::topology::for_cell TGPL_X1

@@ -74,6 +74,11 @@ proc ::irloop::topology::tgpl::probes {} {
     return {X CP CPN}
 }
 
+# the net that is high while the latch is transparent
+proc ::irloop::topology::tgpl::pulse {} {
+    return CP
+}
+
 proc ::irloop::topology::tgpl::check {cell sizes} {
     set names [names]
     foreach device $names {

@@ -41,12 +41,53 @@ status 1.
 |---|---|
 | `irloop::effort NAME ?-load N? ?-corner C? ?-record?` | the logical-effort start of a latch for N minimum inverters (default 16 per drive), printed as g, h and p of each stage beside the widths; `-record` writes it as `cells/NAME/NAME.sizes.tcl` |
 | `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds` |
-| `irloop::emit NAME -into DIR` | the same views under DIR |
+| `irloop::emit NAME -into DIR` | the same views under DIR, not measured |
+| `irloop::measure NAME ?-netlist F? ?-corners LIST? ?-load N? ?-set full\|candidate?` | the figures of a latch at each corner, one ngspice run per corner |
+| `irloop::report NAME ?-corners LIST? ?-netlist F? ?-load N?` | the widths beside the logical-effort start and every figure at each corner, printed and written to `build/irloop/NAME/report.txt`; with `-netlist` or `-load` the cell is measured afresh |
 
 The load is turned into an equivalent gate width with the input capacitance of the
 minimum inverter (0.15 um nmos, 0.30 um pmos), which `make cinv` measures at each
 corner with `benches/cin_inverter.sp` and records in `tech/cinv.tcl`. `make cinv`
 reads the extracted INV_X2 that drives the bench, so it runs after `make extract`.
+
+Emitting a latch into the project also measures it. `irloop::emit` copies the new
+layout to `build/cells/`, runs `signoff extract` on it, measures the full set of
+figures at `typ` and `slow` on that netlist and stores them in the sizes record
+(`figures`, with the netlist's md5 and the run under `measured`). While the widths
+are still those of the logical-effort start, the same figures are stored as the
+start's (`start_figures`). It then measures the reduced set that a loop candidate
+needs and prints the cost of both sets per corner.
+
+## Measurement
+
+`irloop::measure` writes one ngspice deck per corner into
+`build/irloop/NAME/measure/CORNER/`, whose `.control` section holds every sweep and
+search, and runs the decks in parallel, one thread each. D and CK are driven
+through inverters of four times the minimum inverter on their own supply; a copy of
+the drivers with no load gives the energy to take off. The load on Q is the
+requested number of minimum inverters, each the capacitance of `tech/cinv.tcl` at
+that corner. Each trial is printed as a protocol line (`protocol.log` beside the
+run's log), and every trial is judged again in Tcl, so a search whose trials do not
+bracket its answer within its resolution ends the measurement with an error.
+
+| figure | rule |
+|---|---|
+| setup characteristic | D-Q against CK-D for a rising and a falling D, a coarse scan from 250 ps of early data in 50 ps steps to the first missed capture, refined in 4 steps about the least D-Q (steps scale by 1.6 at slow) |
+| minimum D-Q | the least D-Q of the characteristic; the figure is the worse of rising and falling data |
+| setup (datasheet) | least CK-D with D-Q within 10 % of the minimum, 6 bisection steps in the scan step that holds it |
+| setup (Liberty) | least CK-D with CK-Q within 5 % of its value with D settled, and Q keeping the new value, at `max_capacitance` (60 fF), 10 steps |
+| CK-Q | D settled 1 ns before the edge |
+| hold | least delay of D's change after the edge with Q moving by at most 10 % of the supply, at the lightest load of the delay tables (0.5 fF), 11 steps; named by the late change of D, as in the Liberty |
+| energy | per cycle over 32 cycles of a 2 ns clock, D changing 2, 4, 8, 16 and 32 times, the drivers' supply counted, less the unloaded drivers and the leakage |
+| leakage | supply current times VDD, the mean of every state of CK, D and Q |
+| toggle rate | slow corner only: the highest clock rate at which Q follows D changing a quarter period before every rising CK for 32 cycles, settling within 10 % of each rail, 10 steps on the period |
+| area | the cell boundary of the `.mag` |
+
+A candidate of the sizing loop measures only what its metric and rejection rules
+need: energy at 25 % and the minimum D-Q at its first corner, and capture, the
+minimum D-Q and the hold at the others (`-set candidate`). A candidate that captures
+no value, or whose least D-Q lies at the earliest data of the scan, comes back as
+`rejected` with the reason.
 
 The views are written to a staging folder and moved into place only when all of
 them exist, so a failed emit leaves the previous views untouched. Emitting the same
