@@ -111,7 +111,6 @@ namespace eval ::irloop::emit {}
 # measures the emitted cell on the netlist that signoff extract writes from
 # the rebuilt layout, and stores the figures in its sizes record beside
 # those of its logical-effort start
-# Magic's Tcl has no clock command, so the date comes from date(1)
 proc ::irloop::emit::store_figures {cell corners} {
     package require md5
     set home $::irloop::home
@@ -155,6 +154,7 @@ proc ::irloop::emit::store_figures {cell corners} {
     puts "irloop: one measurement of $cell on one core: [join $costs {; }]; a candidate's set at\
         [llength $corners] corners [format %.1f $total] s of the 120 s budget for a whole candidate"
 
+    # Magic's Tcl has no clock command, so the date comes from date(1)
     dict set record measured [dict create \
         run "irloop::emit $cell, [exec date -u +%Y-%m-%d], [ngspice_version]" \
         netlist build/extracted/$cell.spice \

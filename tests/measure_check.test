@@ -68,6 +68,16 @@ test hand-energy-6 {energy at 6.25 % activity is one rising D in 32 cycles, with
     expr {abs($energy - 0.45) / 0.45 < 0.04 ? "ok" : $energy}
 } -result ok
 
+# the cell is 22 sites of 0.48 um on the 5.04 um row, and its load is 16
+# minimum inverters of 0.8919 fF at typ and 0.8438 fF at slow
+test hand-area {the stored area is that of 22 sites} -body {
+    list [expr {abs([stored typ area_um2] - 22 * 0.48 * 5.04) < 1e-4}] [stored typ area_um2] [stored slow area_um2]
+} -result {1 53.2224 53.2224}
+
+test hand-load {the stored load is 16 minimum inverters at each corner} -body {
+    list [stored typ load_fF] [stored slow load_fF] [format %.4g [expr {16 * 0.8919}]] [format %.4g [expr {16 * 0.8438}]]
+} -result {14.27 13.5 14.27 13.5}
+
 # second simulation of the stored figures of TGPL_X1
 
 test stored-netlist {the stored figures were measured on the netlist of this build} -body {
@@ -114,20 +124,23 @@ proc source_for {ckd_ps ck_pin d_offset} {
     expr {($ck_pin - $ckd_ps * 1e-12 - $d_offset) * 1e9}
 }
 
-test second-ckq {CK-Q with D settled 1 ns early, both edges, within 1 ps} -body {
+test second-ckq {CK-Q with D settled 1 ns early and the pulse on CP, both edges, within 1 ps} -body {
     set result {}
     foreach {edge sense old} {rise rise 0 fall fall 1} {
         set log [simulate ckq_$edge [plain typ $load $old [expr {1 - $old}] 0.2 1.2 3 [list \
             ".meas tran tck when v(ck)=$half rise=1" \
             ".meas tran tdd when v(d)=$half $sense=1" \
-            ".meas tran ckq trig v(ck) val=$half rise=1 targ v(q) val=$half $sense=1"]]]
+            ".meas tran ckq trig v(ck) val=$half rise=1 targ v(q) val=$half $sense=1" \
+            ".meas tran pulse trig v(xdut.cp) val=$half rise=1 targ v(xdut.cp) val=$half fall=1"]]]
         set ::offset($edge) [expr {[measured $log tdd] - 0.2e-9}]
         set ::ck_pin [measured $log tck]
-        set difference [expr {[measured $log ckq] * 1e12 - [stored typ ckq_${edge}_ps]}]
-        lappend result [expr {abs($difference) < 1.0 ? "ok" : $difference}]
+        foreach {name key} [list ckq ckq_${edge}_ps pulse pulse_${edge}_ps] {
+            set difference [expr {[measured $log $name] * 1e12 - [stored typ $key]}]
+            lappend result [expr {abs($difference) < 1.0 ? "ok" : $difference}]
+        }
     }
     set result
-} -result {ok ok}
+} -result {ok ok ok ok}
 
 test second-dq {the least D-Q of a falling D at its CK-D, within 1 ps} -body {
     set at [source_for [stored typ ckd_at_min_fall_ps] $ck_pin $offset(fall)]

@@ -40,7 +40,7 @@ status 1.
 | command | result |
 |---|---|
 | `irloop::effort NAME ?-load N? ?-corner C? ?-record?` | the logical-effort start of a latch for N minimum inverters (default 16 per drive), printed as g, h and p of each stage beside the widths; `-record` writes it as `cells/NAME/NAME.sizes.tcl` |
-| `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds` |
+| `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds`; a latch is then measured and its figures stored in its sizes record |
 | `irloop::emit NAME -into DIR` | the same views under DIR, not measured |
 | `irloop::measure NAME ?-netlist F? ?-corners LIST? ?-load N? ?-set full\|candidate?` | the figures of a latch at each corner, one ngspice run per corner |
 | `irloop::report NAME ?-corners LIST? ?-netlist F? ?-load N?` | the widths beside the logical-effort start and every figure at each corner, printed and written to `build/irloop/NAME/report.txt`; with `-netlist` or `-load` the cell is measured afresh |
