@@ -29,10 +29,6 @@ namespace eval ::seq {
     variable deck_step 0.01
 }
 
-proc ::seq::slowness {corner} {
-    return [expr {[dict get [::corners::get $corner] process] eq "ss" ? 1.6 : 1.0}]
-}
-
 proc ::seq::vdd {corner} {
     return [dict get [::corners::get $corner] vdd]
 }
@@ -167,7 +163,7 @@ proc ::seq::read_wave {file end} {
 # clock pulse has to load it.
 proc ::seq::constraint_layout {kind edge corner ck_slew d_slew load x} {
     variable limit
-    set k [slowness $corner]
+    set k [::corners::slowness $corner]
     set rc [expr {$ck_slew / 0.6}]
     set rd [expr {$d_slew / 0.6}]
     set clock [expr {0.15 + $limit + $rd + $rc / 2.0}]
@@ -187,7 +183,7 @@ proc ::seq::constraint_layout {kind edge corner ck_slew d_slew load x} {
 # of WIDTH
 proc ::seq::pulse_layout {kind corner ck_slew width} {
     variable fast
-    set k [slowness $corner]
+    set k [::corners::slowness $corner]
     set rc [expr {$ck_slew / 0.6}]
     set first [expr {1.2 + $rc / 2.0}]
     set change [expr {$first + $width + $rc / 2.0 + 1.0 * $k}]
@@ -515,7 +511,7 @@ proc ::seq::arc_deck {cell corner netlist ports i} {
     variable fast
     variable deck_step
     set vdd [vdd $corner]
-    set k [slowness $corner]
+    set k [::corners::slowness $corner]
     set half [expr {$vdd / 2.0}]
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
@@ -641,7 +637,7 @@ proc ::seq::pins_deck {cell corner netlist ports} {
     variable fast
     variable deck_step
     set vdd [vdd $corner]
-    set k [slowness $corner]
+    set k [::corners::slowness $corner]
     set deck [fixture $cell $corner $netlist $ports [lindex [::grid::loads $cell] 0]]
     append deck ".control\n"
 

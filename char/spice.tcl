@@ -47,17 +47,11 @@ proc ::spice::ports {netlist cell} {
     return -code error "char: $netlist has no subcircuit $cell"
 }
 
-# the kit's start-up file, with one thread a run
-proc ::spice::spiceinit {folder} {
-    set text [::irloop::read_file [file join [kit] libs.tech ngspice .spiceinit]]
-    append text "\nset num_threads=1\nset ng_nomodcheck\n"
-    ::irloop::write_file [file join $folder .spiceinit] $text
-}
 
 proc ::spice::write_deck {folder deck} {
     file delete -force $folder
     file mkdir $folder
-    spiceinit $folder
+    ::irloop::spiceinit $folder
     ::irloop::write_file [file join $folder deck.sp] $deck
 }
 

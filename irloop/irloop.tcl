@@ -38,6 +38,14 @@ proc ::irloop::pipe_status {pipe} {
     return [catch {close $pipe}]
 }
 
+# the kit's ngspice start-up file in FOLDER, with one thread a run
+proc ::irloop::spiceinit {folder} {
+    global env
+    set text [read_file [file join $env(PDK_ROOT) $::irloop::kit libs.tech ngspice .spiceinit]]
+    append text "\nset num_threads=1\nset ng_nomodcheck\n"
+    write_file [file join $folder .spiceinit] $text
+}
+
 # the first line of an ngspice log that makes its results worthless
 proc ::irloop::ngspice_problem {text} {
     set pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|Too (few|many) parameters|failed!?\s*$}

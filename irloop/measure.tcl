@@ -34,10 +34,6 @@ namespace eval ::irloop::measure {
     variable candidate_changes 8
 }
 
-proc ::irloop::measure::slowness {corner} {
-    return [expr {[dict get [::corners::get $corner] process] eq "ss" ? 1.6 : 1.0}]
-}
-
 proc ::irloop::measure::num {value} {
     return [format %.6g $value]
 }
@@ -60,8 +56,8 @@ proc ::irloop::measure::plan {cell corner load set} {
     if {![string is double -strict $load] || $load <= 0} {
         ::irloop::fail "measure: the load must be a count of minimum inverters above zero, not '$load'"
     }
-    set k [slowness $corner]
-    set short [short $corner]
+    set k [::corners::slowness $corner]
+    set short [::corners::short $corner]
     set cinv [::irloop::effort::cinv $short]
     set loads [::grid::loads $cell]
     set plan [dict create cell $cell corner $short name [dict get $row name] \
@@ -90,15 +86,6 @@ proc ::irloop::measure::plan {cell corner load set} {
     dict set plan parts $parts
     dict set plan changes [expr {$set eq "full" ? $changes : [list $candidate_changes]}]
     return $plan
-}
-
-proc ::irloop::measure::short {corner} {
-    dict for {name row} $::corners::table {
-        if {$corner eq $name || $corner eq [dict get $row name]} {
-            return $name
-        }
-    }
-    ::irloop::fail "measure: unknown corner '$corner'"
 }
 
 # deck
@@ -1143,12 +1130,6 @@ proc ::irloop::measure::finished {pipe corner folder} {
     incr running -1
 }
 
-proc ::irloop::measure::spiceinit {folder} {
-    set text [::irloop::read_file [file join $::env(PDK_ROOT) $::irloop::kit libs.tech ngspice .spiceinit]]
-    append text "\nset num_threads=1\nset ng_nomodcheck\n"
-    ::irloop::write_file [file join $folder .spiceinit] $text
-}
-
 proc ::irloop::measure {cell args} {
     set netlist [file join $::irloop::home build extracted $cell.spice]
     set layout [file join $::irloop::home cells $cell $cell.mag]
@@ -1223,7 +1204,7 @@ proc ::irloop::measure {cell args} {
         set folder [file join $dir $corner]
         file delete -force $folder
         file mkdir $folder
-        measure::spiceinit $folder
+        spiceinit $folder
         write_file [file join $folder deck.sp] [measure::deck $plan $netlist $ports $probe]
         lappend runs $corner $folder
     }

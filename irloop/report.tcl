@@ -160,7 +160,7 @@ proc ::irloop::report::gather {cell record options} {
             ::irloop::fail "report: unknown corner '$corner'"
         }
     }
-    set shorts [lmap corner $corners {::irloop::measure::short $corner}]
+    set shorts [lmap corner $corners {::corners::short $corner}]
     set start {}
     if {[llength $measure]} {
         if {![llength $shorts]} {

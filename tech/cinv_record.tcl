@@ -62,7 +62,7 @@ proc ::cinv_record::simulate {corner folder} {
     global env
     file mkdir $folder
     ::irloop::write_file [file join $folder deck.sp] [deck $corner]
-    ::spice::spiceinit $folder
+    ::irloop::spiceinit $folder
 
     set env(PDK) ihp-sg13g2
     set env(SPICE_USERINIT_DIR) $folder

@@ -21,6 +21,22 @@ proc ::corners::get {corner} {
     return -code error "unknown corner '$corner' (known: [join [names] {, }])"
 }
 
+# the short name of a corner given by either name
+proc ::corners::short {corner} {
+    variable table
+    dict for {short row} $table {
+        if {$corner eq $short || $corner eq [dict get $row name]} {
+            return $short
+        }
+    }
+    return -code error "unknown corner '$corner' (known: [join [names] {, }])"
+}
+
+# how much longer the slow process takes to settle, for time windows
+proc ::corners::slowness {corner} {
+    return [expr {[dict get [get $corner] process] eq "ss" ? 1.6 : 1.0}]
+}
+
 proc ::corners::names {} {
     variable table
     set names {}

@@ -21,8 +21,7 @@ proc simulate {name deck} {
     set folder [file join [::tcltest::temporaryDirectory] measure_check $name]
     file delete -force $folder
     file mkdir $folder
-    set init [::irloop::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    ::irloop::write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
+    ::irloop::spiceinit $folder
     ::irloop::write_file [file join $folder deck.sp] $deck
     set ::env(PDK) ihp-sg13g2
     set ::env(SPICE_USERINIT_DIR) $folder
