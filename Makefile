@@ -8,7 +8,7 @@ CONFIG := signoff/irpulse.toml
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sizes.tcl))))
 
-.PHONY: all library views extract char block check test signoff update datasheet clean cinv
+.PHONY: all library views extract char block check test signoff range draw update datasheet clean cinv
 
 all:
 	$(MAKE) library
@@ -38,13 +38,49 @@ char:
 block:
 	tclsh block/build.tcl block/rowcells
 
-check: test signoff
+check: test signoff range
 
 test:
 	tclsh tests/all.tcl
 
 signoff:
 	signoff run $(CONFIG)
+
+# the range vectors of every open drive, drawn into build/range and judged
+# by their own configuration with the drawn checks; a run that passed is
+# kept until one of its sources changes
+RANGE := build/range
+RANGE_SOURCES := $(wildcard irloop/*.tcl irloop/topology/*.tcl tech/*.tcl tests/cases/range/list/*.tcl) \
+	loop.tcl cells/TAP/TAP.sizes.tcl signoff/range.toml signoff/irpulse.limits.toml signoff/pending
+
+# runs the emit scripts under $(1) side by side and joins their views
+define emit_parts
+	@pids=; for script in $(1)/emit*.tcl; do \
+		IRLOOP_SCRIPT=$$script $(MAGIC) loop.tcl > $${script%.tcl}.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h '^irloop: refused' $(1)/emit*.log; \
+	if [ $$status != 0 ]; then tail -n 5 $(1)/emit*.log; exit 1; fi
+	tclsh tech/range_list.tcl join $(1)
+endef
+
+range: $(RANGE)/judged
+
+$(RANGE)/judged: $(RANGE_SOURCES)
+	rm -rf $(RANGE) build/signoff/range
+	tclsh tech/range_list.tcl records $(RANGE) $(JOBS)
+	$(call emit_parts,$(RANGE))
+	signoff run signoff/range.toml --only drc,abutment,lvs
+	touch $@
+
+# a random draw inside the range, with the seed of the review that makes
+# it: a score, never a gate
+SEED ?= 20261220
+COUNT ?= 30
+draw:
+	rm -rf build/draw build/signoff/draw
+	tclsh tech/range_list.tcl draw build/draw $(SEED) $(COUNT) $(JOBS)
+	$(call emit_parts,build/draw)
+	signoff run build/draw/draw.toml --only drc,abutment,lvs
 
 # copies the rebuilt views over the committed ones
 update:

@@ -4,8 +4,9 @@ Design review
 The findings below come from the review of the plan, made before any design work,
 from a second set of cases read against the plan and the specification later, from
 the review of the changed measurement section, from the runs that drew and
-characterised TGPL_X1, and from a routed probe of the row template and a random draw
-of inverter sizes.
+characterised TGPL_X1, from a routed probe of the row template and a random draw
+of inverter sizes, and from the review of the drawing range and the runs that drew
+its vectors.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -315,14 +316,6 @@ drawn and characterised.
      - The variant of tests/rows.test with those widths (a three-finger output stage
        and delay inverters 2.8 times the start); the same 16 vectors gave no marker
        in the main deck or the full rule set after the fix.
-   * - T6
-     - The start of TGPL_X4 (input stage of four units, output stage in three and four
-       fingers) finds no channel track for CP, CPN, CK, CKD, C2 and C1, and is
-       refused.
-     - minor
-     - None yet: TGPL_X4 is second group. The refusal names the nets, so no cell is
-       drawn wrongly.
-     - Not built: TGPL_X4.
 
 Routed probe and random draw
 ----------------------------
@@ -429,3 +422,143 @@ four sites. Rows that end at different places, which OpenROAD does not make, gav
 NW.a and NW.b1 at the NWell's step, and the cells that are not drawn yet could not be
 tried.
 
+Drawing range
+-------------
+
+A study of TGPL widths found that the input stage, which the plan had fixed, holds
+most of the latch's delay, and that the generator drew only a narrow neighbourhood
+of the start. The plan was changed to free the input stage and to declare a drawing
+range for every topology, and one reviewer read the changed plan (G1 to G5 of the
+plan's own review). G3 to G5 are held here. G1 belongs to the sizing loop and G2 to
+the CI budget, and both stand with those parts.
+
+Each topology now declares its free groups, the ratios that keep a group's devices
+together, and each group's least and greatest value for a drive and a design load.
+The sizes record is refused outside the range, and the fixed list of range vectors
+(``tech/range_list.tcl``) is drawn by ``make range`` and judged by ``signoff run
+signoff/range.toml --only drc,abutment,lvs``. The rows V1 to V6 were the refusals
+and markers that the study's draws gave, and V7 to V10 were found while the list
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G3
+     - The range list first held the start of every drive, so the TGPL_X4 start
+       would have entered it while X4 cells belong to the second group.
+     - serious
+     - The list holds the open drives only (TGPL_X1 now); X4 vectors join when the
+       second group opens.
+     - The cells of ``signoff/range.toml``, which the test range-toml holds equal to
+       what ``tech/range_list.tcl`` writes.
+   * - G4
+     - A list of box corners passes a generator that draws the bounds and refuses the
+       inside, as the input stage at 2 and 3 times showed.
+     - serious
+     - Each group's coarse ladder (the start times 1.25 to the power k, out to both
+       bounds) is in the list, and every vector that a draw or a loop run finds
+       refused or dirty joins it as a record in ``tests/cases/range/list/``.
+     - tests/range.test (range-rungs, range-vectors-16, range-cases-inside); the
+       range list.
+   * - G5
+     - The user's ``-load 64`` run starts at W2 = (192 / 5)^1/2 = 6.2 units and may
+       reach the TGPL_X4 start, while the list was drawn at 16 loads only.
+     - serious
+     - Ranges are declared per drive and load, and the list draws TGPL_X1 at 16 and
+       at 64 loads.
+     - tests/range.test (range-bounds-64); the vectors ``TGPL_X1_L64_*``.
+   * - T6
+     - The start of TGPL_X4 (input stage of four units, output stage in three and four
+       fingers) found no channel track for CP, CPN, CK, CKD, C2 and C1, and was
+       refused. It lies inside the range of TGPL_X1 at 64 loads, which the loop
+       searches now.
+     - serious
+     - As V1.
+     - ``TGPL_X1_L64_X4_START`` in the range list; tests/range.test
+       (range-drawn-TGPL_X1_L64_X4_START).
+   * - V1
+     - The input stage alone at 2 and 3 times its start was refused: "the channel's
+       risers cross in a loop through X". Once the input stage no longer shares the
+       keeper's diffusion, M2's gate (D) stands under M11's (XB) and M1's gate (D)
+       over M10's (XB), so D must run both below and above XB. The input ladder
+       from 2.44 times up was refused the same way, at 64 loads from its first rung.
+     - serious
+     - Where the first router fails, every net is split at its own columns into
+       segments joined by their risers, a loop that remains is broken by a Metal2
+       jog at a free column, and the tracks are found by a search of at most 5000
+       trials. Where that finds none, the device chains are reversed and reordered,
+       at most 400 arrangements, the topology's own first. The start of TGPL_X1 is
+       drawn by the first router in its own arrangement, so its views are unchanged.
+     - ``TGPL_X1_L16_INPUT_2X`` and ``TGPL_X1_L16_INPUT_3X`` in the range list;
+       tests/channel.test (channel-dogleg-column, channel-dogleg-jog,
+       channel-dogleg-trials, channel-orders, channel-flips, channel-reversed).
+   * - V2
+     - Every group at its own factor (1 to 4, the keeper 1 to 2) drew 4 of 30; 24
+       were refused for riser loops through X and 2 for want of a track. Those
+       vectors were not kept.
+     - serious
+     - As V1 and V7.
+     - The ladders and the two corners of the box in the range list; a random draw
+       inside the range (below) is a score.
+   * - V3
+     - Records with every device at its own random width drew 0 of 30, six of them
+       refused on read-back ("generated nmos g7 has 8 gates and 7 contact columns for
+       2 fingers"). Those vectors were not kept, and the read-back refusal was not
+       seen again.
+     - minor
+     - Such records lie outside the range: a group whose devices leave its ratios,
+       or whose fingers are not split at the topology's widest finger, is refused.
+     - tests/range.test (range-ratio_input, range-ratio_gate, range-fingers_extra,
+       range-fingers_wide); tests/emit.test (emit-range-ratio).
+   * - V4
+     - The keeper at twice and three times the least width gave one M2.b marker each.
+     - minor
+     - The keeper stays at the least width and the record refuses any other.
+     - tests/range.test (range-keeper, range-keeper_2x, range-keeper_3x).
+   * - V5
+     - A random draw of the rows test (output stage 3 by 0.88 and 2 by 0.65 um) leaves
+       the output stage's ratio and its split.
+     - minor
+     - Refused by the record; the rows test draws its nearest vector in the range.
+     - tests/range.test (range-wide_latch); tests/rows.test.
+   * - V6
+     - With 0.90 and 1.20 um fingers a wide device closes two channel tracks in the
+       nmos row and three in the pmos row, so over the input stage at its greatest only
+       tracks 4 to 7 were left for six nets.
+     - serious
+     - TGPL splits fingers at 0.50 um (nmos) and 0.93 um (pmos), which keeps tracks 3
+       to 7 open over every device and leaves every device of the start in one
+       finger.
+     - tests/range.test (range-vector-width); the range list.
+   * - V7
+     - Two groups of one size, such as the gate group split into three equal
+       two-finger devices, were generated on one spot. Magic does not place a cell on
+       an exact copy of itself, so the second device was never made, and LVS found
+       two of twelve nmos missing in ``TGPL_X1_L16_GATE_MAX``.
+     - serious
+     - Each generated device is parked apart from the others until it is placed.
+     - tests/range.test (range-drawn-TGPL_X1_L16_GATE_MAX counts every finger of
+       the record in the drawn cell, and fails with the devices generated on one
+       spot).
+   * - V8
+     - Risers of one net from both rows, 0.03 to 0.48 um apart, met on one track with
+       two pads: M2.b, Gat.b, Cnt.b and V1.b in 17 ``drc`` items of 9 range vectors.
+     - serious
+     - Such a pair is joined by a bridge on its track, the net is never split between
+       them, and where the two cuts would stand apart the right-hand one is left out.
+     - tests/channel.test (channel-pairs, channel-pairs-unsplit); the ``drc`` items
+       of ``signoff run signoff/range.toml``.
+   * - V9
+     - The range stage takes about 6 minutes on 2 cores against its budget of 5. The
+       ``abutment`` check meets its cap of 500 junctions, and its full rule set runs
+       flat on one core over that array.
+     - minor
+     - None yet: the list and the checks are the plan's, and the junction count is
+       the sign-off's. The miss stands in ``signoff/pending``.
+     - The stage times that ``.ci/run`` prints.

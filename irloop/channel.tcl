@@ -37,6 +37,14 @@ namespace eval ::irloop::channel {
     # least Metal1 spacing and segment length (M1.b, M1.d)
     variable space  0.18
     variable length 0.45
+
+    # tracks a dogleg search may try before it gives up, and the free
+    # columns it may add
+    variable trials 5000
+    variable jogs_most 6
+
+    # arrangements of the device chains tried before a cell is refused
+    variable arrangements_most 400
 }
 
 # devices of a chain with the same width and length that share a net at
@@ -90,21 +98,16 @@ proc ::irloop::channel::groups {cell chain table sizes} {
     return $groups
 }
 
-# places the groups of each row from the left edge; a pair in ALIGN puts
-# the first gate of an nmos device over the first gate of a pmos device,
-# moving whichever group lies further left; returns the placed groups
-# and the least cell width in um
-proc ::irloop::channel::place {cell rows align} {
+# generates the device of every group, moved to its row's height and
+# parked apart from the others; Magic refuses to place a device on an
+# exact copy of itself, which two groups of one size would otherwise be.
+# rows is {nmos_groups pmos_groups}
+proc ::irloop::channel::generate {cell rows} {
     variable nmos_strip_bottom
     variable pmos_poly_top
-    variable device_gap
-    variable nmos_side
-    lassign $rows nrow prow
-
-    # generate every device first; each is moved into place below
     set index 0
     set made {}
-    foreach row [list $nrow $prow] kind {nmos pmos} {
+    foreach row $rows kind {nmos pmos} {
         set list {}
         foreach group $row {
             if {[dict get $group kind] ne $kind} {
@@ -119,7 +122,8 @@ proc ::irloop::channel::place {cell rows align} {
             } else {
                 set dy [expr {$pmos_poly_top - [lindex [dict get $geometry poly] 1]}]
             }
-            set geometry [::irloop::draw::shift $geometry [expr {-[dict get $geometry left]}] $dy]
+            set park [expr {100.0 + 20.0 * $index}]
+            set geometry [::irloop::draw::shift $geometry [expr {$park - [dict get $geometry left]}] $dy]
             if {[llength [dict get $geometry contacts]] != [llength [dict get $group nets]]} {
                 ::irloop::fail "generated device of [dict get $group devices] has the wrong contact count"
             }
@@ -127,6 +131,16 @@ proc ::irloop::channel::place {cell rows align} {
         }
         lappend made $list
     }
+    return $made
+}
+
+# places the generated groups of each row from the left edge, without
+# moving them in Magic; a pair in ALIGN puts the first gate of an nmos
+# device over the first gate of a pmos device, moving whichever group
+# lies further left; returns the placed groups and the least cell width
+proc ::irloop::channel::place {cell made align} {
+    variable device_gap
+    variable nmos_side
     lassign $made nrow prow
 
     set partners {}
@@ -179,7 +193,7 @@ proc ::irloop::channel::place {cell rows align} {
         }
         foreach {row i left} $placing {
             set group [lindex [set ${row}row] $i]
-            set group [::irloop::draw::shift $group [expr {round(($left - [dict get $group left]) * 200) / 200.0}] 0]
+            set group [::irloop::draw::moved $group [expr {round(($left - [dict get $group left]) * 200) / 200.0}] 0]
             lappend placed $group
             set cursor [expr {[dict get $group right] + $device_gap}]
             if {$row eq "n"} {
@@ -383,18 +397,536 @@ proc ::irloop::channel::route {cell terminals pins width tracks blocks} {
     }
 
     # shortest risers first; the constrained left edge where that finds
-    # no room
-    set result [nearest $cell $spans $below $terminals $tracks $blocks]
-    if {$result eq ""} {
-        set result [left_edge $cell $spans $below $terminals $tracks $blocks]
+    # no room; then nets split into doglegs at their own columns
+    set failed [catch {
+        set result [nearest $cell $spans $below $terminals $tracks $blocks]
+        if {$result eq ""} {
+            set result [left_edge $cell $spans $below $terminals $tracks $blocks]
+        }
+    } message options]
+    if {$failed && [dict get $options -errorcode] ne "IRLOOP"} {
+        return -options $options $message
+    }
+    if {$failed} {
+        set result [doglegs $cell $terminals $spans $accesses $width $tracks $blocks]
+        if {$result eq ""} {
+            return -code error -errorcode IRLOOP "$message, and no dogleg route was found"
+        }
+        return $result
     }
     dict for {net route} $result {
+        dict set result $net segments [list [dict filter $route key track left right]]
         if {[dict exists $accesses $net]} {
             dict set result $net access [dict get $accesses $net]
         }
     }
     return $result
 }
+
+# a dogleg route: every net split at each of its terminal columns into
+# segments that may lie on different tracks, joined by the riser of that
+# column; where the risers still cross in a loop, a net is split once
+# more at a free column, joined there by a Metal2 jog. Tracks are found
+# by a search of bounded size; {} when none is found. Each net's route
+# is its first segment, or the one that holds its pin, with the list of
+# all its segments and its jogs
+proc ::irloop::channel::doglegs {cell terminals spans accesses width tracks blocks} {
+    variable jogs_most
+    set columns [dict create]
+    foreach terminal $terminals {
+        set net [dict get $terminal net]
+        if {[dict exists $spans $net]} {
+            dict lappend columns $net [dict get $terminal x]
+        }
+    }
+    dict for {net xs} $columns {
+        set unique {}
+        foreach x [lsort -real $xs] {
+            if {![llength $unique] || $x - [lindex $unique end] > 1e-6} {
+                lappend unique $x
+            }
+        }
+        dict set columns $net $unique
+    }
+
+    set jogs {}
+    while 1 {
+        set segments [segments $terminals $columns $jogs $accesses $width]
+        lassign [constraints $segments] apartness orders causes
+        set cycle [cycle $orders [llength $segments]]
+        if {![llength $cycle]} {
+            break
+        }
+        if {[llength $jogs] >= $jogs_most} {
+            return {}
+        }
+        set jog [jog $segments $cycle $causes $terminals $jogs $accesses $width]
+        if {$jog eq ""} {
+            return {}
+        }
+        lappend jogs $jog
+        lassign $jog net x
+        dict set columns $net [lsort -real [concat [dict get $columns $net] $x]]
+    }
+
+    set domains {}
+    foreach segment $segments {
+        set span [list [dict get $segment left] [dict get $segment right]]
+        set domain {}
+        foreach k $tracks {
+            set busy [expr {[dict exists $blocks $k] ? [dict get $blocks $k] : {}}]
+            if {[fits $span $busy] && [poly_clear_all [dict get $segment terminals] $k $blocks]} {
+                lappend domain $k
+            }
+        }
+        if {![llength $domain]} {
+            return {}
+        }
+        lappend domains $domain
+    }
+    set under [dict create]
+    dict for {i list} $orders {
+        dict for {j need} $list {
+            dict set under $j $i $need
+        }
+    }
+    set tried 0
+    set result [search $segments $domains $apartness $orders $under {} tried]
+    if {$result eq ""} {
+        return {}
+    }
+
+    set routes [dict create]
+    set pieces [dict create]
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        set segment [lindex $segments $i]
+        set net [dict get $segment net]
+        set piece [dict create track [dict get $result $i] left [dict get $segment left] right [dict get $segment right] \
+            from [dict get $segment from] to [dict get $segment to]]
+        dict lappend pieces $net $piece
+        if {![dict exists $routes $net] || [dict exists $segment access]} {
+            dict set routes $net $piece
+        }
+        if {[dict exists $segment access]} {
+            dict set routes $net access [dict get $segment access]
+        }
+    }
+    dict for {net list} $pieces {
+        dict set routes $net segments $list
+        dict set routes $net jogs [lmap jog $jogs {if {[lindex $jog 0] ne $net} continue; lindex $jog 1}]
+    }
+    return $routes
+}
+
+# the segments between neighbouring columns of each net, with the
+# terminals at their two ends; a jog is a Metal2 terminal that faces both
+# rows; a pin's access widens the segment nearest it
+proc ::irloop::channel::segments {terminals columns jogs accesses width} {
+    variable pad_x
+    variable length
+    set segments {}
+    dict for {net xs} $columns {
+        # a net is never split inside a pair of its own risers that meet
+        # on one track
+        set joined [pairs $terminals $net]
+        set splits {}
+        foreach x $xs {
+            set inside 0
+            foreach pair $joined {
+                if {$x > [lindex $pair 0] - 1e-6 && $x < [lindex $pair 1] + 1e-6} {
+                    set inside 1
+                }
+            }
+            if {!$inside || $x == [lindex $xs 0] || $x == [lindex $xs end]} {
+                lappend splits $x
+            }
+        }
+        if {[llength $splits] == 1} {
+            lappend splits [lindex $splits 0]
+        }
+        for {set i 0} {$i < [llength $splits] - 1} {incr i} {
+            set from [lindex $splits $i]
+            set to [lindex $splits [expr {$i + 1}]]
+            set members {}
+            foreach terminal $terminals {
+                set x [dict get $terminal x]
+                if {[dict get $terminal net] eq $net && $x > $from - 1e-6 && $x < $to + 1e-6} {
+                    lappend members $terminal
+                }
+            }
+            foreach jog $jogs {
+                lassign $jog owner x
+                if {$owner eq $net && (abs($x - $from) < 1e-6 || abs($x - $to) < 1e-6)} {
+                    lappend members [dict create net $net x $x side both layer metal2 jog 1]
+                }
+            }
+            lappend segments [dict create net $net from $from to $to \
+                left [expr {$from - $pad_x}] right [expr {$to + $pad_x}] terminals $members]
+        }
+    }
+
+    dict for {net x} $accesses {
+        set best {}
+        set index 0
+        foreach segment $segments {
+            if {[dict get $segment net] eq $net} {
+                set distance [expr {max(0.0, [dict get $segment left] - $x, $x - [dict get $segment right])}]
+                if {$best eq "" || $distance < [lindex $best 1] - 1e-9} {
+                    set best [list $index $distance]
+                }
+            }
+            incr index
+        }
+        set index [lindex $best 0]
+        set segment [lindex $segments $index]
+        dict set segment left [expr {min([dict get $segment left], $x - $pad_x)}]
+        dict set segment right [expr {max([dict get $segment right], $x + $pad_x)}]
+        dict set segment access $x
+        lset segments $index $segment
+    }
+
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        set segment [lindex $segments $i]
+        set left [dict get $segment left]
+        set right [dict get $segment right]
+        if {$right - $left < $length} {
+            set grow [expr {($length - ($right - $left)) / 2.0}]
+            set left [expr {max(0.09, $left - $grow)}]
+            set right [expr {min($width - 0.09, max($right + $grow, $left + $length))}]
+            set left [expr {min($left, $right - $length)}]
+            dict set segment left $left
+            dict set segment right $right
+            lset segments $i $segment
+        }
+    }
+    return $segments
+}
+
+# risers of NET from opposite rows on one layer, nearer than their pads
+# allow yet not in line: {x1 x2} each, joined by a bridge on their track
+proc ::irloop::channel::pairs {terminals net} {
+    variable reach
+    set pairs {}
+    foreach a $terminals {
+        if {[dict get $a net] ne $net || [dict get $a side] ne "bottom"} {
+            continue
+        }
+        foreach b $terminals {
+            if {[dict get $b net] ne $net || [dict get $b side] ne "top" || [dict get $b layer] ne [dict get $a layer]} {
+                continue
+            }
+            set distance [expr {abs([dict get $a x] - [dict get $b x])}]
+            if {$distance > 1e-6 && $distance < [dict get $reach [dict get $a layer]]} {
+                lappend pairs [list [expr {min([dict get $a x], [dict get $b x])}] \
+                    [expr {max([dict get $a x], [dict get $b x])}] [dict get $a layer]]
+            }
+        }
+    }
+    return $pairs
+}
+
+# segments of different nets that overlap and so need different tracks,
+# and the order that risers at nearly one x impose (j above i by a
+# number of tracks), with the riser columns that cause each order
+proc ::irloop::channel::constraints {segments} {
+    variable reach
+    variable apart
+    set count [llength $segments]
+    set apartness [dict create]
+    set orders [dict create]
+    set causes [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set one [lindex $segments $i]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set other [lindex $segments $j]
+            if {[dict get $one net] eq [dict get $other net]} {
+                continue
+            }
+            if {![fits [list [dict get $one left] [dict get $one right]] \
+                    [list [list [dict get $other left] [dict get $other right]]]]} {
+                dict lappend apartness $i $j
+                dict lappend apartness $j $i
+            }
+        }
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set net [dict get [lindex $segments $i] net]
+        foreach a [dict get [lindex $segments $i] terminals] {
+            if {[dict get $a side] eq "top"} {
+                continue
+            }
+            set layer [dict get $a layer]
+            for {set j 0} {$j < $count} {incr j} {
+                if {[dict get [lindex $segments $j] net] eq $net} {
+                    continue
+                }
+                foreach b [dict get [lindex $segments $j] terminals] {
+                    if {[dict get $b side] ne "bottom" && [dict get $b layer] eq $layer
+                            && abs([dict get $a x] - [dict get $b x]) < [dict get $reach $layer]} {
+                        set need [dict get $apart $layer]
+                        if {![dict exists $orders $i $j] || [dict get $orders $i $j] < $need} {
+                            dict set orders $i $j $need
+                        }
+                        dict lappend causes $i,$j [list [dict get $a x] [dict get $b x]]
+                    }
+                }
+            }
+        }
+    }
+    return [list $apartness $orders $causes]
+}
+
+# one loop of orders, as the segments along it, or {} when there is none
+proc ::irloop::channel::cycle {orders count} {
+    set state [dict create]
+    for {set start 0} {$start < $count} {incr start} {
+        if {[dict exists $state $start]} {
+            continue
+        }
+        # depth-first walk with an explicit stack of {node next-successors}
+        set path [list $start]
+        dict set state $start open
+        set stack [list [list $start [successors $orders $start]]]
+        while {[llength $stack]} {
+            lassign [lindex $stack end] node rest
+            if {![llength $rest]} {
+                dict set state $node done
+                set stack [lrange $stack 0 end-1]
+                set path [lrange $path 0 end-1]
+                continue
+            }
+            set next [lindex $rest 0]
+            lset stack end [list $node [lrange $rest 1 end]]
+            if {![dict exists $state $next]} {
+                dict set state $next open
+                lappend path $next
+                lappend stack [list $next [successors $orders $next]]
+            } elseif {[dict get $state $next] eq "open"} {
+                return [lrange $path [lsearch -exact $path $next] end]
+            }
+        }
+    }
+    return {}
+}
+
+proc ::irloop::channel::successors {orders node} {
+    if {![dict exists $orders $node]} {
+        return {}
+    }
+    return [lsort -integer [dict keys [dict get $orders $node]]]
+}
+
+# a free column that splits one segment of a loop between the column
+# that puts it above its predecessor and the one that puts it below its
+# successor: {net x}, or {} when no segment of the loop can be split
+proc ::irloop::channel::jog {segments cycle causes terminals jogs accesses width} {
+    variable pad_x
+    variable reach
+    set count [llength $cycle]
+    for {set n 0} {$n < $count} {incr n} {
+        set s [lindex $cycle $n]
+        set before [lindex $cycle [expr {($n - 1 + $count) % $count}]]
+        set after [lindex $cycle [expr {($n + 1) % $count}]]
+        set segment [lindex $segments $s]
+        set from [dict get $segment from]
+        set to [dict get $segment to]
+        set ins [lsort -unique -real [lmap cause [dict get $causes $before,$s] {lindex $cause 1}]]
+        set outs [lsort -unique -real [lmap cause [dict get $causes $s,$after] {lindex $cause 0}]]
+        if {[lindex $ins end] < [lindex $outs 0] - 1e-6} {
+            set low [lindex $ins end]
+            set high [lindex $outs 0]
+        } elseif {[lindex $outs end] < [lindex $ins 0] - 1e-6} {
+            set low [lindex $outs end]
+            set high [lindex $ins 0]
+        } else {
+            continue
+        }
+
+        # Metal2 that a jog must keep clear of, and the risers that order
+        # it; a net with risers from both rows beside it would close a loop
+        set net [dict get $segment net]
+        set routed [lsort -unique [lmap other $segments {dict get $other net}]]
+        set clear {}
+        set near {}
+        foreach terminal $terminals {
+            if {[dict get $terminal layer] ne "metal2" || [dict get $terminal net] ni $routed} {
+                continue
+            }
+            if {[dict get $terminal net] eq $net} {
+                lappend clear [dict get $terminal x]
+            } else {
+                lappend near [list [dict get $terminal x] [dict get $terminal net] [dict get $terminal side]]
+            }
+        }
+        foreach jog $jogs {
+            lappend clear [lindex $jog 1]
+        }
+        lappend clear {*}[dict values $accesses]
+        set joined [pairs $terminals $net]
+
+        set best {}
+        set step 0.01
+        for {set x [expr {ceil(($low + 0.25) / $step) * $step}]} {$x <= $high - 0.25 + 1e-9} {set x [expr {$x + $step}]} {
+            set x [expr {round($x * 100) / 100.0}]
+            if {$x < 0.25 || $x > $width - 0.25} {
+                continue
+            }
+            set free 1
+            foreach pair $joined {
+                if {$x > [lindex $pair 0] - 0.25 && $x < [lindex $pair 1] + 0.25} {
+                    set free 0
+                }
+            }
+            foreach other $clear {
+                if {abs($other - $x) < [dict get $reach metal2]} {
+                    set free 0
+                    break
+                }
+            }
+            if {!$free} {
+                continue
+            }
+            set crowd 0
+            set sides [dict create]
+            foreach other $near {
+                lassign $other at owner side
+                if {abs($at - $x) < [dict get $reach metal2]} {
+                    incr crowd
+                    dict set sides $owner $side [incr crowd 0]
+                }
+            }
+            dict for {owner seen} $sides {
+                if {[dict size $seen] > 1} {
+                    set free 0
+                }
+            }
+            if {!$free} {
+                continue
+            }
+            set key [list $crowd [expr {abs($x - ($low + $high) / 2.0)}] $x]
+            if {$best eq "" || [compare $key $best] < 0} {
+                set best $key
+            }
+        }
+        if {$best ne ""} {
+            return [list $net [lindex $best end]]
+        }
+    }
+    return {}
+}
+
+# true when every poly pad of TERMINALS on track K keeps clear of blocked
+# diffusion
+proc ::irloop::channel::poly_clear_all {terminals k blocks} {
+    if {![dict exists $blocks poly.$k]} {
+        return 1
+    }
+    foreach terminal $terminals {
+        if {[dict get $terminal layer] eq "poly"} {
+            set x [dict get $terminal x]
+            if {![fits [list $x $x] [dict get $blocks poly.$k]]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# one step of the search: the open segment with the fewest tracks left
+# takes each of them in order of riser length, and the tracks of the
+# others are narrowed; returns segment -> track, or {} past the trial
+# count or where no assignment exists
+proc ::irloop::channel::search {segments domains apartness orders under assigned triedvar} {
+    variable trials
+    upvar 1 $triedvar tried
+    set count [llength $segments]
+    if {[dict size $assigned] == $count} {
+        return $assigned
+    }
+
+    set pick {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[dict exists $assigned $i]} {
+            continue
+        }
+        set segment [lindex $segments $i]
+        set key [list [llength [lindex $domains $i]] [expr {[dict get $segment left] - [dict get $segment right]}] $i]
+        if {$pick eq "" || [compare $key $pick] < 0} {
+            set pick $key
+        }
+    }
+    set i [lindex $pick end]
+    set segment [lindex $segments $i]
+    set net [dict get $segment net]
+
+    set choices {}
+    foreach k [lindex $domains $i] {
+        set y [::template::htrack $k]
+        set cost 0.0
+        foreach terminal [dict get $segment terminals] {
+            if {![dict exists $terminal jog]} {
+                set cost [expr {$cost + abs($y - [dict get $terminal y])}]
+            }
+        }
+        dict for {j track} $assigned {
+            if {[dict get [lindex $segments $j] net] eq $net && $track != $k} {
+                set cost [expr {$cost + 0.42}]
+            }
+        }
+        lappend choices [list $cost $k]
+    }
+
+    foreach choice [lsort -real -index 0 $choices] {
+        set k [lindex $choice 1]
+        if {[incr tried] > $trials} {
+            return {}
+        }
+        set narrowed $domains
+        set empty 0
+        if {[dict exists $apartness $i]} {
+            foreach j [dict get $apartness $i] {
+                if {![dict exists $assigned $j]} {
+                    lset narrowed $j [lsearch -all -inline -not -exact [lindex $narrowed $j] $k]
+                }
+            }
+        }
+        if {[dict exists $orders $i]} {
+            dict for {j need} [dict get $orders $i] {
+                if {![dict exists $assigned $j]} {
+                    lset narrowed $j [lmap t [lindex $narrowed $j] {if {$t < $k + $need} continue; set t}]
+                }
+            }
+        }
+        if {[dict exists $under $i]} {
+            dict for {j need} [dict get $under $i] {
+                if {![dict exists $assigned $j]} {
+                    lset narrowed $j [lmap t [lindex $narrowed $j] {if {$t > $k - $need} continue; set t}]
+                }
+            }
+        }
+        for {set j 0} {$j < $count} {incr j} {
+            if {![dict exists $assigned $j] && $j != $i && ![llength [lindex $narrowed $j]]} {
+                set empty 1
+                break
+            }
+        }
+        if {$empty} {
+            continue
+        }
+        lset narrowed $i [list $k]
+        set result [search $segments $narrowed $apartness $orders $under [dict merge $assigned [dict create $i $k]] tried]
+        if {$result ne ""} {
+            return $result
+        }
+        if {$tried > $trials} {
+            return {}
+        }
+    }
+    return {}
+}
+
 
 # true when a net's poly pads on track K keep clear of blocked diffusion
 proc ::irloop::channel::poly_clear {net k terminals blocks} {
@@ -624,6 +1156,20 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
         }
     }
 
+    # the right-hand riser of a bridged pair lands on the bridge without a
+    # cut of its own where the two cuts would stand apart; cuts that
+    # overlap merge into one contact area, which Magic fills with cuts
+    set bridged {}
+    dict for {net route} $routes {
+        foreach pair [pairs $terminals $net] {
+            lassign $pair x1 x2 layer
+            set size [expr {$layer eq "metal2" ? 2 * $via : 2 * $cont}]
+            if {$x2 - $x1 > $size - 1e-6} {
+                lappend bridged [list $net $x2 $layer]
+            }
+        }
+    }
+
     foreach terminal $terminals {
         set net [dict get $terminal net]
         if {![dict exists $routes $net]} {
@@ -631,52 +1177,249 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
         }
         set x [dict get $terminal x]
         set y0 [dict get $terminal y]
-        set y1 [::template::htrack [dict get $routes $net track]]
+        set ys [lsort -real -unique [lmap track [tracks_at [dict get $routes $net] $x] {::template::htrack $track}]]
+        set far [expr {[dict get $terminal side] eq "bottom" ? [lindex $ys end] : [lindex $ys 0]}]
+        set cuts $ys
+        foreach entry $bridged {
+            lassign $entry owner at layer
+            if {$owner eq $net && abs($at - $x) < 1e-6 && $layer eq [dict get $terminal layer]} {
+                set cuts {}
+            }
+        }
         if {[dict get $terminal layer] eq "metal2"} {
-            foreach y [list $y0 $y1] {
-                rect via1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]
+            foreach y [concat $y0 $ys] {
+                if {$y == $y0 || $y in $cuts} {
+                    rect via1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]
+                }
                 rect metal2 [expr {$x - $pad_x}] [expr {$y - $riser}] [expr {$x + $pad_x}] [expr {$y + $riser}]
             }
-            rect metal2 [expr {$x - $riser}] [expr {min($y0, $y1)}] [expr {$x + $riser}] [expr {max($y0, $y1)}]
+            rect metal2 [expr {$x - $riser}] [expr {min($y0, $far)}] [expr {$x + $riser}] [expr {max($y0, $far)}]
         } else {
-            # the riser is as wide as the gate, so a long gate leaves no notch
+            # the riser is as wide as the gate, so a long gate leaves no
+            # notch; pads on several tracks are joined at their own width
             set half [expr {[dict get $terminal length] / 2.0}]
-            rect poly [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-            rect poly [expr {$x - $poly_pad}] [expr {$y1 - $poly_pad}] [expr {$x + $poly_pad}] [expr {$y1 + $poly_pad}]
-            rect polycont [expr {$x - $cont}] [expr {$y1 - $cont}] [expr {$x + $cont}] [expr {$y1 + $cont}]
+            rect poly [expr {$x - $half}] [expr {min($y0, $far)}] [expr {$x + $half}] [expr {max($y0, $far)}]
+            rect poly [expr {$x - $poly_pad}] [expr {[lindex $ys 0] - $poly_pad}] \
+                [expr {$x + $poly_pad}] [expr {[lindex $ys end] + $poly_pad}]
+            foreach y $cuts {
+                rect polycont [expr {$x - $cont}] [expr {$y - $cont}] [expr {$x + $cont}] [expr {$y + $cont}]
+            }
+        }
+    }
+
+    # a bridge on their shared track joins a pair of a net's risers that
+    # stand too near for two pads
+    dict for {net route} $routes {
+        foreach pair [pairs $terminals $net] {
+            lassign $pair x1 x2 layer
+            set shared [tracks_at $route $x1]
+            foreach track [tracks_at $route $x2] {
+                if {$track ni $shared} {
+                    continue
+                }
+                set y [::template::htrack $track]
+                if {$layer eq "metal2"} {
+                    rect metal2 [expr {$x1 - $pad_x}] [expr {$y - $riser}] [expr {$x2 + $pad_x}] [expr {$y + $riser}]
+                } else {
+                    rect poly [expr {$x1 - $poly_pad}] [expr {$y - $poly_pad}] [expr {$x2 + $poly_pad}] [expr {$y + $poly_pad}]
+                }
+            }
         }
     }
 
     dict for {net route} $routes {
-        set y [::template::htrack [dict get $route track]]
-        rect metal1 [dict get $route left] [expr {$y - $wire / 2}] [dict get $route right] [expr {$y + $wire / 2}]
+        if {![dict exists $route jogs]} {
+            continue
+        }
+        foreach x [dict get $route jogs] {
+            set ys [lsort -real -unique [lmap track [tracks_at $route $x] {::template::htrack $track}]]
+            if {[llength $ys] < 2} {
+                continue
+            }
+            foreach y $ys {
+                rect via1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]
+                rect metal2 [expr {$x - $pad_x}] [expr {$y - $riser}] [expr {$x + $pad_x}] [expr {$y + $riser}]
+            }
+            rect metal2 [expr {$x - $riser}] [lindex $ys 0] [expr {$x + $riser}] [lindex $ys end]
+        }
     }
+
+    dict for {net route} $routes {
+        foreach segment [dict get $route segments] {
+            set y [::template::htrack [dict get $segment track]]
+            rect metal1 [dict get $segment left] [expr {$y - $wire / 2}] [dict get $segment right] [expr {$y + $wire / 2}]
+        }
+    }
+}
+
+# the tracks of a route that a riser at X joins: those of the segments
+# that reach its column
+proc ::irloop::channel::tracks_at {route x} {
+    set tracks {}
+    foreach segment [dict get $route segments] {
+        if {![dict exists $segment from]
+                || ($x > [dict get $segment from] - 1e-6 && $x < [dict get $segment to] + 1e-6)} {
+            lappend tracks [dict get $segment track]
+        }
+    }
+    return $tracks
+}
+
+# the group reversed end for end: the generated device is symmetric, so
+# only its nets and devices change places
+proc ::irloop::channel::reversed {group} {
+    set contacts [lsort -real [dict get $group contacts]]
+    set mirror [lsort -real [lmap x $contacts {expr {[dict get $group left] + [dict get $group right] - $x}}]]
+    foreach x $contacts y $mirror {
+        if {abs($x - $y) > 1e-6} {
+            return {}
+        }
+    }
+    foreach key {devices fingers nets gates_nets} {
+        dict set group $key [lreverse [dict get $group $key]]
+    }
+    return $group
+}
+
+# the rows in one arrangement: the columns of chains in ORDER, each row's
+# chain of a column reversed where FLIPS has its bit (column i: bit 2i
+# for the nmos row, 2i + 1 for the pmos row); {} when a chain cannot be
+# reversed
+proc ::irloop::channel::arrange {columns order flips} {
+    set rows {}
+    foreach side {0 1} {
+        set row {}
+        foreach column $order {
+            set chain [lindex $columns $column $side]
+            if {$flips & (1 << (2 * $column + $side))} {
+                set turned {}
+                foreach group [lreverse $chain] {
+                    set group [reversed $group]
+                    if {$group eq ""} {
+                        return {}
+                    }
+                    lappend turned $group
+                }
+                set chain $turned
+            }
+            lappend row {*}$chain
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# chain reversals of N columns, fewest first
+proc ::irloop::channel::flips {n} {
+    set masks {}
+    for {set mask 0} {$mask < (1 << (2 * $n))} {incr mask} {
+        set bits 0
+        for {set value $mask} {$value} {set value [expr {$value >> 1}]} {
+            incr bits [expr {$value & 1}]
+        }
+        lappend masks [list $bits $mask]
+    }
+    return [lmap pair [lsort -integer -index 0 $masks] {lindex $pair 1}]
+}
+
+# every order of N columns, the given order first
+proc ::irloop::channel::orders {n} {
+    if {$n <= 1} {
+        return [list [expr {$n ? {0} : {}}]]
+    }
+    set result {}
+    foreach rest [orders [expr {$n - 1}]] {
+        for {set i [llength $rest]} {$i >= 0} {incr i -1} {
+            lappend result [linsert $rest $i [expr {$n - 1}]]
+        }
+    }
+    return $result
 }
 
 # draws a cell from its device chains: rows is {nmos_chains pmos_chains},
 # each a list of chains; returns {sites routes}
 proc ::irloop::channel::draw {cell table sizes rows align pins supplies} {
+    variable arrangements_most
     set tracks {}
     for {set k 2} {$k <= 10} {incr k} {
         lappend tracks $k
     }
+    lassign $rows nchains pchains
+    set count [expr {max([llength $nchains], [llength $pchains])}]
     set grouped {}
-    foreach chains $rows {
+    foreach chains [list $nchains $pchains] {
         set row {}
-        foreach chain $chains {
-            foreach group [groups $cell $chain $table $sizes] {
+        for {set i 0} {$i < $count} {incr i} {
+            foreach group [groups $cell [lindex $chains $i] $table $sizes] {
                 dict set group gates_nets [dict get $group gates]
+                dict set group column $i
                 lappend row $group
             }
         }
         lappend grouped $row
     }
-    lassign [place $cell $grouped $align] placed extent
-    set sites [expr {int(ceil($extent / $::template::site_width - 1e-6))}]
-    set width [::template::width $sites]
+    set made [generate $cell $grouped]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        set pair {}
+        foreach row $made {
+            lappend pair [lmap group $row {if {[dict get $group column] != $i} continue; set group}]
+        }
+        lappend columns $pair
+    }
 
-    set terminals [terminals $placed $supplies]
-    set routes [route $cell $terminals $pins $width $tracks [blocks $placed $tracks]]
+    # the topology's own arrangement first, then chains reversed and
+    # columns reordered, up to a fixed count
+    set masks [flips $count]
+    set tried 0
+    set first ""
+    set found ""
+    foreach order [orders $count] {
+        foreach mask $masks {
+            if {$tried >= $arrangements_most} {
+                break
+            }
+            set arranged [arrange $columns $order $mask]
+            if {$arranged eq ""} {
+                continue
+            }
+            incr tried
+            if {[catch {
+                lassign [place $cell $arranged $align] placed extent
+                set sites [expr {int(ceil($extent / $::template::site_width - 1e-6))}]
+                set width [::template::width $sites]
+                set terminals [terminals $placed $supplies]
+                set routes [route $cell $terminals $pins $width $tracks [blocks $placed $tracks]]
+            } message options]} {
+                if {[dict get $options -errorcode] ne "IRLOOP"} {
+                    return -options $options $message
+                }
+                if {$first eq ""} {
+                    set first $message
+                }
+                continue
+            }
+            set found [list $order $mask]
+            break
+        }
+        if {$found ne "" || $tried >= $arrangements_most} {
+            break
+        }
+    }
+    if {$found eq ""} {
+        return -code error -errorcode IRLOOP "$first, nor in any of $tried arrangements of its chains"
+    }
+
+    # the devices go where the chosen arrangement put them
+    foreach group $placed {
+        foreach row $made {
+            foreach generated $row {
+                if {[dict get $generated name] eq [dict get $group name]} {
+                    ::irloop::draw::shift $generated [expr {[dict get $group left] - [dict get $generated left]}] 0
+                }
+            }
+        }
+    }
     paint $placed $terminals $routes $supplies
     return [list $sites $routes $placed]
 }

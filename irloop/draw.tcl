@@ -166,6 +166,11 @@ proc ::irloop::draw::shift {geometry dx dy} {
     lassign [box values] x1 y1
     move to [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]]
     select clear
+    return [moved $geometry $dx $dy]
+}
+
+# the geometry of a device moved by (dx, dy), with the device left where it is
+proc ::irloop::draw::moved {geometry dx dy} {
     foreach key {contacts gates left right} {
         dict set geometry $key [lmap x [dict get $geometry $key] {um [expr {$x + $dx}]}]
     }

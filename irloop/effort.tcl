@@ -109,7 +109,7 @@ proc ::irloop::effort {cell args} {
 }
 
 proc ::irloop::effort::drive {cell} {
-    if {[regexp {_X([0-9]+)$} $cell -> drive]} {
+    if {[regexp {_X([0-9]+)(_|$)} $cell -> drive]} {
         return $drive
     }
     return 1

@@ -15,9 +15,11 @@ proc ::irloop::emit {cell args} {
     set into $::irloop::home
     set measure {}
     set corners {typ slow}
+    set file ""
     foreach {option value} $args {
         switch -- $option {
             -into    { set into [file normalize $value] }
+            -record  { set file $value }
             -measure { set measure $value }
             -corners { set corners $value }
             default  { ::irloop::fail "emit: unknown option $option" }
@@ -29,14 +31,17 @@ proc ::irloop::emit {cell args} {
 
     # the project's own views get measured figures, a rebuild in build/ not
     if {$measure eq {}} {
-        set measure [expr {$into eq $::irloop::home}]
+        set measure [expr {$into eq $::irloop::home && $file eq ""}]
     }
     if {![string is boolean -strict $measure]} {
         ::irloop::fail "emit: -measure takes 0 or 1, not '$measure'"
     }
+    if {$measure && $file ne ""} {
+        ::irloop::fail "emit: a record named by -record is drawn only, never measured"
+    }
     check_kit
     set space [topology::for_cell $cell]
-    set record [record::read $cell]
+    set record [record::read $cell $file]
     if {[dict get $record topology] ne [topology::of $cell]} {
         ::irloop::fail "sizes record of $cell names topology [dict get $record topology]"
     }
@@ -48,7 +53,11 @@ proc ::irloop::emit {cell args} {
         }
     }
     ${space}::check $cell $sizes
+    range::check $cell $record
     set source [file join cells $cell $cell.sizes.tcl]
+    if {$file ne ""} {
+        set source $file
+    }
 
     # every view is written to a staging folder first and moved in only
     # when all of them exist, so a failure leaves the old views in place

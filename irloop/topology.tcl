@@ -15,7 +15,7 @@ namespace eval ::irloop::topology {
 
 proc ::irloop::topology::of {cell} {
     variable prefixes
-    if {![regexp {^[A-Z][A-Z0-9]*(_X[0-9]+)?$} $cell]} {
+    if {![regexp {^[A-Z][A-Z0-9]*(_X[0-9]+(_[A-Z0-9]+)*)?$} $cell]} {
         ::irloop::fail "unknown cell '$cell'"
     }
     dict for {prefix name} $prefixes {

@@ -108,4 +108,92 @@ test channel-route-blocked {a blocked track is passed over} -body {
     dict get [::irloop::channel::route T $terminals {} 6.0 {3 4 5} {3 {{0.5 2.5}}}] A track
 } -result 4
 
+# doglegs: a net split at its middle column lies below the other net on
+# the left and above it on the right
+test channel-dogleg-column {a loop through a net of three columns is broken at its middle one} -body {
+    set terminals [list \
+        [terminal A 1.0 bottom metal2 0.62] [terminal A 3.0 bottom metal2 0.62] [terminal A 5.0 top metal2 4.4] \
+        [terminal B 1.1 top metal2 4.4] [terminal B 4.9 bottom metal2 0.62]]
+    set routes [::irloop::channel::route T $terminals {} 6.0 {3 4 5 6 7} {}]
+    set pieces [lmap segment [dict get $routes A segments] {list [dict get $segment from] [dict get $segment track]}]
+    set b [dict get $routes B track]
+    list [llength $pieces] [expr {[lindex $pieces 0 1] < $b && $b < [lindex $pieces 1 1]}] [dict get $routes A jogs]
+} -result {2 1 {}}
+
+test channel-dogleg-jog {a loop through two nets of two columns is broken by a Metal2 jog} -body {
+    set terminals [list \
+        [terminal A 1.0 bottom metal2 0.62] [terminal A 4.0 top metal2 4.4] \
+        [terminal B 1.1 top metal2 4.4] [terminal B 3.9 bottom metal2 0.62]]
+    set routes [::irloop::channel::route T $terminals {} 6.0 {3 4 5 6 7} {}]
+    set found {}
+    dict for {net route} $routes {
+        foreach x [dict get $route jogs] {
+            set tracks [lsort -integer [::irloop::channel::tracks_at $route $x]]
+            set middle [dict get $routes [expr {$net eq "A" ? "B" : "A"}] track]
+            lappend found [expr {[lindex $tracks 0] < $middle && $middle < [lindex $tracks 1]}]
+        }
+    }
+    list $found [dict size $routes]
+} -result {1 2}
+
+test channel-dogleg-loop {risers too near for a jog still stop with one line} -body {
+    set terminals [list \
+        [terminal A 1.0 bottom metal2 0.62] [terminal A 2.0 top metal2 4.4] \
+        [terminal B 2.1 bottom metal2 0.62] [terminal B 1.1 top metal2 4.4]]
+    ::irloop::channel::route T $terminals {} 6.0 {3 4 5} {}
+} -returnCodes error -result {irloop: T: the channel's risers cross in a loop through A, and no dogleg route was found}
+
+test channel-dogleg-trials {a search past its trial count gives up} -setup {
+    set saved $::irloop::channel::trials
+    set ::irloop::channel::trials 1
+} -body {
+    set terminals [list \
+        [terminal A 1.0 bottom metal2 0.62] [terminal A 2.0 bottom metal2 0.62] \
+        [terminal B 1.5 bottom metal2 0.62] [terminal B 2.5 bottom metal2 0.62]]
+    ::irloop::channel::doglegs T $terminals {A {0.855 2.145} B {1.355 2.645}} {} 6.0 {3 4 5} {}
+} -cleanup {
+    set ::irloop::channel::trials $saved
+} -result {}
+
+# risers of one net from both rows, too near for two pads, meet on one track
+test channel-pairs {a net's risers 0.30 apart from both rows pair up; in line or 0.60 apart they do not} -body {
+    list [::irloop::channel::pairs [list [terminal A 1.0 bottom metal2 0.62] [terminal A 1.3 top metal2 4.4]] A] \
+        [::irloop::channel::pairs [list [terminal A 1.0 bottom metal2 0.62] [terminal A 1.0 top metal2 4.4]] A] \
+        [::irloop::channel::pairs [list [terminal A 1.0 bottom metal2 0.62] [terminal A 1.6 top metal2 4.4]] A] \
+        [::irloop::channel::pairs [list [terminal A 1.0 bottom metal2 0.62] [terminal A 1.3 top poly 4.4]] A]
+} -result {{{1.0 1.3 metal2}} {} {} {}}
+
+test channel-pairs-unsplit {a net is never split inside such a pair} -body {
+    set terminals [list [terminal A 1.0 bottom metal2 0.62] [terminal A 1.3 top metal2 4.4] [terminal A 3.0 bottom metal2 0.62]]
+    set segments [::irloop::channel::segments $terminals {A {1.0 1.3 3.0}} {} {} 6.0]
+    lmap segment $segments {list [dict get $segment from] [dict get $segment to] [llength [dict get $segment terminals]]}
+} -result {{1.0 3.0 3}}
+
+test channel-cycle {a loop of orders is found, and none where there is none} -body {
+    list [::irloop::channel::cycle {0 {1 1} 1 {2 1} 2 {0 2}} 3] [::irloop::channel::cycle {0 {1 1} 1 {2 1}} 3]
+} -result {{0 1 2} {}}
+
+test channel-tracks-at {a riser joins every segment that reaches its column} -body {
+    set route {segments {{track 3 left 0.8 right 2.1 from 1.0 to 2.0} {track 5 left 1.8 right 3.1 from 2.0 to 3.0}}}
+    list [::irloop::channel::tracks_at $route 1.0] [::irloop::channel::tracks_at $route 2.0] [::irloop::channel::tracks_at $route 3.0]
+} -result {3 {3 5} 5}
+
+# arrangements: the topology's own first
+test channel-orders {every order of three columns, the given one first} -body {
+    set orders [::irloop::channel::orders 3]
+    list [llength $orders] [lindex $orders 0] [llength [lsort -unique $orders]]
+} -result {6 {0 1 2} 6}
+
+test channel-flips {chain reversals, none first and single ones next} -body {
+    set masks [::irloop::channel::flips 2]
+    list [llength $masks] [lrange $masks 0 4]
+} -result {16 {0 1 2 4 8}}
+
+test channel-reversed {a group is reversed end for end only where its device is symmetric} -body {
+    set group {left 0.0 right 1.32 contacts {0.145 0.66 1.175} devices {MA MB} fingers {1 1} nets {X Y Z} gates_nets {A B}}
+    set turned [::irloop::channel::reversed $group]
+    list [dict get $turned nets] [dict get $turned devices] [dict get $turned gates_nets] \
+        [::irloop::channel::reversed [dict replace $group contacts {0.145 0.70 1.175}]]
+} -result {{Z Y X} {MB MA} {B A} {}}
+
 cleanupTests

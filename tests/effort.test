@@ -37,15 +37,16 @@ test effort-x1 {TGPL_X1 at 16 loads: the output stage of (A.3)} -body {
 } -result {0.46 0.93 0.15 0.30 0.15 0.15 0.15}
 
 # X4 at 64 loads: WL = 192, W1 = 4, W2 = sqrt(192 x 4 / 5) = 12.39 units,
-# M6 = 1.859 um in three fingers of 0.62, M5 = 3.718 um in four of 0.93,
-# and the input inverter 0.60 and 1.20 um
+# M6 = 1.859 um in four fingers of 0.46 (the widest nmos finger is 0.50),
+# M5 = 3.718 um in four of 0.93, and the input inverter 0.60 um in two
+# fingers of 0.30 and 1.20 um in two of 0.60
 test effort-x4 {TGPL_X4 at 64 loads splits the output stage into fingers} -body {
     set sizes [quiet irloop::effort TGPL_X4]
-    list [dict get $sizes M6] [dict get $sizes M5] [width $sizes M2] [width $sizes M1]
-} -result {{w 0.62 nf 3} {w 0.93 nf 4} 0.60 1.20}
+    list [dict get $sizes M6] [dict get $sizes M5] [dict get $sizes M2] [dict get $sizes M1]
+} -result {{w 0.46 nf 4} {w 0.93 nf 4} {w 0.30 nf 2} {w 0.60 nf 2}}
 
 # 4 loads: W2 = sqrt(12 / 5) = 1.549 units, M6 = 0.232 um; 64 loads:
-# W2 = 6.197 units, M6 = 0.930 um, over the 0.90 um finger in two of 0.46
+# W2 = 6.197 units, M6 = 0.930 um, over the 0.50 um finger in two of 0.46
 test effort-load {the load moves only the output stage} -body {
     set light [quiet irloop::effort TGPL_X1 -load 4]
     set heavy [quiet irloop::effort TGPL_X1 -load 64]

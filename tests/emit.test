@@ -105,7 +105,7 @@ test emit-garbled {a garbled record stops and leaves the good views} -body {
     list {*}$result [expr {[snapshot $first] eq $before}]
 } -match glob -result {1 {irloop: sizes record of INV_X2 is not a dict *} 1}
 
-test emit-too-wide {a draw that fails half way leaves the good views} -body {
+test emit-too-wide {a record wider than the range stops before drawing and leaves the good views} -body {
     set copy [copy_project]
     set handle [open $copy/cells/INV_X2/INV_X2.sizes.tcl w]
     puts $handle "cell INV_X2\ntopology inv\ndevices {MN {w 2.0 nf 2} MP {w 1.12 nf 2}}"
@@ -113,7 +113,13 @@ test emit-too-wide {a draw that fails half way leaves the good views} -body {
     set before [snapshot $first]
     set result [irloop "irloop::emit INV_X2 -into $first" -home $copy]
     list {*}$result [expr {[snapshot $first] eq $before}] [file exists $first/.stage]
-} -result {1 {irloop: MN of INV_X2 is too wide for the row} 1 0}
+} -result {1 {irloop: group nmos of INV_X2 lies above its greatest, 6.07 units (MN 0.91 um)} 1 0}
+
+test emit-half-way {a draw that fails half way leaves the good views} -body {
+    set before [snapshot $first]
+    set result [irloop "load INV_X2_draw -silent\nirloop::emit INV_X2 -into $first"]
+    list {*}$result [expr {[snapshot $first] eq $before}] [file exists $first/.stage]
+} -result {1 {irloop: cell INV_X2_draw is already in memory} 1 0}
 
 test emit-nokit {a PDK_ROOT without the kit stops with one line} -body {
     set kit [makeDirectory nokit]
@@ -185,5 +191,48 @@ test emit-tgpl-load {a record started from no load stops} -body {
 test emit-tgpl-missing {a record without one of the devices stops} -body {
     spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\ndevices {[dict remove $tgpl_devices M12]}"
 } -result {1 {irloop: sizes of TGPL_X1 have no M12} {}}
+
+# the drawing range: 9.30 units of 0.15 um is the greatest output stage at 16 loads
+test emit-range-outside {a group outside its range stops} -body {
+    spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\nstart {load 16}\ndevices {[dict replace $tgpl_devices \
+        M6 {w 0.47 nf 3} M5 {w 0.70 nf 4}]}"
+} -result {1 {irloop: group output of TGPL_X1 lies above its greatest, 9.30 units (M6 1.39 um)} {}}
+
+test emit-range-ratio {a group whose devices leave its ratios stops} -body {
+    spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\nstart {load 16}\ndevices {[dict replace $tgpl_devices M1 {w 0.32 nf 1}]}"
+} -result {1 {irloop: group input of TGPL_X1 does not keep its ratios (M2 1, M1 2, M3 1, M4 1)} {}}
+
+test emit-range-drive {a drive that its topology gives no range stops} -body {
+    set copy [copy_project]
+    file mkdir $copy/cells/TGPL_X2
+    set handle [open $copy/cells/TGPL_X2/TGPL_X2.sizes.tcl w]
+    puts $handle "cell TGPL_X2\ntopology tgpl\nstart {load 32}\ndevices {$tgpl_devices}"
+    close $handle
+    set out [makeDirectory drive]
+    list {*}[irloop "irloop::emit TGPL_X2 -into $out" -home $copy] [snapshot $out]
+} -result {1 {irloop: topology tgpl declares no drawing range for drive X2} {}}
+
+test emit-range-none {a topology file that declares no range stops} -body {
+    set copy [copy_project]
+    set file $copy/irloop/topology/tgpl.tcl
+    set text [slurp $file]
+    if {![regsub {proc ::irloop::topology::tgpl::range \{drive load\} \{.*?\n\}\n} $text {} text]} {
+        error "no range procedure in $file"
+    }
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+    set out [makeDirectory none]
+    list {*}[irloop "irloop::emit TGPL_X1 -into $out" -home $copy] [snapshot $out]
+} -result {1 {irloop: topology tgpl declares no drawing range} {}}
+
+test emit-record-option {a record named by -record is drawn, never measured} -body {
+    set out [makeDirectory recorded]
+    set file [makeFile "cell TGPL_X1_L16_INPUT_U1\ntopology tgpl\nstart {load 16}\ndevices {[dict replace $tgpl_devices \
+        M1 {w 0.38 nf 1} M2 {w 0.19 nf 1} M3 {w 0.19 nf 1} M4 {w 0.19 nf 1}]}" input_u1.sizes.tcl]
+    set result [irloop "irloop::emit TGPL_X1_L16_INPUT_U1 -into $out -record $file\nirloop::emit TGPL_X1_L16_INPUT_U1 -into $out -record $file -measure 1"]
+    list {*}$result [file exists $out/cells/TGPL_X1_L16_INPUT_U1/TGPL_X1_L16_INPUT_U1.mag] \
+        [string match "*\nM2 DN D VSS VSS sg13_lv_nmos m=1 w=0.190u *" [slurp $out/cells/TGPL_X1_L16_INPUT_U1/TGPL_X1_L16_INPUT_U1.cdl]]
+} -result {1 {irloop: emit: a record named by -record is drawn only, never measured} 1 1}
 
 cleanupTests

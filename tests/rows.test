@@ -68,10 +68,11 @@ set refused {
 }
 
 # TGPL_X1 with a three-finger output stage and delay inverters 2.8 times
-# its start, from a random draw of its free widths; the poly risers of its
-# long gates once left a Gat.b notch under their pads
+# their start, the nearest vector inside its range to a random draw of its
+# free widths (M5 3 x 0.88, M6 2 x 0.65), which the range now refuses; the
+# poly risers of the long gates once left a Gat.b notch under their pads
 set wide_latch {
-    M5 {w 0.88 nf 3} M6 {w 0.65 nf 2}
+    M5 {w 0.87 nf 3} M6 {w 0.43 nf 3}
     M13 {w 0.83 nf 1 l 0.24} M14 {w 0.42 nf 1 l 0.24} M15 {w 0.83 nf 1 l 0.24}
     M16 {w 0.42 nf 1 l 0.24} M17 {w 0.83 nf 1 l 0.24} M18 {w 0.42 nf 1 l 0.24}
 }
@@ -95,7 +96,7 @@ foreach {name sizes} [concat $variants $refused] {
     puts $handle "if {\[catch {irloop::emit INV_X2 -into [file join $work $name]} message\]} {puts \"refused $name \$message\"}"
 }
 set record [dict merge [dict get [::irloop::record::read TGPL_X1] devices] $wide_latch]
-puts $handle [list set record "cell TGPL_X1\ntopology tgpl\ndevices {$record}\n"]
+puts $handle [list set record "cell TGPL_X1\ntopology tgpl\nstart {load 16}\ndevices {$record}\n"]
 puts $handle "set handle \[open [file join $project cells TGPL_X1 TGPL_X1.sizes.tcl] w\]"
 puts $handle "puts -nonewline \$handle \$record\nclose \$handle"
 puts $handle "irloop::emit TGPL_X1 -into [file join $work wide_latch]"
@@ -120,7 +121,7 @@ test rows-emit {TAP, the fillers, TGPL_X1 and every variant are emitted} -body {
 
 foreach {name sizes} $refused {
     test rows-refused-$name "an inverter of [lrange $sizes 0 0] and [lrange $sizes 2 2] um is refused" -body {
-        regexp "refused $name irloop: INV_X2 leaves no room for its pins" $output
+        regexp "refused $name irloop: group (nmos|pmos) of INV_X2 lies above its greatest" $output
     } -result 1
 }
 

@@ -28,6 +28,15 @@ proc ::irloop::topology::fill::check {cell sizes} {
     }
 }
 
+# no devices, so nothing to range over
+proc ::irloop::topology::fill::range {drive load} {
+    return {groups {} fixed {}}
+}
+
+proc ::irloop::topology::fill::names {} {
+    return {}
+}
+
 proc ::irloop::topology::fill::draw {cell sizes} {
     set sites [sites $cell]
     set width [::template::width $sites]

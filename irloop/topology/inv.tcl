@@ -33,6 +33,20 @@ proc ::irloop::topology::inv::check {cell sizes} {
     }
 }
 
+# drawing range of every drive: the width of a finger, from the least to
+# the widest that leaves room for the pins between the devices; any even
+# finger count
+proc ::irloop::topology::inv::range {drive load} {
+    set wmin $::template::device_wmin
+    return [dict create fixed {} groups [dict create \
+        nmos [dict create devices {MN 1} per_finger 1 least 1 most [expr {0.91 / $wmin}]] \
+        pmos [dict create devices {MP 1} per_finger 1 least 1 most [expr {1.33 / $wmin}]]]]
+}
+
+proc ::irloop::topology::inv::names {} {
+    return {MN MP}
+}
+
 proc ::irloop::topology::inv::draw {cell sizes} {
     namespace import -force ::irloop::draw::rect
     set nf [dict get $sizes MN nf]

@@ -20,6 +20,15 @@ proc ::irloop::topology::tap::check {cell sizes} {
     }
 }
 
+# no devices, so nothing to range over
+proc ::irloop::topology::tap::range {drive load} {
+    return {groups {} fixed {}}
+}
+
+proc ::irloop::topology::tap::names {} {
+    return {}
+}
+
 proc ::irloop::topology::tap::draw {cell sizes} {
     namespace import -force ::irloop::draw::rect
     set sites 2

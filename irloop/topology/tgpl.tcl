@@ -36,8 +36,10 @@ namespace eval ::irloop::topology::tgpl {
     # the edge at typ, and minimum channels leave X short of the keeper's trip
     variable window_length 0.24
 
-    # widest finger that the row takes above and below the channel
-    variable finger_max {nmos 0.90 pmos 1.20}
+    # widest finger of each row: a wider nmos finger closes channel track 3
+    # and a wider pmos one track 8, which the input stage at its greatest
+    # needs; every device of the X1 start still fits one finger
+    variable finger_max {nmos 0.50 pmos 0.93}
 }
 
 proc ::irloop::topology::tgpl::ports {} {
@@ -93,10 +95,34 @@ proc ::irloop::topology::tgpl::check {cell sizes} {
     }
 }
 
-# the output stage and the pulse generator's delay inverters move; the
-# input stage, the transmission gate and the keeper stay
-proc ::irloop::topology::tgpl::free {} {
-    return {{M5 M6} {M13 M14 M15 M16 M17 M18}}
+# drawing range for an Xn latch (n = 1 or 4) at LOAD minimum inverters,
+# in units of the least width: the input stage n to 4n, the output stage
+# half to three times W2 of the start, the pulse generator's gate and its
+# delay inverters half to three times their start but never under one
+# unit, and the delay inverters' length on its own; the keeper stays
+proc ::irloop::topology::tgpl::range {drive load} {
+    if {$drive ni {1 4}} {
+        return {}
+    }
+    if {![string is double -strict $load] || $load <= 0} {
+        ::irloop::fail "TGPL_X$drive needs a design load for its drawing range, not '$load'"
+    }
+    set start [start [expr {$load * $::irloop::effort::inverter_units}] $drive]
+    set units [dict get $start units]
+    set w2 [dict get $units M6]
+    set gate [dict get $units M24]
+    set delay [dict get $units M14]
+    set groups [dict create \
+        input  [dict create devices {M2 1 M1 2 M3 1 M4 1} least $drive most [expr {4 * $drive}]] \
+        output [dict create devices {M6 1 M5 2} least [expr {$w2 / 2}] most [expr {3 * $w2}]] \
+        gate   [dict create devices {M24 1 M23 1 M19 1 M20 1 M21 1 M22 1} \
+            least [expr {max(1, $gate / 2)}] most [expr {3 * $gate}]] \
+        delay  [dict create devices {M14 1 M13 2 M16 1 M15 2 M18 1 M17 2} \
+            least [expr {max(1, $delay / 2)}] most [expr {3 * $delay}]] \
+        window [dict create lengths {M13 M14 M15 M16 M17 M18} least 0.13 most 0.30]]
+    return [dict create groups $groups fixed {M7 M8 M9 M10 M11 M12} \
+        units $units lengths [dict get $start lengths] \
+        start [dict create input $drive output $w2 gate $gate delay $delay window [dict get $start lengths M13]]]
 }
 
 # logical-effort start from the paper's appendix, (A.1) to (A.3); widths in
