@@ -312,14 +312,36 @@ proc ::irloop::channel::compare {a b} {
     return 0
 }
 
-# one Metal1 segment a net on a track; returns {net {track k left L right R}}
+# a span of Metal1 grown about its middle to the least segment length,
+# and kept 0.09 um inside the cell
+proc ::irloop::channel::grown {span width} {
+    variable length
+    lassign $span left right
+    if {$right - $left >= $length} {
+        return $span
+    }
+    set grow [expr {($length - ($right - $left)) / 2.0}]
+    set left [expr {$left - $grow}]
+    set right [expr {$right + $grow}]
+    if {$left < 0.09} {
+        set right [expr {$right + 0.09 - $left}]
+        set left 0.09
+    }
+    if {$right > $width - 0.09} {
+        set left [expr {$left - ($right - $width + 0.09)}]
+        set right [expr {$width - 0.09}]
+    }
+    return [list $left $right]
+}
+
+# each net on one Metal1 track, or split into segments where that finds
+# no tracks; returns net -> {track k left L right R ?access X? segments
+# {{track k left L right R ?from X to X?} ...} ?jogs {X ...}?}
 #   tracks: list of k; blocks: k -> {{x1 x2} ...} where no wire may run
 proc ::irloop::channel::route {cell terminals pins width tracks blocks} {
     variable pad_x
     variable reach
     variable apart
-    variable space
-    variable length
 
     # spans
     set nets [dict create]
@@ -357,21 +379,7 @@ proc ::irloop::channel::route {cell terminals pins width tracks blocks} {
         dict set accesses $net $x
     }
     dict for {net span} $spans {
-        lassign $span left right
-        if {$right - $left < $length} {
-            set grow [expr {($length - ($right - $left)) / 2.0}]
-            set left [expr {$left - $grow}]
-            set right [expr {$right + $grow}]
-            if {$left < 0.09} {
-                set right [expr {$right + 0.09 - $left}]
-                set left 0.09
-            }
-            if {$right > $width - 0.09} {
-                set left [expr {$left - ($right - $width + 0.09)}]
-                set right [expr {$width - 0.09}]
-            }
-            dict set spans $net [list $left $right]
-        }
+        dict set spans $net [grown $span $width]
     }
 
     # vertical constraints: a riser from the nmos row below one from the
@@ -524,7 +532,6 @@ proc ::irloop::channel::doglegs {cell terminals spans accesses width tracks bloc
 # rows; a pin's access widens the segment nearest it
 proc ::irloop::channel::segments {terminals columns jogs accesses width} {
     variable pad_x
-    variable length
     set segments {}
     dict for {net xs} $columns {
         # a net is never split inside a pair of its own risers that meet
@@ -589,17 +596,8 @@ proc ::irloop::channel::segments {terminals columns jogs accesses width} {
     set count [llength $segments]
     for {set i 0} {$i < $count} {incr i} {
         set segment [lindex $segments $i]
-        set left [dict get $segment left]
-        set right [dict get $segment right]
-        if {$right - $left < $length} {
-            set grow [expr {($length - ($right - $left)) / 2.0}]
-            set left [expr {max(0.09, $left - $grow)}]
-            set right [expr {min($width - 0.09, max($right + $grow, $left + $length))}]
-            set left [expr {min($left, $right - $length)}]
-            dict set segment left $left
-            dict set segment right $right
-            lset segments $i $segment
-        }
+        lassign [grown [list [dict get $segment left] [dict get $segment right]] $width] left right
+        lset segments $i [dict replace $segment left $left right $right]
     }
     return $segments
 }

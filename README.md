@@ -73,7 +73,7 @@ group and the bound, or the device that leaves its group's ratio or split.
 |---|---|---|---|
 | input | M2, M1 = 2 M2, M3 = M4 = M2 | n | 4 n |
 | output | M6, M5 = 2 M6 | W2 / 2 | 3 W2 |
-| gate | M19 to M24 equal | 2 n / 2, at least 1 | 6 n |
+| gate | M19 to M24 equal | n | 6 n |
 | delay | M14, M16, M18, with M13, M15, M17 twice as wide | 1 | 3 |
 | window | the length of M13 to M18 | 0.13 um | 0.30 um |
 
@@ -102,6 +102,12 @@ draws the same cell as one already listed is left out. `make range` draws them i
 the generator refuses, or that fails a check, stands in `signoff/pending` under its
 own name, and a failing item fails `make check`. The range cells never enter the
 library's views.
+
+`make draw SEED=N COUNT=K` draws K vectors at random inside the same ranges (each
+group log-uniform between its bounds, a length uniform) into `build/draw/` and runs
+the same checks on them through `build/draw/draw.toml`. A draw is a score and never
+a gate; a vector that it finds refused or dirty is kept in `tests/cases/range/list/`
+and joins the list.
 
 ## Measurement
 
