@@ -555,10 +555,17 @@ was drawn.
      - tests/channel.test (channel-pairs, channel-pairs-unsplit); the ``drc`` items
        of ``signoff run signoff/range.toml``.
    * - V9
-     - The range stage takes about 6 minutes on 2 cores against its budget of 5. The
-       ``abutment`` check meets its cap of 500 junctions, and its full rule set runs
-       flat on one core over that array.
+     - The range stage took 310 s on 2 cores in CI on a clean clone of cd0568e
+       against its budget of 300 s (389 s in a ``make range`` beside other work).
+       The ``abutment`` check meets its cap of 500 junctions, and its full rule set
+       runs flat on one core over that array for about 265 s.
      - minor
      - None yet: the list and the checks are the plan's, and the junction count is
        the sign-off's. The miss stands in ``signoff/pending``.
      - The stage times that ``.ci/run`` prints.
+
+A score, not a gate: ``make draw`` with seed 20261220 drew 30 vectors of TGPL_X1 at
+random inside its range (16 or 64 loads, each group log-uniform between its bounds,
+the window uniform). All 30 were drawn, and ``signoff run build/draw/draw.toml
+--only drc,abutment,lvs`` passed every item (31 drc, 62 lvs and the abutment of 500
+junctions), in the run of 2026-12-20 on the generator as committed.
