@@ -555,10 +555,10 @@ was drawn.
      - tests/channel.test (channel-pairs, channel-pairs-unsplit); the ``drc`` items
        of ``signoff run signoff/range.toml``.
    * - V9
-     - The range stage took 310 s on 2 cores in CI on a clean clone of cd0568e
-       against its budget of 300 s (389 s in a ``make range`` beside other work).
-       The ``abutment`` check meets its cap of 500 junctions, and its full rule set
-       runs flat on one core over that array for about 265 s.
+     - The range stage took 310 s and 455 s on 2 cores in CI runs on clean clones
+       of cd0568e and 03cfe4a, against its budget of 300 s. The ``abutment`` check
+       meets its cap of 500 junctions, and its full rule set runs flat on one core
+       over that array, to 265 s and 398 s into those runs.
      - minor
      - None yet: the list and the checks are the plan's, and the junction count is
        the sign-off's. The miss stands in ``signoff/pending``.
