@@ -815,23 +815,6 @@ proc ::irloop::channel::jog {segments cycle causes terminals jogs accesses width
     return {}
 }
 
-# true when every poly pad of TERMINALS on track K keeps clear of blocked
-# diffusion
-proc ::irloop::channel::poly_clear_all {terminals k blocks} {
-    if {![dict exists $blocks poly.$k]} {
-        return 1
-    }
-    foreach terminal $terminals {
-        if {[dict get $terminal layer] eq "poly"} {
-            set x [dict get $terminal x]
-            if {![fits [list $x $x] [dict get $blocks poly.$k]]} {
-                return 0
-            }
-        }
-    }
-    return 1
-}
-
 # one step of the search: the open segment with the fewest tracks left
 # takes each of them in order of riser length, and the tracks of the
 # others are narrowed; returns segment -> track, or {} past the trial
@@ -928,16 +911,24 @@ proc ::irloop::channel::search {segments domains apartness orders under assigned
 
 # true when a net's poly pads on track K keep clear of blocked diffusion
 proc ::irloop::channel::poly_clear {net k terminals blocks} {
+    return [poly_clear_all [lmap terminal $terminals {
+        if {[dict get $terminal net] ne $net} continue
+        set terminal
+    }] $k $blocks]
+}
+
+# true when every poly pad of TERMINALS on track K keeps clear of blocked
+# diffusion
+proc ::irloop::channel::poly_clear_all {terminals k blocks} {
     if {![dict exists $blocks poly.$k]} {
         return 1
     }
     foreach terminal $terminals {
-        if {[dict get $terminal net] ne $net || [dict get $terminal layer] ne "poly"} {
-            continue
-        }
-        set x [dict get $terminal x]
-        if {![fits [list $x $x] [dict get $blocks poly.$k]]} {
-            return 0
+        if {[dict get $terminal layer] eq "poly"} {
+            set x [dict get $terminal x]
+            if {![fits [list $x $x] [dict get $blocks poly.$k]]} {
+                return 0
+            }
         }
     }
     return 1
@@ -1157,9 +1148,13 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
     # the right-hand riser of a bridged pair lands on the bridge without a
     # cut of its own where the two cuts would stand apart; cuts that
     # overlap merge into one contact area, which Magic fills with cuts
-    set bridged {}
+    set joined [dict create]
     dict for {net route} $routes {
-        foreach pair [pairs $terminals $net] {
+        dict set joined $net [pairs $terminals $net]
+    }
+    set bridged {}
+    dict for {net pairs} $joined {
+        foreach pair $pairs {
             lassign $pair x1 x2 layer
             set size [expr {$layer eq "metal2" ? 2 * $via : 2 * $cont}]
             if {$x2 - $x1 > $size - 1e-6} {
@@ -1208,7 +1203,7 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
     # a bridge on their shared track joins a pair of a net's risers that
     # stand too near for two pads
     dict for {net route} $routes {
-        foreach pair [pairs $terminals $net] {
+        foreach pair [dict get $joined $net] {
             lassign $pair x1 x2 layer
             set shared [tracks_at $route $x1]
             foreach track [tracks_at $route $x2] {

@@ -65,15 +65,15 @@ proc ::irloop::range::show {info value} {
     return [format "%.2f units (%s %.2f um)" $value $device [expr {$value * $ratio * $::template::device_wmin}]]
 }
 
-# the values of a group that the record's rounded widths allow, {low high}
-# or {} when its devices do not keep the group's ratios
+# the values of a group that the record's rounded widths allow, {low high};
+# stops where its devices leave the group's ratios, split or length
 proc ::irloop::range::value {cell space group info sizes} {
     set wmin $::template::device_wmin
     set low -1e9
     set high 1e9
     if {[dict exists $info lengths]} {
         foreach device [dict get $info lengths] {
-            set l [dict get [length_of [dict get $sizes $device]] l]
+            set l [length_of [dict get $sizes $device]]
             set low [expr {max($low, $l)}]
             set high [expr {min($high, $l)}]
         }
@@ -111,7 +111,7 @@ proc ::irloop::range::value {cell space group info sizes} {
 }
 
 proc ::irloop::range::length_of {size} {
-    return [list l [expr {[dict exists $size l] ? [dict get $size l] : $::template::device_length}]]
+    return [expr {[dict exists $size l] ? [dict get $size l] : $::template::device_length}]
 }
 
 # the widest finger that the topology's rows take for DEVICE
@@ -156,7 +156,7 @@ proc ::irloop::range::check {cell record} {
 
     # lengths stay at the kit's least outside a length group
     dict for {device size} $sizes {
-        set l [dict get [length_of $size] l]
+        set l [length_of $size]
         if {$device ni $grouped && abs($l - $::template::device_length) > 1e-9} {
             ::irloop::fail "$device of $cell is $l um long; only a length group of its range moves lengths"
         }

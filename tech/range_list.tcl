@@ -94,14 +94,9 @@ proc records {dir jobs list} {
         stop "range: JOBS must be a count above zero, not '$jobs'"
     }
     file mkdir [file join $dir records]
-    set scripts {}
-    for {set job 0} {$job < $jobs} {incr job} {
-        lappend scripts {}
-    }
 
-    # the tap that the checks place the cells between
-    set part [file join $dir part0]
-    lset scripts 0 [list "irloop::emit TAP -into [list $part]"]
+    # the tap that the checks place the cells between goes with the first job
+    set scripts [dict create 0 [list "irloop::emit TAP -into [list [file join $dir part0]]"]]
     set index 0
     foreach vector $list {
         lassign $vector name sizes cell load
@@ -111,11 +106,12 @@ proc records {dir jobs list} {
         set part [file join $dir part$job]
         set line "if {\[catch {irloop::emit $name -into [list $part] -record [list $file]} message\]} {\n"
         append line "    puts \"irloop: refused $name: \[lindex \[split \$message \\n\] 0\]\"\n}"
-        lset scripts $job [concat [lindex $scripts $job] [list $line]]
+        dict lappend scripts $job $line
         incr index
     }
     for {set job 0} {$job < $jobs} {incr job} {
-        ::irloop::write_file [file join $dir emit$job.tcl] "[join [lindex $scripts $job] \n]\n"
+        set lines [expr {[dict exists $scripts $job] ? [dict get $scripts $job] : {}}]
+        ::irloop::write_file [file join $dir emit$job.tcl] "[join $lines \n]\n"
     }
     puts "range: [llength $list] vectors in $jobs emit scripts under $dir"
 }
