@@ -8,7 +8,7 @@ CONFIG := signoff/irpulse.toml
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sizes.tcl))))
 
-.PHONY: all library views extract char block check test signoff range draw update datasheet clean cinv
+.PHONY: all library views extract char block check test signoff range draw update datasheet clean cinv loop
 
 all:
 	$(MAKE) library
@@ -81,6 +81,14 @@ draw:
 	tclsh tech/range_list.tcl draw build/draw $(SEED) $(COUNT) $(JOBS)
 	$(call emit_parts,build/draw)
 	signoff run build/draw/draw.toml --only drc,abutment,lvs
+
+# the release recipe of one latch: the loop, emit and the report; the
+# views are then rebuilt with make and copied in with make update
+loop:
+	@test -n "$(CELL)" || { echo "usage: make loop CELL=NAME"; exit 1; }
+	@mkdir -p build/logs
+	set -o pipefail; printf 'irloop::recipe %s -jobs %s\n' $(CELL) $(JOBS) | $(MAGIC) loop.tcl 2>&1 \
+		| tee build/logs/loop_$(CELL).log | grep '^irloop'
 
 # copies the rebuilt views over the committed ones
 update:

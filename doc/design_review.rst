@@ -118,7 +118,10 @@ First review
      - One candidate costs 210 to 480 s, and a CSP3L run inside a whole bank 6 to 9 h.
      - minor
      - Budgets restated; the PGEN_X2 share comes from one run on a fixed load.
-     - Not built: the loop and its release run logs.
+     - The release run of TGPL_X1 (``make loop CELL=TGPL_X1 JOBS=2``, 2026-12-20):
+       52 candidates in 1267 s on 2 cores, a candidate about 35 s for its metric at
+       typ and about 70 s more where its rejection set was measured (hold at typ
+       16 s beside capture and hold at slow 51 s). The PGEN_X2 share is not built.
    * - R13
      - A pin on Metal1 track 1 starts 0.10 um from the rail.
      - minor
@@ -132,7 +135,10 @@ First review
      - minor
      - Candidates with a CPR or CPFN glitch, or a hold above 1.5 times the start's, are
        rejected.
-     - Not built: the optimiser and its test on recorded candidates.
+     - The hold rule, as M4 now gives it, in tests/optimise.test (optimise-hold-*).
+       In the release run of TGPL_X1 the window group went to its greatest (0.30 um)
+       and every kept candidate's hold stayed inside the bound (typ 407.8 ps against
+       431.2 ps). The glitch rule comes with CP3L, as TGPL has no CPR or CPFN.
    * - R15
      - Once BUF_X4 replaced the INV_X2 pair, ``regbank8`` no longer used every row cell.
      - minor
@@ -244,7 +250,10 @@ Review of the changed measurement section
        hold is negative.
      - serious
      - The bound is the start's hold plus a quarter of the start's pulse width.
-     - Not built: the optimiser and its tests on recorded candidates.
+     - tests/optimise.test: a start hold of -4 ps (46 ps passes, 46.01 ps not), of
+       0 ps and of 363.29 ps with a 271.34 ps pulse (431.12 ps passes, 431.13 ps
+       not), and the first corner's pulse taken from the metric scan. The narrower
+       of the two pulses of the start is used.
    * - M5
      - Without M25 and M26 the net energy rise of about 0.3 % may sit under a 0.5 %
        one-sided row.
@@ -569,3 +578,77 @@ random inside its range (16 or 64 loads, each group log-uniform between its boun
 the window uniform). All 30 were drawn, and ``signoff run build/draw/draw.toml
 --only drc,abutment,lvs`` passed every item (31 drc, 62 lvs and the abutment of 500
 junctions), in the run of 2026-12-20 on the generator as committed.
+
+Sizing loop
+-----------
+
+``irloop::run`` was built on the plan's optimiser and measured on TGPL_X1 at 16
+loads, first in short runs at typ and then in the release run (``make loop
+CELL=TGPL_X1 JOBS=2`` of 2026-12-20). G1 of the plan's review of the drawing range
+is held here, with what the runs found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - With the input stage free TGPL has five groups, and a full rejection set on
+       every candidate would cost 96 to 120 min for 12 iterations on 2 cores.
+     - serious
+     - Every candidate is measured for the metric at the first corner only, and the
+       rejection set on the candidates in order of metric until one passes or none
+       left gains 0.5 %.
+     - tests/optimise.test (optimise-screening keeps the candidate that measuring
+       every rejection set keeps, optimise-screening-calls, -verdicts). The release
+       run measured 4 rejection sets for 52 candidates and took 1267 s on 2 cores.
+   * - L1
+     - Magic 8.3 crashed (exit 139) in ``drc catchup`` on TGPL_X1 drawn in the same
+       session; the saved cell loaded in a fresh Magic checked clean.
+     - serious
+     - A candidate is drawn and saved by one Magic run and loaded, checked, extracted
+       and measured by a second, in its own folder.
+     - tests/chain.test (three candidates through the user's command line);
+       tests/run.test (run-drc-fails, run-extraction-fails).
+   * - L2
+     - Magic's extraction of a row cell leaves its NWell (``w_0_504#``) and the
+       substrate as nodes of their own, and the kit's models add their layout
+       estimate unless ``pre_layout=0``. The first chain run failed in gmin stepping
+       with the wells floating; with the bulks tied but the estimate kept, the start
+       measured 337.06 ps and 317.3 pW against 318.44 ps and 155.5 pW on the netlist
+       of ``signoff extract``.
+     - serious
+     - The extracted netlist's bulk nodes become VDD and VSS, as the row's taps make
+       them, and every device gets ``pre_layout=0``. The start then measured
+       318.43 ps, 45.99 fJ and a hold of 363.29 ps.
+     - tests/chain.test (chain-second-extraction: the least D-Q, the energy at 25 %
+       and the hold of the start within 1 % of the stored start figures);
+       tests/run.test (run-tie-bulks, run-tie-shared, run-tie-empty).
+   * - L3
+     - Moving one group at a time misses the input stage. In the loop's own chain at
+       typ, the input stage alone at 1.25 times gave 1.10 of the start's ED3 and the
+       output stage alone 1.25, while the input stage at 3 times with W2 from (A.3)
+       (output stage 5.37 units) gave 0.278 and at 2 times 0.765 (0.690 with the
+       output stage at its start). The release run ended at 0.599.
+     - serious
+     - None yet: the optimiser moves each group alone, as the plan gives it. Moving
+       the output stage with the input stage by (A.3) is the fix to review.
+     - The release run's history; a probe of four vectors through
+       ``irloop::run::metric_all`` (2026-12-20). The miss stands in
+       ``signoff/pending``.
+   * - L4
+     - ``drc listall why`` reads the box, which ``drc check`` leaves elsewhere, so a
+       rejection named the error count and no rule.
+     - minor
+     - The box is set over the cell before the rules are read.
+     - tests/run.test (run-drc-fails finds M1.a on a Metal1 sliver).
+
+The release run moved the window to its greatest (0.24 to 0.30 um, 0.680 of the
+start's ED3), the gate group to 2.5 units (0.617) and, at a step of 1.03125, the
+input stage to 1.03 units (0.599), where only M1 rounds from 0.30 to 0.31 um. No
+candidate was rejected. The step then fell under 1.02 after the seventh iteration.
+

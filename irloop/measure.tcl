@@ -78,6 +78,7 @@ proc ::irloop::measure::plan {cell corner load set} {
         full      { set parts {scan setup liberty hold energy leakage} }
         first     { set parts {scan energy leakage} }
         candidate { set parts {scan hold} }
+        hold      { set parts {hold} }
         default   { ::irloop::fail "measure: unknown set '$set'" }
     }
     if {$set eq "full" && [dict get $row process] eq "ss"} {
@@ -1172,8 +1173,16 @@ proc ::irloop::measure {cell args} {
     if {![llength $corners]} {
         ::irloop::fail "measure: no corners"
     }
-    if {$set ni {full candidate}} {
-        ::irloop::fail "measure: unknown set '$set' (full or candidate)"
+    # a candidate's metric is measured at the first corner only, and its
+    # rejection set is the hold there and capture and hold at the others
+    switch -- $set {
+        full    { set sets {full full} }
+        metric  { set sets {first {}} }
+        reject  { set sets {hold candidate} }
+        default { ::irloop::fail "measure: unknown set '$set' (full, metric or reject)" }
+    }
+    if {$set eq "metric"} {
+        set corners [lrange $corners 0 0]
     }
     if {$jobs eq {}} {
         set jobs [llength $corners]
@@ -1182,15 +1191,9 @@ proc ::irloop::measure {cell args} {
         ::irloop::fail "measure: -jobs must be a count above zero, not '$jobs'"
     }
     set plans [dict create]
-    set first 1
     foreach corner $corners {
-        set which $set
-        if {$set eq "candidate" && $first} {
-            set which first
-        }
-        set plan [measure::plan $cell $corner $load $which]
+        set plan [measure::plan $cell $corner $load [lindex $sets [expr {[dict size $plans] > 0}]]]
         dict set plans [dict get $plan corner] $plan
-        set first 0
     }
     set netlist [file normalize $netlist]
     set ports [measure::ports $cell $netlist $space]

@@ -92,7 +92,7 @@ proc ::irloop::record::check_device {cell device size} {
 # generated-by line
 proc ::irloop::record::format_record {record header} {
     set text "# $header\n"
-    foreach key {cell topology start} {
+    foreach key {cell topology start run} {
         if {[dict exists $record $key]} {
             append text "$key [list [dict get $record $key]]\n"
         }

@@ -222,7 +222,31 @@ proc ::irloop::report::text {cell args} {
     append text [columns [concat [list {device drawn "logical-effort start"}] [widths $cell $record]]]
     append text "\nfigures\n"
     append text [columns [concat [list $header] $lines]]
+    if {$start ne {}} {
+        append text [gains $record $figures $start $corners]
+    }
     return $text
+}
+
+# the loop's metric of the start and of the sized cell at every corner
+proc ::irloop::report::gains {record figures start corners} {
+    set metric ED3
+    if {[dict exists $record run command]} {
+        regexp -- {-metric (ED[23]?)} [dict get $record run command] -> metric
+    }
+    set power [dict get {ED 1 ED2 2 ED3 3} $metric]
+    set text "\n$metric, energy at 25 % times the least D-Q to the power $power (fJ ps^$power)\n"
+    set rows [list [list corner start sized gain]]
+    foreach corner $corners {
+        if {![dict exists $start $corner] || ![dict exists $figures $corner]} {
+            continue
+        }
+        set before [::irloop::optimise::metric [dict get $start $corner] $power]
+        set after [::irloop::optimise::metric [dict get $figures $corner] $power]
+        lappend rows [list $corner [format %.4g $before] [format %.4g $after] \
+            [format "%.1f %%" [expr {100.0 * (1.0 - $after / $before)}]]]
+    }
+    return "$text[columns $rows]"
 }
 
 proc ::irloop::report {cell args} {

@@ -86,7 +86,7 @@ foreach {name arguments message} {
 
 # emit adds the measured figures below the widths, so the two records
 # agree on every line that effort writes
-test effort-record {the widths and start of the committed record are the ones effort writes} -body {
+test effort-record {the committed record starts where effort writes, and its run began from those widths} -body {
     set copy [makeDirectory effort_home]
     file mkdir [file join $copy cells TGPL_X1]
     set home $::irloop::home
@@ -95,12 +95,10 @@ test effort-record {the widths and start of the committed record are the ones ef
     set ::irloop::home $home
     set written [::irloop::record::read TGPL_X1 [file join $copy cells TGPL_X1 TGPL_X1.sizes.tcl]]
     set committed [::irloop::record::read TGPL_X1]
-    set parts {}
-    foreach record [list $written $committed] {
-        set kept [dict filter $record key cell topology start devices]
-        lappend parts [::irloop::record::format_record $kept header]
-    }
-    list $status [expr {[lindex $parts 0] eq [lindex $parts 1]}] [dict exists $committed figures]
-} -result {0 1 1}
+    set range_start [::irloop::range::sizes TGPL_X1 [dict get $committed start load] {}]
+    list $status [expr {[dict get $written start] eq [dict get $committed start]}] \
+        [expr {[::irloop::optimise::key [dict get $written devices]] eq [::irloop::optimise::key $range_start]}] [dict exists $committed run command] \
+        [dict exists $committed start_figures]
+} -result {0 1 1 1 1}
 
 cleanupTests

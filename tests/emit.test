@@ -171,10 +171,10 @@ test emit-report {irloop::report TGPL_X1 through loop.tcl prints the table and w
     set command [list env IRLOOP_SCRIPT=[makeFile "irloop::report TGPL_X1" report.tcl] magic -dnull -noconsole \
         -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc [file join $root loop.tcl]]
     set output [exec {*}$command 2> /dev/null]
-    set lines [lsearch -all -inline -regexp [split $output \n] {^\s+(figure |minimum D-Q, the worse|highest toggle rate|energy per cycle, 25 % activity)}]
+    set lines [lsearch -all -inline -regexp [split $output \n] {^\s+(figure |minimum D-Q, the worse|highest toggle rate|energy per cycle, 25 % activity|corner |typ  )}]
     set written [file join $root build irloop TGPL_X1 report.txt]
     list [lmap line $lines {regexp -all -inline {\S+} $line}] [string match "*irloop: wrote $written*" $output]
-} -match glob -result {{{figure unit typ slow} {minimum D-Q, the worse ps * *} {energy per cycle, 25 % activity fJ * *} {highest toggle rate GHz - *}} 1}
+} -match glob -result {{{figure unit typ start typ slow start slow} {minimum D-Q, the worse ps * * * *} {energy per cycle, 25 % activity fJ * * * *} {highest toggle rate GHz - - * *} {corner start sized gain} {typ * * * %}} 1}
 
 test emit-tgpl-narrow {a latch device under the kit's least width stops} -body {
     spoiled TGPL_X1 "cell TGPL_X1\ntopology tgpl\ndevices {[dict replace $tgpl_devices M6 {w 0.10 nf 1}]}"

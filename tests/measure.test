@@ -164,10 +164,10 @@ test measure-slow-candidate {a later corner of a candidate gives D-Q and hold on
 } -result {559.37 622.23 0.5 0 0 0}
 
 test measure-plan-parts {each set measures its own parts, the toggle rate only at slow} -body {
-    lmap {corner set} {typ full slow full typ first slow candidate} {
+    lmap {corner set} {typ full slow full typ first slow candidate typ hold} {
         dict get [::irloop::measure::plan TGPL_X1 $corner 16 $set] parts
     }
-} -result {{scan setup liberty hold energy leakage} {scan setup liberty hold energy leakage toggle} {scan energy leakage} {scan hold}}
+} -result {{scan setup liberty hold energy leakage} {scan setup liberty hold energy leakage toggle} {scan energy leakage} {scan hold} hold}
 
 # worse of rising and falling D
 test measure-worse-recorded {in the recorded run falling D is the worse but for the hold} -body {
@@ -529,7 +529,7 @@ foreach {name arguments message} {
     no-port    {-netlist $without_q}                      {measure: the subcircuit TGPL_X1 in */TGPL_X1_without_q.spice has no port Q}
     zero       {-netlist $extracted -load 0}              {measure: the load must be a count of minimum inverters above zero, not '0'}
     negative   {-netlist $extracted -load -1}             {measure: the load must be a count of minimum inverters above zero, not '-1'}
-    set        {-netlist $extracted -set first}           {measure: unknown set 'first' (full or candidate)}
+    set        {-netlist $extracted -set first}           {measure: unknown set 'first' (full, metric or reject)}
     jobs       {-netlist $extracted -jobs 0}              {measure: -jobs must be a count above zero, not '0'}
 } {
     test measure-input-$name "measure refuses $name input with one line" -body {

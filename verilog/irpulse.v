@@ -41,8 +41,8 @@ module TGPL_X1 (D, CK, Q);
   always @(posedge CK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CK => (Q : D)) = (0.351482, 0.381887);
-    $setuphold(posedge CK, D, -0.0861719, 0.378359);
+    (posedge CK => (Q : D)) = (0.331574, 0.3548);
+    $setuphold(posedge CK, D, -0.0769531, 0.411094);
   endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ The machine needs Magic 8.3, ngspice 45, Netgen, KLayout with its Python module
 `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) and the sign-off command `signoff`.
 
     make            # rebuilds every view into build/, characterises the library and routes the block
-    make check      # runs the tests, signoff run signoff/irpulse.toml and the range vectors
+    make check      # runs the tests with a short loop run, signoff run signoff/irpulse.toml and the range vectors
 
 `signoff` is the project's sign-off and the project writes no checks of its own for
 what it judges. Only a last line of `SIGNOFF PASS` is signed off. While parts of the
@@ -43,7 +43,9 @@ status 1.
 | `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds`; a latch is then measured and its figures stored in its sizes record |
 | `irloop::emit NAME -into DIR` | the same views under DIR, not measured |
 | `irloop::emit NAME -into DIR -record FILE` | the views of the sizes record FILE, such as a range vector, never measured |
-| `irloop::measure NAME ?-netlist F? ?-corners LIST? ?-load N? ?-set full\|candidate?` | the figures of a latch at each corner, one ngspice run per corner |
+| `irloop::run -cell NAME ...` | sizes a latch across its drawing range (see Sizing loop) |
+| `irloop::recipe NAME` | the release recipe of `cells/recipes.tcl`: `irloop::run`, `irloop::emit` and `irloop::report` |
+| `irloop::measure NAME ?-netlist F? ?-corners LIST? ?-load N? ?-set full\|metric\|reject?` | the figures of a latch at each corner, one ngspice run per corner |
 | `irloop::report NAME ?-corners LIST? ?-netlist F? ?-load N?` | the widths beside the logical-effort start and every figure at each corner, printed and written to `build/irloop/NAME/report.txt`; with `-netlist` or `-load` the cell is measured afresh |
 
 The load is turned into an equivalent gate width with the input capacitance of the
@@ -135,14 +137,70 @@ bracket its answer within its resolution ends the measurement with an error.
 | area | the cell boundary of the `.mag` |
 
 A candidate of the sizing loop measures only what its metric and rejection rules
-need: energy at 25 % and the minimum D-Q at its first corner, and capture, the
-minimum D-Q and the hold at the others (`-set candidate`). A candidate that captures
-no value, or whose least D-Q lies at the earliest data of the scan, comes back as
-`rejected` with the reason.
+need. `-set metric` gives the energy at 25 % and the minimum D-Q at the first
+listed corner, and `-set reject` the hold there and capture, the minimum D-Q and
+the hold at the others. A candidate that captures no value, or whose least D-Q
+lies at the earliest data of the scan, comes back as `rejected` with the reason.
 
 The views are written to a staging folder and moved into place only when all of
 them exist, so a failed emit leaves the previous views untouched. Emitting the same
 sizes record twice gives byte-equal `.mag`, CDL and LEF.
+
+## Sizing loop
+
+`irloop::run` sizes a latch for a load and a metric from its logical-effort start,
+inside its drawing range:
+
+    irloop::run -cell TGPL_X1 -load 64 -metric ED -start logical_effort
+    irloop::run -cell TGPL_X1 -load 16 -metric ED3 -corners {typ slow} -iter 12
+
+| option | default | meaning |
+|---|---|---|
+| `-cell NAME` | | the latch; its prefix names the topology |
+| `-load N` | 16 per drive | minimum inverters on Q |
+| `-metric` | `ED3` | `ED`, `ED2` or `ED3`: energy at 25 % activity times the minimum D-Q to the power 1, 2 or 3, at the first corner |
+| `-corners LIST` | `typ slow` | the first sets the metric, the others are constraints |
+| `-iter K` | 12 | iterations at most |
+| `-start logical_effort` | | the only start |
+| `-jobs N` | the machine's cores | candidates measured side by side |
+| `-candidates N` | no limit | candidates at most, the start included |
+| `-resume` | | goes on from the run's `history.tsv` |
+| `-into DIR` | the project | where the sizes record and the run folder go |
+
+Each iteration scales every free group of the range up and down by the current
+step, which starts at 1.25. A step past a bound lands on it, and a group on its
+bound gets no candidate past it. Every candidate is drawn, checked by Magic's DRC,
+extracted with its wiring capacitance and measured for the metric in two Magic runs
+of its own folder, `build/irloop/NAME/iNNcMM/`. The NWell and the substrate of the
+extracted netlist are tied to VDD and VSS, as the row's taps tie them, and the
+devices are simulated as post-layout (`pre_layout=0`). The candidates are then
+taken in order of metric, and the rejection set is measured on each until one
+passes or none left gains 0.5 %. The first that passes is kept, and the others
+are recorded as not checked. When no candidate is kept, the step is halved (1.25,
+1.125, 1.0625, 1.03125), and the run stops below 1.02 or after `-iter` iterations.
+Widths measured before are never measured again. A candidate is rejected when:
+
+- Magic's DRC finds an error, or its extraction or measurement fails;
+- the generator refuses it, which inside the range is a generator defect: it is
+  printed, written to the run's `defects.txt` and added to `signoff/pending`;
+- it captures no value at a corner, or has no defined minimum D-Q;
+- its hold at a corner is later than the start's hold there plus a quarter of the
+  start's narrower pulse.
+
+`build/irloop/NAME/history.tsv` holds one row per candidate with its group values,
+widths, figures, metric, verdict and seconds, and the run prints one line per
+candidate. A stopped run started again with the same options and `-resume` takes
+every figure from the history and ends where the whole run would have ended. The
+run writes the sizes record only at its end, with the run's command, stop and
+gain, and the start's stored figures where the start is unchanged. The committed
+views change only through `irloop::emit`.
+
+`cells/recipes.tcl` holds the release recipe of every latch: ED3 at both corners
+with 12 iterations, X1 latches at 16 loads and X4 latches at 64.
+`make loop CELL=NAME` runs the recipe, emits the cell with its figures measured on
+the netlist of `signoff extract`, and prints `irloop::report`, which gives the
+metric of the start and of the sized cell with the gain. `make` and `make update`
+then bring the library's views up to date.
 
 ## Views
 
