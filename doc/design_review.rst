@@ -633,11 +633,16 @@ is held here, with what the runs found.
        typ, the input stage alone at 1.25 times gave 1.10 of the start's ED3 and the
        output stage alone 1.25, while the input stage at 3 times with W2 from (A.3)
        (output stage 5.37 units) gave 0.278 and at 2 times 0.765 (0.690 with the
-       output stage at its start). The release run ended at 0.599.
+       output stage at its start). The release run ended at 0.599. The metric is
+       also rugged near the start because the drawn wiring moves with the widths:
+       at 1.25 times with W2 from (A.3) the storage node X carried 4.23 fF of
+       wiring against 3.02 fF at the start, and the least D-Q was 415 ps (2.20 of
+       the start's ED3).
      - serious
      - None yet: the optimiser moves each group alone, as the plan gives it. Moving
-       the output stage with the input stage by (A.3) is the fix to review.
-     - The release run's history; a probe of four vectors through
+       the output stage with the input stage by (A.3), and a channel-router cost on
+       the wiring of X, are the fixes to review.
+     - The release run's history; two probes of nine vectors through
        ``irloop::run::metric_all`` (2026-12-20). The miss stands in
        ``signoff/pending``.
    * - L4

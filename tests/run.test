@@ -241,6 +241,30 @@ test run-tie-empty {a netlist without devices stops the run} -body {
     refusal {::irloop::run::tie_bulks $file}
 } -match glob -result {irloop: run: */empty.spice holds no sg13_lv device}
 
+test run-defect {a refusal inside the range is written to the run's defects.txt} -body {
+    set dir [makeDirectory defects]
+    file delete [file join $dir defects.txt]
+    set job [dict create cell TGPL_X1 load 16 dir $dir into $dir]
+    set row [dict create id i02c03 key "M1 0.30/1, M2 0.15/1" \
+        measured {rejected {the generator refused it: no channel track for net X} defect 1 seconds {}}]
+    quiet {::irloop::run::defect $job $row}
+    slurp [file join $dir defects.txt]
+} -result "TGPL_X1_L16_I02C03\tM1 0.30/1, M2 0.15/1\tthe generator refused it: no channel track for net X\n"
+
+test run-reason-kinds {rejections are counted by their kind in the sizes record} -body {
+    lmap reason {
+        {Magic DRC: 1 errors, Metal1 width < 0.16 (M1.a) (1)}
+        {the generator refused it: no channel track}
+        {extraction failed: no netlist written}
+        {slow: no capture of a rising D at slow}
+        {typ: no defined minimum D-Q of a falling D at typ}
+        {hold at slow 740.00 ps, later than the start's 622.99 ps plus a quarter of its 459.03 ps pulse (737.75 ps)}
+        {its Magic run stopped before a result (Segmentation fault)}
+        {measure failed: irloop: measure TGPL_X1 at typ: ngspice stopped early}
+        {something new}
+    } {::irloop::run::reason_kind $reason}
+} -result {drc refused extraction capture dq_min hold crash measure other}
+
 # a candidate's second Magic run on a layout of the case
 proc second_run {case} {
     set folder [makeDirectory $case]
