@@ -18,6 +18,17 @@ proc ::irloop::read_file {file} {
     return $text
 }
 
+# a data file read as a Tcl dict: whole-line comments dropped, never sourced
+proc ::irloop::data_body {text} {
+    set body {}
+    foreach line [split $text \n] {
+        if {![string match "#*" [string trimleft $line]]} {
+            append body $line \n
+        }
+    }
+    return $body
+}
+
 # written beside the target and renamed over it, so no reader sees half a file
 proc ::irloop::write_file {file text} {
     file mkdir [file dirname $file]

@@ -16,16 +16,7 @@ proc ::irloop::record::read {cell {file ""}} {
     if {![file readable $file]} {
         ::irloop::fail "no sizes record for $cell ($file)"
     }
-    set text [::irloop::read_file $file]
-
-    # comments are whole lines only
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match "#*" [string trimleft $line]]} {
-            continue
-        }
-        append body $line \n
-    }
+    set body [::irloop::data_body [::irloop::read_file $file]]
     if {[catch {dict size $body}]} {
         ::irloop::fail "sizes record of $cell is not a dict ($file)"
     }

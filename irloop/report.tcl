@@ -234,7 +234,7 @@ proc ::irloop::report::gains {record figures start corners} {
     if {[dict exists $record run command]} {
         regexp -- {-metric (ED[23]?)} [dict get $record run command] -> metric
     }
-    set power [dict get {ED 1 ED2 2 ED3 3} $metric]
+    set power [dict get $::irloop::run::powers $metric]
     set text "\n$metric, energy at 25 % times the least D-Q to the power $power (fJ ps^$power)\n"
     set rows [list [list corner start sized gain]]
     foreach corner $corners {

@@ -624,12 +624,7 @@ proc ::irloop::run::store {job result seconds} {
 # with the figures measured on the signoff extract netlist, and the report
 proc ::irloop::recipe {cell args} {
     set file [file join $::irloop::home cells recipes.tcl]
-    set recipes {}
-    foreach line [split [read_file $file] \n] {
-        if {![string match "#*" [string trimleft $line]]} {
-            append recipes $line \n
-        }
-    }
+    set recipes [data_body [read_file $file]]
     if {[catch {dict size $recipes}]} {
         fail "recipe: $file is not a list of cells and options"
     }

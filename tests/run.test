@@ -64,6 +64,17 @@ test run-groups {the free groups are the topology's drawing range at the load} -
     list [dict keys [dict get $job groups]] [format %.3f [dict get $job start output]]
 } -result {{input output gate delay window} 6.197}
 
+test run-recipes {the release recipes: every latch for ED3 at both corners, X1 at 16 loads and X4 at 64} -body {
+    set recipes [::irloop::data_body [slurp [file join $root cells recipes.tcl]]]
+    lmap {cell options} $recipes {
+        list $cell [dict get $options -load] [dict get $options -metric] [dict get $options -corners] [dict get $options -iter]
+    }
+} -result {{TGPL_X1 16 ED3 {typ slow} 12} {CP3L_X1 16 ED3 {typ slow} 12} {CSP3L_X1 16 ED3 {typ slow} 12} {TGPL_X4 64 ED3 {typ slow} 12} {CP3L_X4 64 ED3 {typ slow} 12} {CSP3L_X4 64 ED3 {typ slow} 12}}
+
+test run-recipe-missing {a cell without a recipe stops with one line} -body {
+    refusal {irloop::recipe INV_X2}
+} -match glob -result {irloop: recipe: */cells/recipes.tcl holds no recipe for INV_X2}
+
 # recorded candidates: a real run's history serves every measurement
 
 set recorded [file join $cases TGPL_X1_typ_iter3.tsv]
