@@ -40,11 +40,14 @@ block:
 
 check: test signoff range
 
+# each part's time goes to build/logs/times for CI
 test:
-	tclsh tests/all.tcl
+	@mkdir -p build/logs
+	tclsh tests/all.tcl; status=$$?; echo "tests $$SECONDS s" >> build/logs/times; exit $$status
 
 signoff:
-	signoff run $(CONFIG)
+	@mkdir -p build/logs
+	signoff run $(CONFIG); status=$$?; echo "signoff run $$SECONDS s" >> build/logs/times; exit $$status
 
 # the range vectors of every open drive, drawn into build/range and judged
 # by their own configuration with the drawn checks; a run that passed is

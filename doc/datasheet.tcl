@@ -56,7 +56,8 @@ set kitlef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg
 set ours [::liberty::area [file join $root lef irpulse.lef] INV_X2]
 set kit [::liberty::area $kitlef sg13g2_inv_2]
 set tap [::liberty::area [file join $root lef irpulse.lef] TAP]
-set source "``signoff run signoff/irpulse.toml`` (signoff $version, $stamp), bench ``inv_pair``"
+set signoff_run "``signoff run signoff/irpulse.toml`` (signoff $version, $stamp)"
+set source "$signoff_run, bench ``inv_pair``"
 
 namespace eval ::sheet {}
 
@@ -286,8 +287,7 @@ proc tgpl_section {} {
     append text "\nThe setup is the Liberty's: the least time from D to the rising CK at which CK to Q\n"
     append text "stays within 5 % of its value with D settled 1 ns early, with ``max_capacitance`` on Q.\n"
     append text "It is negative because D may arrive while the pulse is open. The hold is taken with\n"
-    append text "the lightest load of the delay tables on Q. The comparison with the kit's latch and\n"
-    append text "flip-flop on one bench comes with the independent benches.\n\n"
+    append text "the lightest load of the delay tables on Q.\n\n"
     append text [tgpl_measured $record]
     return $text
 }
@@ -335,6 +335,233 @@ proc tgpl_measured {record} {
         append text [list_table [lmap line [lrange $lines 1 end] {regexp -all -inline {\S+(?: %)?} $line}]]
     }
     return "$text\n"
+}
+
+# name = number lines of a bench's run and post logs in the signoff run
+proc bench_log {bench corner} {
+    set folder [file join $::run spec $bench $corner]
+    set found [dict create]
+    foreach name {run.log post.log} {
+        set file [file join $folder $name]
+        if {![file readable $file]} {
+            stop "datasheet: the run has no $file"
+        }
+        foreach line [split [::sheet::read_text $file] \n] {
+            if {[regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> key value]} {
+                dict set found $key $value
+            } elseif {[regexp {^CURVE\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> cell sense ckd dq]} {
+                dict lappend found curve_${sense}_$cell [list $ckd $dq]
+            }
+        }
+    }
+    return $found
+}
+
+proc bench_value {figures name} {
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        stop "datasheet: the bench logs hold no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# TGPL_X1 beside the kit's latch and flip-flop on the independent benches
+proc comparison_section {} {
+    set cells {TGPL_X1 tgpl sg13g2_dlhq_1 dlhq sg13g2_dfrbp_1 dfrbp}
+    set kitlef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set areas [list [::liberty::area [file join $::root lef irpulse.lef] TGPL_X1] \
+        [::liberty::area $kitlef sg13g2_dlhq_1] [::liberty::area $kitlef sg13g2_dfrbp_1]]
+
+    set text "TGPL_X1 beside sg13g2_dlhq_1 and sg13g2_dfrbp_1\n"
+    append text "------------------------------------------------\n\n"
+    append text "The benches ``setup_sweep``, ``hold``, ``energy``, ``leakage`` and ``toggle`` run the three\n"
+    append text "cells side by side, each on its own supply and its own drivers (inverters of four\n"
+    append text "times the minimum on D and on CK, GATE or CLK), with 16 minimum inverters on Q (the\n"
+    append text "load is taken from the minimum inverter's input charge at each corner). The kit's\n"
+    append text "latch is clocked by a GATE pulse as wide as the internal pulse of TGPL_X1 at that\n"
+    append text "corner, so all three capture at a rising edge. RESET_B of the flip-flop is held high.\n"
+    append text "The Liberty setup is taken with 60 fF on Q and the hold with 0.5 fF, for all three.\n"
+    append text "Every figure comes from $::signoff_run, benches as named, and the areas are the LEF sizes.\n\n"
+    foreach corner $::corners {
+        set figures [dict create]
+        foreach bench {setup_sweep hold energy leakage toggle} {
+            set figures [dict merge $figures [bench_log $bench $corner]]
+        }
+        set pulse [format %.1f [bench_value $figures pulse_ps_tgpl]]
+        append text "At $corner (GATE pulse $pulse ps):\n\n"
+        set rows [list [list figure {*}[dict keys [dict create {*}$cells]]]]
+        foreach {label name format} {
+            "least D-Q (ps)" dq_min_ps %.1f
+            "CK-Q, D settled (ps)" ckq_ps %.1f
+            "datasheet setup (ps)" setup_ps %.1f
+            "Liberty setup (ps)" setup_liberty_ps %.1f
+            "hold (ps)" hold_ps %.1f
+            "energy at 6.25 % (fJ)" energy_fj_a6p25 %.2f
+            "energy at 12.5 % (fJ)" energy_fj_a12p5 %.2f
+            "energy at 25 % (fJ)" energy_fj_a25 %.2f
+            "energy at 50 % (fJ)" energy_fj_a50 %.2f
+            "energy at 100 % (fJ)" energy_fj_a100 %.2f
+            "leakage (pW)" leakage_pw %.1f
+            "toggle rate (GHz)" toggle_ghz %.3f
+        } {
+            set row [list $label]
+            foreach {cell tag} $cells {
+                lappend row [format $format [bench_value $figures ${name}_$tag]]
+            }
+            lappend rows $row
+        }
+        lappend rows [list "area (um2)" {*}$areas]
+        append text [list_table $rows]
+        set ratios {}
+        foreach {name what} {dq_min_ps "least D-Q" energy_fj_a25 "energy at 25 %" leakage_pw leakage} {
+            lappend ratios [format "%s %.2f and %.2f" $what \
+                [expr {[bench_value $figures ${name}_tgpl] / [bench_value $figures ${name}_dfrbp]}] \
+                [expr {[bench_value $figures ${name}_tgpl] / [bench_value $figures ${name}_dlhq]}]]
+        }
+        append text "\nAgainst sg13g2_dfrbp_1 and sg13g2_dlhq_1, TGPL_X1 has the ratios [join $ratios {, }] at $corner.\n\n"
+    }
+    append text "The toggle rate of sg13g2_dlhq_1 is set by its GATE pulse, which must fit within each period\n"
+    append text "with its ramps, not by the latch itself.\n\n"
+    append text "Delays run between 50 % crossings at the pins, and each time figure is the worse of a\n"
+    append text "rising and a falling D. Negative setups mean that D may arrive after the edge while\n"
+    append text "the pulse is open. The plot shows each cell's D-Q against the time from D to the\n"
+    append text "capturing edge (CK-D) at both corners, from the points of ``setup_sweep`` (solid for a\n"
+    append text "rising D, dashed for a falling one).\n\n"
+    set plot [setup_plot]
+    append text ".. image:: [file tail $plot]\n\n"
+
+    append text "The same benches hold the figures that the sizing loop stored for TGPL_X1 in its sizes\n"
+    append text "record. Both sides measure the netlist of ``signoff extract``, so the ``signoff`` rows\n"
+    append text "allow only for time step and search resolution: 1 % or 1 ps on D-Q and CK-Q, 2 ps on\n"
+    append text "the setups and the hold, 1 % on energy and leakage and 2 % on the toggle rate.\n\n"
+    set rows [list [list figure corner bench stored difference]]
+    foreach corner $::corners {
+        set figures [dict create]
+        foreach bench {setup_sweep hold energy leakage toggle} {
+            set figures [dict merge $figures [bench_log $bench $corner]]
+        }
+        foreach {label name} {
+            "least D-Q, D rising (ps)" dq_min_ps_rise_tgpl
+            "least D-Q, D falling (ps)" dq_min_ps_fall_tgpl
+            "CK-Q, D rising (ps)" ckq_ps_rise_tgpl
+            "CK-Q, D falling (ps)" ckq_ps_fall_tgpl
+            "datasheet setup, D rising (ps)" setup_ps_rise_tgpl
+            "datasheet setup, D falling (ps)" setup_ps_fall_tgpl
+            "Liberty setup, D rising (ps)" setup_liberty_ps_rise_tgpl
+            "Liberty setup, D falling (ps)" setup_liberty_ps_fall_tgpl
+            "hold, D rising (ps)" hold_ps_rise_tgpl
+            "hold, D falling (ps)" hold_ps_fall_tgpl
+            "energy at 6.25 % (fJ)" energy_fj_a6p25_tgpl
+            "energy at 12.5 % (fJ)" energy_fj_a12p5_tgpl
+            "energy at 25 % (fJ)" energy_fj_a25_tgpl
+            "energy at 50 % (fJ)" energy_fj_a50_tgpl
+            "energy at 100 % (fJ)" energy_fj_a100_tgpl
+            "leakage (pW)" leakage_pw_tgpl
+            "toggle rate (GHz)" toggle_ghz_tgpl
+        } {
+            if {![dict exists $figures ${name}_stored]} {
+                continue
+            }
+            set bench [bench_value $figures $name]
+            set stored [bench_value $figures ${name}_stored]
+            if {[dict exists $figures ${name}_diff_pct]} {
+                set difference "[format %+.2f [bench_value $figures ${name}_diff_pct]] %"
+            } else {
+                set difference [format %+.2f [bench_value $figures ${name}_diff]]
+            }
+            lappend rows [list $label $corner [format %.6g $bench] [format %.6g $stored] $difference]
+        }
+        foreach sense {rise fall} {
+            set bench [bench_value $figures hold_liberty_point_ps_${sense}_tgpl]
+            set table [bench_value $figures hold_liberty_ps_${sense}_tgpl]
+            set word [expr {$sense eq "rise" ? "rising" : "falling"}]
+            lappend rows [list "Liberty hold, D $word, 0.12 ns slews (ps)" $corner [format %.6g $bench] \
+                [format %.6g $table] [format %+.2f [expr {$table - $bench}]]]
+        }
+    }
+    append text [list_table $rows]
+    append text "\nThe stored column of the Liberty hold rows is the middle of the hold table of the\n"
+    append text "committed Liberty, and its difference is the table less the bench, with a band of 5 %\n"
+    append text "or 2 ps. The toggle rate is stored at the slow corner only.\n\n"
+    return $text
+}
+
+# the setup characteristic of the three cells at every corner, as SVG
+proc setup_plot {} {
+    set file [file join $::root doc setup_characteristic.svg]
+    set colours {tgpl #1f5fa8 dlhq #b8501a dfrbp #2e8540}
+    set names {tgpl TGPL_X1 dlhq sg13g2_dlhq_1 dfrbp sg13g2_dfrbp_1}
+    set width 360
+    set height 260
+    set margin 50
+    set svg "<!-- generated by doc/datasheet.tcl from $::signoff_run, bench setup_sweep; do not edit -->\n"
+    append svg "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"[expr {[llength $::corners] * ($width + $margin) + $margin}]\"\
+        height=\"[expr {$height + 2 * $margin + 30}]\" font-family=\"sans-serif\" font-size=\"11\">\n"
+    set left $margin
+    foreach corner $::corners {
+        set figures [bench_log setup_sweep $corner]
+        set curves {}
+        set xs {}
+        set ys {}
+        foreach tag [dict keys $colours] {
+            foreach sense {rise fall} {
+                if {![dict exists $figures curve_${sense}_$tag]} {
+                    stop "datasheet: setup_sweep at $corner printed no curve of $tag for a [expr {$sense eq "rise" ? "rising" : "falling"}] D"
+                }
+                set points [lsort -real -index 0 [dict get $figures curve_${sense}_$tag]]
+                dict set curves $tag $sense $points
+                foreach point $points {
+                    lappend xs [lindex $point 0]
+                    lappend ys [lindex $point 1]
+                }
+            }
+        }
+        set x0 [expr {floor([tcl::mathfunc::min {*}$xs] / 100.0) * 100}]
+        set x1 [expr {ceil([tcl::mathfunc::max {*}$xs] / 100.0) * 100}]
+        set y0 0.0
+        set y1 [expr {ceil([tcl::mathfunc::max {*}$ys] / 100.0) * 100}]
+        set top $margin
+        append svg "<text x=\"[expr {$left + $width / 2}]\" y=\"[expr {$top - 12}]\" text-anchor=\"middle\">$corner</text>\n"
+        append svg "<rect x=\"$left\" y=\"$top\" width=\"$width\" height=\"$height\" fill=\"none\" stroke=\"#000\"/>\n"
+        for {set tick $x0} {$tick <= $x1} {set tick [expr {$tick + 100}]} {
+            set x [expr {$left + ($tick - $x0) / ($x1 - $x0) * $width}]
+            append svg "<line x1=\"[format %.1f $x]\" y1=\"[expr {$top + $height}]\" x2=\"[format %.1f $x]\" y2=\"[expr {$top + $height + 4}]\" stroke=\"#000\"/>\n"
+            append svg "<text x=\"[format %.1f $x]\" y=\"[expr {$top + $height + 16}]\" text-anchor=\"middle\">[format %.0f $tick]</text>\n"
+        }
+        for {set tick $y0} {$tick <= $y1} {set tick [expr {$tick + 100}]} {
+            set y [expr {$top + $height - ($tick - $y0) / ($y1 - $y0) * $height}]
+            append svg "<line x1=\"[expr {$left - 4}]\" y1=\"[format %.1f $y]\" x2=\"$left\" y2=\"[format %.1f $y]\" stroke=\"#000\"/>\n"
+            append svg "<text x=\"[expr {$left - 6}]\" y=\"[format %.1f [expr {$y + 4}]]\" text-anchor=\"end\">[format %.0f $tick]</text>\n"
+        }
+        append svg "<text x=\"[expr {$left + $width / 2}]\" y=\"[expr {$top + $height + 32}]\" text-anchor=\"middle\">CK-D (ps)</text>\n"
+        append svg "<text x=\"[expr {$left - 38}]\" y=\"[expr {$top + $height / 2}]\" text-anchor=\"middle\"\
+            transform=\"rotate(-90 [expr {$left - 38}] [expr {$top + $height / 2}])\">D-Q (ps)</text>\n"
+        dict for {tag senses} $curves {
+            dict for {sense points} $senses {
+                set path {}
+                foreach point $points {
+                    lassign $point ckd dq
+                    set x [expr {$left + ($ckd - $x0) / ($x1 - $x0) * $width}]
+                    set y [expr {$top + $height - ($dq - $y0) / ($y1 - $y0) * $height}]
+                    lappend path [format %.1f,%.1f $x $y]
+                }
+                set dash [expr {$sense eq "fall" ? " stroke-dasharray=\"5,3\"" : ""}]
+                append svg "<polyline points=\"[join $path { }]\" fill=\"none\" stroke=\"[dict get $colours $tag]\"$dash/>\n"
+            }
+        }
+        set left [expr {$left + $width + $margin}]
+    }
+    set y [expr {$height + 2 * $margin + 20}]
+    set x $margin
+    dict for {tag colour} $colours {
+        append svg "<line x1=\"$x\" y1=\"[expr {$y - 4}]\" x2=\"[expr {$x + 20}]\" y2=\"[expr {$y - 4}]\" stroke=\"$colour\"/>\n"
+        append svg "<text x=\"[expr {$x + 26}]\" y=\"$y\">[dict get $names $tag]</text>\n"
+        set x [expr {$x + 140}]
+    }
+    append svg "</svg>\n"
+    set handle [open $file w]
+    puts -nonewline $handle $svg
+    close $handle
+    return $file
 }
 
 proc list_table {rows} {
@@ -388,6 +615,7 @@ append text "[format %.2f [expr {$ours / $kit}]] times the area of the kit cell,
 append text "Its delays lie within [format %.2g $spread] ps of the kit cell's at both corners.\n\n"
 
 append text [tgpl_section]
+append text [comparison_section]
 
 append text "TAP\n---\n\n"
 append text "A two-site well tap ($tap um2) that ties the NWell to VDD and the substrate to VSS.\n"

@@ -5,8 +5,8 @@ The findings below come from the review of the plan, made before any design work
 from a second set of cases read against the plan and the specification later, from
 the review of the changed measurement section, from the runs that drew and
 characterised TGPL_X1, from a routed probe of the row template and a random draw
-of inverter sizes, and from the review of the drawing range and the runs that drew
-its vectors.
+of inverter sizes, from the review of the drawing range and the runs that drew
+its vectors, and from the runs of the independent benches.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -40,7 +40,11 @@ First review
      - Characteriser: the ``arcs`` check of ``signoff run``. ``irloop::emit`` measures
        TGPL_X1 on the netlist that ``signoff extract`` writes and stores its md5 beside
        the figures; test stored-netlist holds the committed figures to the netlist of
-       every build. Not built: the agreement rows of the benches.
+       every build. The benches hold every stored figure of TGPL_X1 to their own
+       measurement of the same netlist at both corners (the ``*_stored_TGPL_X1`` rows
+       of ``signoff/irpulse.toml``); in the ``signoff run`` of 2026-12-20 on 2 cores the largest
+       differences were 0.98 ps on a setup, 0.43 ps on a hold, 0.03 of the band on
+       D-Q and CK-Q, 0.08 % on energy and 0.18 % on the toggle rate.
    * - R3
      - Setup taken at the least D-Q sits on a flat curve, so two correct measurements
        differ by several ps.
@@ -52,8 +56,11 @@ First review
        stays within 0.1 ps over 12.6 ps of CK-D (218.85 to 218.95 ps), and its setup is
        -254.21 ps. Tests measure-dq-inside and measure-dq-outside (9.9 and 10.1 % over
        the minimum), measure-least-earlier, -later and -tie on the recorded curve, and
-       second-setup and second-ckq in a plain deck. Not built: the ``setup_sweep``
-       bench.
+       second-setup and second-ckq in a plain deck. The ``setup_sweep`` bench finds
+       the same setup with 8 bisection steps in an 80 ps scan step, and the rows
+       setup_rise_stored_TGPL_X1 and setup_fall_stored_TGPL_X1 hold the stored
+       setup within 2 ps. Its largest difference, 0.98 ps for a rising D at slow, lies
+       within the loop's own bisection step there (1.25 ps).
    * - R4
      - A constant function on CPR is a tie to OpenSTA, so no path reaches a CSP3L D pin.
      - serious
@@ -84,7 +91,11 @@ First review
      - serious
      - A ``retention`` bench: 2 us with the clock stopped, recovery within 1 ns after a
        30 % kick.
-     - Not built: the ``retention`` bench and the fault "keeper on the wrong pulse".
+     - The ``retention`` bench and its rows retention_TGPL_X1 (recovery within 1 ns:
+       0.044 ns at typ, 0.063 ns at slow) and retention_droop_TGPL_X1 (under 10 % of
+       the supply over 2 us); tests bench-retention-rc (a stand-in's recovery against
+       R C ln 3) and bench-retention-weak (a Q that never returns voids the run).
+       Not built: CP3L_X1 and the fault "keeper on the wrong pulse".
    * - R8
      - The energy fault as first written froze the latch, and the faithful one adds
        only 0.9 to 3.4 % of energy.
@@ -182,7 +193,11 @@ Second review
        ``max_capacitance`` on Q, and the ``arcs`` items of ``signoff run`` find the
        cell working at each setup and disturbed 30 % short of it at both corners.
        ``irloop::measure`` stores both setups of TGPL_X1 (tests measure-ckq-inside and
-       measure-ckq-outside at 4.9 and 5.1 %, second-liberty). Not built: CP3L_X1.
+       measure-ckq-outside at 4.9 and 5.1 %, second-liberty). The ``setup_sweep``
+       bench shows the case on the kit's latch at typ: a datasheet setup of -249.8 ps
+       against a Liberty setup of -15.2 ps (-210.3 and -84.8 ps for TGPL_X1), and the
+       rows setup_liberty_*_stored_TGPL_X1 hold the loop's Liberty setup within
+       2 ps. Not built: CP3L_X1.
    * - C2
      - CSP3L is characterised on ideal pulses and PGEN_X2 on equal loads, so a bank whose
        pulses are narrower than CSP3L needs, or whose routed CPR and CPFN differ, passes
@@ -226,7 +241,11 @@ Review of the changed measurement section
      - ``char/sequential.tcl`` searches the hold of TGPL_X1 with 0.5 fF on Q, and the
        ``arcs`` hold items of ``signoff run`` pass at both corners. ``irloop::measure``
        takes its hold at the same load (tests measure-hold-rise-inside and -outside at
-       9.9 and 10.1 % of the supply, second-hold). Not built: the ``hold`` bench.
+       9.9 and 10.1 % of the supply, second-hold). The ``hold`` bench measures at
+       0.5 fF as well: hold_rise_stored_TGPL_X1 and hold_fall_stored_TGPL_X1 hold the
+       stored hold within 2 ps, and hold_liberty_rise_TGPL_X1 and
+       hold_liberty_fall_TGPL_X1 hold the middle of the Liberty table within 5 % or
+       2 ps of the bench (1.3 ps apart at most in the ``signoff run`` of 2026-12-20 on 2 cores).
    * - M2
      - CSP3L tables built on the skewed pulses of PGEN_X2 leave the 5 % band when
        ``signoff`` drives the pair together.
@@ -244,7 +263,9 @@ Review of the changed measurement section
        rising, CK 120 ps, D 10 ps) was run at -179.5 ps, where the cell works, and at
        -245.6 ps, where it is disturbed, so ``signoff`` moves D later by 30 % of the
        setup's size, as the latch needs. No ``tool:`` row was needed, and the
-       pushout rows were not written. The loop's Liberty setup uses the rule of C1.
+       pushout rows were not written. The loop's Liberty setup uses the rule of C1,
+       and the ``setup_sweep`` rows setup_liberty_rise_stored_TGPL_X1 and
+       setup_liberty_fall_stored_TGPL_X1 hold it to the bench's.
    * - M4
      - A hold bound of 1.5 times the start's hold rejects the start itself when that
        hold is negative.
@@ -657,3 +678,75 @@ start's ED3), the gate group to 2.5 units (0.617) and, at a step of 1.03125, the
 input stage to 1.03 units (0.599), where only M1 rounds from 0.30 to 0.31 um. No
 candidate was rejected. The step then fell under 1.02 after the seventh iteration.
 
+Independent benches
+-------------------
+
+The benches ``setup_sweep``, ``hold``, ``energy``, ``leakage``, ``toggle`` and
+``retention`` were written from the plan's definitions and run on TGPL_X1,
+``sg13g2_dlhq_1`` and ``sg13g2_dfrbp_1`` through ``signoff sim`` and ``signoff run``
+(2026-12-20). These were found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The loop's deck kept ngspice's charge tolerance of 10 fC, above every node
+       charge of a latch, so the 20 ps largest step set the time step of the energy
+       runs. The stored energy at 25 % was 49.41 fJ at typ against 49.88 fJ from the
+       bench (0.95 %, at the edge of its 1 % band) and 40.20 against 40.01 fJ at slow.
+       The characteriser already ran with 0.1 fC.
+     - serious
+     - The loop's deck and the benches take ``chgtol=1e-16``. TGPL_X1 and its start
+       were measured again by ``irloop::emit`` and their figures stored; the stored
+       delays, setups and holds moved by at most 0.6 ps.
+     - The energy rows energy*_stored_TGPL_X1 (largest difference 0.08 %) and
+       energy25_above_stored_TGPL_X1, whose 0.3 % margin is 2.5 times the bench's
+       own scatter between a 20 ps and a 10 ps step (0.11 % at typ, 0.12 % at slow).
+   * - B2
+     - A capture that first writes the old value with a clock edge 2.3 ns earlier
+       gave a D-Q 2 to 3 ps lower near the end of the window than one that starts
+       from the stored state, because the keeper's node K2 creeps up through M9 in
+       weak inversion after a write (0.80 V 2.25 ns after it, 1.03 V at rest).
+     - minor
+     - The benches start every trial from the stored state with ``.ic``, as the loop
+       does. The figures describe a latch that has held its value for a while.
+     - The setup_sweep rows (D-Q within 0.04 of its band).
+   * - B3
+     - ``signoff`` gives a bench deck no integration options, so a deck runs with
+       trapezoidal integration unless it says otherwise; the hold moved by about
+       0.3 ps with it.
+     - minor
+     - ``benches/latches.inc`` sets gear integration, as the loop uses.
+     - The hold and setup_sweep rows.
+   * - B4
+     - A ``meas`` in a ``.control`` section returns seven significant digits, so a
+       time 2 us into a run is 1 ps coarse, and the first retention deck gave
+       recoveries in whole picoseconds.
+     - minor
+     - The retention deck measures the recovery from the release time with
+       ``trig at=``.
+     - Test bench-retention-rc: the recovery of a stand-in's Q within 1 % of
+       R C ln 3.
+   * - B5
+     - The toggle rate of ``sg13g2_dlhq_1`` with a GATE pulse as wide as that of
+       TGPL_X1 is set by the pulse and its ramps fitting into a period, not by the
+       latch.
+     - minor
+     - None: the figure is a stretch row, and the datasheet says what sets it.
+     - ``toggle`` at both corners (2.49 and 1.55 GHz).
+
+Each kind of bench figure was compared at one point with a second simulation or a
+hand calculation. For D-Q, CK-Q, both setups, hold, energy, leakage and the toggle
+rate of TGPL_X1, the second simulation is the loop's own (``irloop::measure`` on
+the same netlist), which the binding rows hold at both corners. The Liberty hold
+is held to the characteriser's table. The retention recovery is held to
+R C ln 3 on a stand-in (test bench-retention-rc). For energy, a scratch run of an
+earlier version of the ``energy`` deck at 100 % and typ, with and without the
+14.27 fF load on TGPL_X1 (2026-12-20), gave 10.277 fJ for the load against C V\ :sup:`2` / 2 = 10.274 fJ for a
+Q that rises in every other cycle.

@@ -99,10 +99,13 @@ proc ::irloop::measure::deck {plan netlist ports probe} {
     set models [file join $::env(PDK_ROOT) $::irloop::kit libs.tech ngspice models cornerMOSlv.lib]
     set row [::corners::get $corner]
     set nodes [lmap port $ports {string tolower $port}]
+
+    # the default charge tolerance (10 fC) lies above every node charge of
+    # a latch, so the largest step alone would set the energy
     set lines [list \
         "* irloop measure $cell at $name, $load minimum inverters ([format %.2f [expr {$cl * 1e15}]] fF)" \
         ".lib $models [dict get $row lib]" \
-        ".option noinit klu method=gear reltol=1e-3" \
+        ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16" \
         ".temp [dict get $row temp]" \
         ".param vdd=$vdd rmp=${ramp}n" \
         ".param cl=[num $cl] ckat=${edge_at}n ckhi=100n ckper=200n ck0=0 dat=0.2n dhi=100n dper=200n d0=0 xic=$vdd" \

@@ -1,0 +1,180 @@
+* highest toggle rate of TGPL_X1, sg13g2_dlhq_1 and sg13g2_dfrbp_1
+.include $ROOT/benches/latches.inc
+
+* Q starts at 0 and the first rising CK, at t0, captures a 1. D changes a
+* quarter period before every rising CK, and CK (CLK) is high for half the
+* period. GATE of sg13g2_dlhq_1 is high for as long as the internal pulse
+* of TGPL_X1 lasts.
+.param rmp=50p t0=1n
+.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f
+.param per_tgpl=2n per_dlhq=2n per_dfrbp=2n
+.param high_tgpl=1n high_dlhq=1n high_dfrbp=1n
+.param dat_tgpl=0.5n dat_dlhq=0.5n dat_dfrbp=0.5n
+.ic v(xtgpl.x)={vdd} v(xdlhq.qint)=0 v(xdfrbp.net5)=0
+
+vck_tgpl cki_tgpl 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_tgpl-rmp} {per_tgpl})
+vck_dlhq cki_dlhq 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_dlhq-rmp} {per_dlhq})
+vck_dfrbp cki_dfrbp 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_dfrbp-rmp} {per_dfrbp})
+vd_tgpl di_tgpl 0 pulse({vdd} 0 {dat_tgpl-rmp/2} {rmp} {rmp} {per_tgpl-rmp} {2*per_tgpl})
+vd_dlhq di_dlhq 0 pulse({vdd} 0 {dat_dlhq-rmp/2} {rmp} {rmp} {per_dlhq-rmp} {2*per_dlhq})
+vd_dfrbp di_dfrbp 0 pulse({vdd} 0 {dat_dfrbp-rmp/2} {rmp} {rmp} {per_dfrbp-rmp} {2*per_dfrbp})
+
+.control
+let x = vector(3) * 0
+let act = vector(3) * 0
+let pass = vector(3) * 0
+let worst = vector(3) * 0
+let lo = vector(3) * 0
+let hi = vector(3) * 0
+let bad = vector(3) * 0
+let ci = 0
+let j = 0
+let k = 0
+let at = 0
+let want = 0
+let dev = 0
+let verdict = 0
+let stop = 0
+let pulse = 0
+let rmp = 50e-12
+let t0 = 1e-9
+let cycles = 32
+
+* The period is bisected on a log scale, so 8 steps over a ratio of 3.6
+* leave each cell's period within 0.5 %.
+let shortest = 0.36e-9
+let longest = 1.28e-9
+let steps = 8
+
+.include $ROOT/benches/design_load.inc
+
+* internal pulse of TGPL_X1, CK rising at 1.2 ns with D settled 1 ns ahead
+alterparam t0 = 1.2n
+alterparam per_tgpl = 4n
+alterparam high_tgpl = 2n
+alterparam dat_tgpl = 0.2n
+reset
+tran 2p 3n 0 5p
+meas tran m_pmax max v(xtgpl.cp) from=1.1n to=3n
+let pulse = 0
+if m_pmax > half
+meas tran m_pup when v(xtgpl.cp)=$&half rise=1 td=1.1n
+meas tran m_pdown when v(xtgpl.cp)=$&half fall=1 td=1.1n
+let pulse = m_pdown - m_pup
+end
+destroy all
+if pulse = 0
+echo FAULT toggle: no pulse on CP of TGPL_X1
+quit
+end
+alterparam t0 = 1n
+alterparam high_dlhq = $&pulse
+let tmp = pulse * 1e12
+echo pulse_ps_tgpl = $&tmp
+
+* trials: the long end, the short end, then the bisection
+let lo = vector(3) * 0 + shortest
+let hi = vector(3) * 0 + longest
+let j = 0
+while j < steps + 2
+let ci = 0
+let stop = 0
+foreach c tgpl dlhq dfrbp
+if j = 0
+let x[ci] = hi[ci]
+end
+if j = 1
+let x[ci] = lo[ci]
+end
+if j > 1
+let x[ci] = sqrt(lo[ci] * hi[ci])
+end
+
+* a GATE pulse and its ramps that do not fit the period are a miss, and
+* the cell is parked on one edge
+let act[ci] = 1
+if ci = 1 & x[ci] < pulse + rmp
+let act[ci] = 0
+end
+if act[ci] = 1
+let tmp = x[ci]
+alterparam per_$c = $&tmp
+let tmp = t0 - x[ci] / 4
+alterparam dat_$c = $&tmp
+if ci <> 1
+let tmp = x[ci] / 2
+alterparam high_$c = $&tmp
+end
+let tmp = t0 + cycles * x[ci] + 20e-12
+if tmp > stop
+let stop = tmp
+end
+else
+alterparam per_$c = 1
+alterparam dat_$c = 1
+end
+let ci = ci + 1
+end
+reset
+tran 2p $&stop 0 10p
+
+* Q against the wanted value at each later edge
+let ci = 0
+foreach c tgpl dlhq dfrbp
+let pass[ci] = 0
+let worst[ci] = vsup
+if act[ci] = 1
+let worst[ci] = 0
+let want = vsup
+let k = 1
+while k <= cycles
+let at = t0 + k * x[ci]
+meas tran m_q find v(q_$c) at=$&at
+let dev = abs(m_q - want)
+if dev > worst[ci]
+let worst[ci] = dev
+end
+let want = vsup - want
+let k = k + 1
+end
+if worst[ci] <= 0.1 * vsup
+let pass[ci] = 1
+end
+end
+let tmp = x[ci] * 1e12
+let dev = worst[ci] * 1e3
+let verdict = pass[ci]
+echo TRIAL $c $&j $&tmp $&dev $&verdict
+if j = 0 & pass[ci] = 0
+echo FAULT toggle: $c misses at the long end of the bracket
+let bad[ci] = 1
+end
+if j = 1 & pass[ci] = 1
+echo FAULT toggle: $c passes at the short end of the bracket
+let bad[ci] = 1
+end
+if j > 1
+if pass[ci] = 1
+let hi[ci] = x[ci]
+else
+let lo[ci] = x[ci]
+end
+end
+let ci = ci + 1
+end
+destroy all
+let j = j + 1
+end
+
+* figures, from the shortest period that passed
+let ci = 0
+foreach c tgpl dlhq dfrbp
+if bad[ci] = 0
+let tmp = 1e-9 / hi[ci]
+echo toggle_ghz_$c = $&tmp
+end
+let ci = ci + 1
+end
+echo DONE toggle
+.endc
+.end

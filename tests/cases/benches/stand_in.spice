@@ -1,0 +1,27 @@
+* stand-ins for the latch benches: the stored node holds itself through
+* 1 Mohm from its own level, and Q follows it through 10 kohm, so Q kicked
+* 30 % of the supply off its rail is back within 10 % after 10 kohm times
+* its load times ln 3
+.subckt TGPL_X1 D CK Q VDD VSS
+cx x VSS 1f
+bx hold VSS v = v(VDD) * u(v(x) - v(VDD) / 2)
+rx hold x 1meg
+bq drive VSS v = v(VDD) * u(v(VDD) / 2 - v(x))
+rq drive Q 10k
+.ends
+
+.subckt sg13g2_dlhq_1 Q D GATE VDD VSS
+cx qint VSS 1f
+bx hold VSS v = v(VDD) * u(v(qint) - v(VDD) / 2)
+rx hold qint 1meg
+bq drive VSS v = v(VDD) * u(v(qint) - v(VDD) / 2)
+rq drive Q 10k
+.ends
+
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+cx net5 VSS 1f
+bx hold VSS v = v(VDD) * u(v(net5) - v(VDD) / 2)
+rx hold net5 1meg
+bq drive VSS v = v(VDD) * u(v(net5) - v(VDD) / 2)
+rq drive Q 10k
+.ends

@@ -115,7 +115,9 @@ and joins the list.
 
 `irloop::measure` writes one ngspice deck per corner into
 `build/irloop/NAME/measure/CORNER/`, whose `.control` section holds every sweep and
-search, and runs the decks in parallel, one thread each. D and CK are driven
+search, and runs the decks in parallel, one thread each. The decks use gear integration and
+a charge tolerance of 0.1 fC, under every node charge of a latch, so the truncation
+error and not the largest step sets the time step. D and CK are driven
 through inverters of four times the minimum inverter on their own supply; a copy of
 the drivers with no load gives the energy to take off. The load on Q is the
 requested number of minimum inverters, each the capacitance of `tech/cinv.tcl` at
@@ -201,6 +203,46 @@ with 12 iterations, X1 latches at 16 loads and X4 latches at 64.
 the netlist of `signoff extract`, and prints `irloop::report`, which gives the
 metric of the start and of the sized cell with the gain. `make` and `make update`
 then bring the library's views up to date.
+
+## Independent benches
+
+The benches under `benches/` are plain ngspice decks that `signoff run` runs on its
+own extracted netlists at both corners. Each latch bench holds TGPL_X1, the kit's
+`sg13g2_dlhq_1` and `sg13g2_dfrbp_1` side by side (`benches/latches.inc`), every
+cell on its own supply with its own drivers, inverters of four times the minimum
+on D and on CK (GATE, CLK) fed from a second supply, and an unloaded copy of the
+drivers on a third. The design load of 16 minimum inverters is measured at the
+start of every deck from the input charge of one minimum inverter, as
+`benches/cin_inverter.sp` measures it, so a deck needs no corner table. The kit's
+latch gets a GATE pulse as wide as the internal pulse of TGPL_X1, measured on its
+CP net in the same deck, and RESET_B of the flip-flop is tied high. Every cell
+starts from its stored value set with `.ic` (X of TGPL_X1, `qint` of the latch and
+`net5` of the flip-flop), and the searches run all three cells in each transient,
+each cell with its own data time. The decks use gear integration and a charge
+tolerance of 0.1 fC, as the sizing loop does. No deck reads irloop or `char/`.
+
+| bench | prints for each cell | search |
+|---|---|---|
+| `setup_sweep` | least D-Q, CK-Q with D settled 1 ns early, the datasheet setup and the Liberty setup (60 fF on Q), for a rising and a falling D, and the setup characteristic | scan from 400 ps of early data in 80 ps steps to the first missed capture, 4 refinement steps, 8 bisection steps for the datasheet setup, 12 for the Liberty setup |
+| `hold` | hold after the capturing edge at 0.5 fF, for a rising and a falling late D; for TGPL_X1 also the hold with 0.12 ns ramps on D and CK, the middle point of its Liberty table | 12 bisection steps from -0.3 to 1.2 ns |
+| `energy` | energy per cycle at 6.25, 12.5, 25, 50 and 100 % data activity: 32 cycles of a 2 ns clock, the drivers' supply counted, less the unloaded drivers and the leakage | none |
+| `leakage` | supply power averaged over every static state of CK, D and the stored value (six for the kit's latch, whose Q follows D while GATE is high) | none |
+| `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 8 bisection steps of the period on a log scale from 0.36 to 1.28 ns |
+| `retention` | with the clock stopped and D at the other value, Q's droop over 2 us, and its recovery time after a kick of 30 % of the supply | none |
+
+A deck prints `FAULT` and the reason for a search that does not bracket its answer or
+a Q that leaves its stored value, and ends with `DONE` and the bench's name. The
+`post` script `benches/agree.tcl` voids the run on either, or on a figure that is
+missing or no number. It prints the worse of rising and falling data for each cell,
+and for TGPL_X1 the stored figure of its sizes record, the difference and the
+difference as a share of its band. The binding rows of `signoff/irpulse.toml` hold
+the sizes record to the bench: least D-Q and CK-Q within 1 % or 1 ps, whichever is
+larger, the setups and the hold within 2 ps, energy and leakage within 1 %, the
+toggle rate within 2 % (stored at the slow corner only), the energy at 25 % at most
+0.3 % above the stored value, and the Liberty hold within 5 % or 2 ps of the bench.
+The retention rows bind TGPL_X1 to a recovery within 1 ns and a droop under 10 % of
+the supply. The kit cells' rows are stretch rows and only printed. The datasheet
+sets the three cells side by side from the same run.
 
 ## Views
 
