@@ -66,23 +66,23 @@ proc variant {name from to} {
 
 # the worse of the two senses, taken either way round
 test agree-worse-fall {a falling D that is slower gives the figure} -body {
-    figure [post setup_sweep typ [case setup_sweep.log] -record $record] dq_min_ps_tgpl
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] dq_min_ps_tgpl
 } -result 261.83
 
 test agree-worse-rise {a rising D that is slower gives the figure} -body {
-    figure [post setup_sweep typ [case setup_sweep.log] -record $record] dq_min_ps_dlhq
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] dq_min_ps_dlhq
 } -result 203.495
 
 test agree-worse-setup {the later of two setups is the worse} -body {
-    figure [post setup_sweep typ [case setup_sweep.log] -record $record] setup_ps_dfrbp
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] setup_ps_dfrbp
 } -result 124.004
 
 test agree-diff {the difference is the bench less the stored figure} -body {
-    figure [post setup_sweep typ [case setup_sweep.log] -record $record] setup_ps_rise_tgpl_diff
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] setup_ps_rise_tgpl_diff
 } -result -0.449
 
 test agree-band-share {a D-Q over 100 ps has a band of 1 % of its stored value} -body {
-    figure [post setup_sweep typ [case setup_sweep.log] -record $record] dq_min_ps_rise_tgpl_band
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] dq_min_ps_rise_tgpl_band
 } -result -0.168443
 
 test agree-band-percent {the larger of 1 % and 1 ps, above 100 ps} -body {
@@ -104,7 +104,7 @@ test agree-liberty-middle {the middle of each hold table, in ps} -body {
 } -result {411.094 338.047}
 
 test agree-liberty-hold {the Liberty hold less the bench's, over its band} -body {
-    figure [post hold typ [case hold.log] -record $record -liberty [file join $cases liberty_hold.lib]] \
+    figure [post hold typ [case hold_run.txt] -record $record -liberty [file join $cases liberty_hold.lib]] \
         hold_liberty_ps_rise_tgpl_band
 } -result -0.0439806
 
@@ -120,64 +120,64 @@ foreach {name message} {
     no_such.lib         {agree: no Liberty at *}
 } {
     test agree-$name "a bad Liberty ($name) voids the run" -body {
-        post hold typ [case hold.log] -record $record -liberty [file join $cases $name]
+        post hold typ [case hold_run.txt] -record $record -liberty [file join $cases $name]
     } -returnCodes error -match glob -result $message
 }
 
 # energy, leakage and the toggle rate against their stored shares
 test agree-energy {energy as a share of the stored value} -body {
-    figure [post energy typ [case energy.log] -record $record] energy_fj_a25_tgpl_diff_pct
+    figure [post energy typ [case energy_run.txt] -record $record] energy_fj_a25_tgpl_diff_pct
 } -result 0.182149
 
 test agree-toggle-typ {no toggle rate is stored at typ, so none is read} -body {
-    post toggle typ [case toggle.log] -record [variant no_toggle "toggle_GHz 0.9217" ""]
+    post toggle typ [case toggle_run.txt] -record [variant no_toggle "toggle_GHz 0.9217" ""]
 } -result {}
 
 test agree-toggle-slow {the toggle rate is held at slow} -body {
-    figure [post toggle slow [case toggle.log] -record $record] toggle_ghz_tgpl_diff_pct
+    figure [post toggle slow [case toggle_run.txt] -record $record] toggle_ghz_tgpl_diff_pct
 } -result 0.90051
 
 test agree-toggle-missing {a record without the slow toggle rate voids the run} -body {
-    post toggle slow [case toggle.log] -record [variant no_toggle "toggle_GHz 0.9217" ""]
+    post toggle slow [case toggle_run.txt] -record [variant no_toggle "toggle_GHz 0.9217" ""]
 } -returnCodes error -match glob -result {agree: * stores no toggle_GHz}
 
 # retention, the worse value either way round
 test agree-retention-droop {the droop of Q at 0, as a share of the supply} -body {
-    figure [post retention slow [case retention.log]] retention_droop_pct_tgpl
+    figure [post retention slow [case retention_run.txt]] retention_droop_pct_tgpl
 } -result 5
 
 test agree-retention-recovery {the slower recovery, of Q at 1} -body {
-    list [figure [post retention slow [case retention.log]] retention_recovery_ns_tgpl] \
-        [figure [post retention slow [case retention.log]] retention_recovery_ns_dlhq]
+    list [figure [post retention slow [case retention_run.txt]] retention_recovery_ns_tgpl] \
+        [figure [post retention slow [case retention_run.txt]] retention_recovery_ns_dlhq]
 } -result {0.07 0.04}
 
 # stored figures missing or garbled, and broken runs
 test agree-record-missing {a record without a figure voids the run} -body {
-    post setup_sweep typ [case setup_sweep.log] -record [variant missing "ckq_fall_ps 358.12" ""]
+    post setup_sweep typ [case setup_sweep_run.txt] -record [variant missing "ckq_fall_ps 358.12" ""]
 } -returnCodes error -match glob -result {agree: *missing.tcl stores no ckq_fall_ps}
 
 test agree-record-garbled {a record whose figure is no number voids the run} -body {
-    post setup_sweep typ [case setup_sweep.log] -record [variant garbled "ckq_fall_ps 358.12" "ckq_fall_ps 358.1.2"]
+    post setup_sweep typ [case setup_sweep_run.txt] -record [variant garbled "ckq_fall_ps 358.12" "ckq_fall_ps 358.1.2"]
 } -returnCodes error -match glob -result {agree: *garbled.tcl stores ckq_fall_ps = 358.1.2, which is no number}
 
 test agree-record-none {a missing record voids the run} -body {
-    post setup_sweep typ [case setup_sweep.log] -record [file join $cases no_such.tcl]
+    post setup_sweep typ [case setup_sweep_run.txt] -record [file join $cases no_such.tcl]
 } -returnCodes error -match glob -result {agree: no sizes record at *}
 
 test agree-fault {a FAULT line of the deck voids the run} -body {
-    post setup_sweep typ "FAULT setup_sweep: no pulse on CP of TGPL_X1\n[case setup_sweep.log]" -record $record
+    post setup_sweep typ "FAULT setup_sweep: no pulse on CP of TGPL_X1\n[case setup_sweep_run.txt]" -record $record
 } -returnCodes error -result {agree: setup_sweep: no pulse on CP of TGPL_X1}
 
 test agree-unfinished {a run that stopped before DONE is void} -body {
-    post setup_sweep typ [string map {"DONE setup_sweep" ""} [case setup_sweep.log]] -record $record
+    post setup_sweep typ [string map {"DONE setup_sweep" ""} [case setup_sweep_run.txt]] -record $record
 } -returnCodes error -result {agree: the setup_sweep run did not finish}
 
 test agree-garbled {a figure printed as no number voids the run} -body {
-    post setup_sweep typ [string map {"ckq_ps_fall_tgpl = 358.057" "ckq_ps_fall_tgpl = nan"} [case setup_sweep.log]] -record $record
+    post setup_sweep typ [string map {"ckq_ps_fall_tgpl = 358.057" "ckq_ps_fall_tgpl = nan"} [case setup_sweep_run.txt]] -record $record
 } -returnCodes error -result {agree: the run printed ckq_ps_fall_tgpl = nan, which is no number}
 
 test agree-unprinted {a figure the run did not print voids it} -body {
-    post setup_sweep typ [string map {"setup_ps_fall_dfrbp = 124.004" ""} [case setup_sweep.log]] -record $record
+    post setup_sweep typ [string map {"setup_ps_fall_dfrbp = 124.004" ""} [case setup_sweep_run.txt]] -record $record
 } -returnCodes error -result {agree: the run printed no setup_ps_fall_dfrbp}
 
 test agree-unknown {an unknown bench stops} -body {
