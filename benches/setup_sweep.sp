@@ -70,6 +70,7 @@ let after = 0
 let qback = 0
 let crossed = 0
 let pass = 0
+let value = 0
 let fails = 0
 let pulse = 0
 let t2 = 1.2e-9
@@ -213,8 +214,8 @@ let ckq[ci] = tq[ci] - tck[ci]
 let ckd[ci] = tck[ci] - tdd[ci]
 if ok[ci] = 1 & phase > 0 & phase < 4
 let tmp = ckd[ci] * 1e12
-let pass = dq[ci] * 1e12
-echo CURVE $c $dir $&tmp $&pass
+let value = dq[ci] * 1e12
+echo CURVE $c $dir $&tmp $&value
 end
 end
 let ci = ci + 1
