@@ -8,7 +8,7 @@ CONFIG := signoff/irpulse.toml
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sizes.tcl))))
 
-.PHONY: all library views extract char block check test signoff range draw update datasheet clean cinv loop
+.PHONY: all library views extract char block check test signoff range draw update datasheet clean cinv loop cell
 
 all:
 	$(MAKE) library
@@ -92,6 +92,16 @@ loop:
 	@mkdir -p build/logs
 	set -o pipefail; printf 'irloop::recipe %s -jobs %s\n' $(CELL) $(JOBS) | $(MAGIC) loop.tcl 2>&1 \
 		| tee build/logs/loop_$(CELL).log | grep '^irloop'
+
+# one cell's layout and schematic drawn again from the topology into
+# build/, the schematic copied over the committed one: the build of a
+# planted fault in a topology
+cell:
+	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 1; }
+	@mkdir -p build/logs
+	printf 'irloop::emit %s -into build\n' $(CELL) | $(MAGIC) loop.tcl > build/logs/cell_$(CELL).log 2>&1 \
+		|| { tail -n 5 build/logs/cell_$(CELL).log; exit 1; }
+	cp build/cells/$(CELL)/$(CELL).cdl cells/$(CELL)/
 
 # copies the rebuilt views over the committed ones
 update:

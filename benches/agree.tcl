@@ -1,39 +1,44 @@
-# post script of the latch benches, against the sizes record of TGPL_X1
-# usage: tclsh benches/agree.tcl BENCH ?-record FILE? ?-liberty FILE?
+# post script of the latch benches, against the sizes records of TGPL_X1
+# and CP3L_X1
+# usage: tclsh benches/agree.tcl BENCH ?-record FILE ...? ?-liberty FILE?
 
 namespace eval ::agree {
-    variable cells {tgpl dlhq dfrbp}
+    variable cells {tgpl dlhq dfrbp cp3l}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # bench figure, stored figure, band: {pct P} is P % of the stored
-    # value, {ps P} is P ps, {either P Q} is the larger of P % and Q ps
+    # the project's cells on the benches, whose sizes records they hold
+    variable recorded {tgpl TGPL_X1 cp3l CP3L_X1}
+
+    # bench figure less the cell's tag, stored figure, band: {pct P} is
+    # P % of the stored value, {ps P} is P ps, {either P Q} is the larger
+    # of P % and Q ps
     variable agreements {
         setup_sweep {
-            dq_min_ps_rise_tgpl        dq_min_rise_ps        {either 1 1}
-            dq_min_ps_fall_tgpl        dq_min_fall_ps        {either 1 1}
-            ckq_ps_rise_tgpl           ckq_rise_ps           {either 1 1}
-            ckq_ps_fall_tgpl           ckq_fall_ps           {either 1 1}
-            setup_ps_rise_tgpl         setup_rise_ps         {ps 2}
-            setup_ps_fall_tgpl         setup_fall_ps         {ps 2}
-            setup_liberty_ps_rise_tgpl setup_liberty_rise_ps {ps 2}
-            setup_liberty_ps_fall_tgpl setup_liberty_fall_ps {ps 2}
+            dq_min_ps_rise        dq_min_rise_ps        {either 1 1}
+            dq_min_ps_fall        dq_min_fall_ps        {either 1 1}
+            ckq_ps_rise           ckq_rise_ps           {either 1 1}
+            ckq_ps_fall           ckq_fall_ps           {either 1 1}
+            setup_ps_rise         setup_rise_ps         {ps 2}
+            setup_ps_fall         setup_fall_ps         {ps 2}
+            setup_liberty_ps_rise setup_liberty_rise_ps {ps 2}
+            setup_liberty_ps_fall setup_liberty_fall_ps {ps 2}
         }
         hold {
-            hold_ps_rise_tgpl          hold_rise_ps          {ps 2}
-            hold_ps_fall_tgpl          hold_fall_ps          {ps 2}
+            hold_ps_rise          hold_rise_ps          {ps 2}
+            hold_ps_fall          hold_fall_ps          {ps 2}
         }
         energy {
-            energy_fj_a6p25_tgpl       {energy_fJ 6.25}      {pct 1}
-            energy_fj_a12p5_tgpl       {energy_fJ 12.5}      {pct 1}
-            energy_fj_a25_tgpl         {energy_fJ 25}        {pct 1}
-            energy_fj_a50_tgpl         {energy_fJ 50}        {pct 1}
-            energy_fj_a100_tgpl        {energy_fJ 100}       {pct 1}
+            energy_fj_a6p25       {energy_fJ 6.25}      {pct 1}
+            energy_fj_a12p5       {energy_fJ 12.5}      {pct 1}
+            energy_fj_a25         {energy_fJ 25}        {pct 1}
+            energy_fj_a50         {energy_fJ 50}        {pct 1}
+            energy_fj_a100        {energy_fJ 100}       {pct 1}
         }
         leakage {
-            leakage_pw_tgpl            leakage_pW            {pct 1}
+            leakage_pw            leakage_pW            {pct 1}
         }
         toggle {
-            toggle_ghz_tgpl            toggle_GHz            {pct 2}
+            toggle_ghz            toggle_GHz            {pct 2}
         }
         retention {}
     }
@@ -92,15 +97,38 @@ proc ::agree::bench_figure {figures name} {
     return $value
 }
 
-# the figures block of a sizes record at one corner
-proc ::agree::stored {path corner} {
+# a sizes record without its comment lines
+proc ::agree::record {path} {
     set body {}
     foreach line [split [read_text $path "sizes record"] \n] {
         if {![regexp {^\s*#} $line]} {
             append body $line \n
         }
     }
-    if {[catch {dict get $body figures $corner} figures]} {
+    if {[catch {dict size $body}]} {
+        fail "agree: $path is no sizes record"
+    }
+    return $body
+}
+
+# the tag of the bench cell whose sizes record PATH is
+proc ::agree::record_tag {path} {
+    variable recorded
+    set body [record $path]
+    if {[catch {dict get $body cell} cell]} {
+        fail "agree: $path names no cell"
+    }
+    foreach {tag name} $recorded {
+        if {$name eq $cell} {
+            return $tag
+        }
+    }
+    fail "agree: $path is the record of $cell, which the latch benches do not hold"
+}
+
+# the figures block of a sizes record at one corner
+proc ::agree::stored {path corner} {
+    if {[catch {dict get [record $path] figures $corner} figures]} {
         fail "agree: $path holds no figures at $corner"
     }
     return $figures
@@ -126,45 +154,45 @@ proc ::agree::band {band stored} {
     }
 }
 
-# middle value of the hold table of TGPL_X1 for D rising or falling, whose
+# middle value of the hold table of CELL for D rising or falling, whose
 # indices must be the transitions that the hold deck drives
-proc ::agree::liberty_hold {path sense} {
+proc ::agree::liberty_hold {path cell sense} {
     set text [read_text $path Liberty]
-    set start [string first "cell (TGPL_X1)" $text]
+    set start [string first "cell ($cell)" $text]
     if {$start < 0} {
-        fail "agree: $path has no cell TGPL_X1"
+        fail "agree: $path has no cell $cell"
     }
     set hold [string first "timing_type : hold_rising;" $text $start]
     set next [string first "cell (" $text [expr {$start + 1}]]
     if {$hold < 0 || ($next >= 0 && $hold > $next)} {
-        fail "agree: $path has no hold_rising timing of TGPL_X1"
+        fail "agree: $path has no hold_rising timing of $cell"
     }
     set begin [string first "${sense}_constraint" $text $hold]
     set end [string first "\}" $text $begin]
     if {$begin < 0 || $end < 0 || ($next >= 0 && $end > $next)} {
-        fail "agree: $path has no ${sense}_constraint in the hold of TGPL_X1"
+        fail "agree: $path has no ${sense}_constraint in the hold of $cell"
     }
     set table [string range $text $begin $end]
     foreach index {index_1 index_2} {
         if {![regexp "$index \\(\"(\[^\"\]*)\"\\)" $table -> values]} {
-            fail "agree: the hold table of TGPL_X1 in $path has no $index"
+            fail "agree: the hold table of $cell in $path has no $index"
         }
         set values [split [string map {" " ""} $values] ,]
         if {[llength $values] != 3 || [lindex $values 1] != 0.12} {
-            fail "agree: the hold table of TGPL_X1 in $path has $index [join $values {, }], not a middle of 0.12 ns"
+            fail "agree: the hold table of $cell in $path has $index [join $values {, }], not a middle of 0.12 ns"
         }
     }
     if {![regexp {values\s*\(([^)]*)\)} $table -> rows]} {
-        fail "agree: the hold table of TGPL_X1 in $path has no values"
+        fail "agree: the hold table of $cell in $path has no values"
     }
     set rows [regexp -all -inline {"[^"]*"} $rows]
     if {[llength $rows] != 3} {
-        fail "agree: the hold table of TGPL_X1 in $path has [llength $rows] rows, not 3"
+        fail "agree: the hold table of $cell in $path has [llength $rows] rows, not 3"
     }
     set row [split [string map {\" "" " " ""} [lindex $rows 1]] ,]
     set value [lindex $row 1]
     if {[llength $row] != 3 || ![is_number $value]} {
-        fail "agree: the hold table of TGPL_X1 in $path has a garbled middle row"
+        fail "agree: the hold table of $cell in $path has a garbled middle row"
     }
     return [format %.6g [expr {$value * 1000.0}]]
 }
@@ -176,18 +204,30 @@ proc ::agree::line {name value} {
 proc ::agree::run {argv} {
     variable cells
     variable root
+    variable recorded
     variable agreements
     variable worse
     set bench [lindex $argv 0]
     if {![dict exists $agreements $bench]} {
         fail "agree: unknown bench '$bench' (known: [join [dict keys $agreements] {, }])"
     }
-    set options [dict create -record [file join $root cells TGPL_X1 TGPL_X1.sizes.tcl] -liberty {}]
-    foreach {key value} [lrange $argv 1 end] {
-        if {![dict exists $options $key]} {
-            fail "agree: unknown option '$key'"
+
+    # each -record stands in for the committed record of the cell it names
+    set records [dict create]
+    foreach {tag cell} $recorded {
+        dict set records $tag [file join $root cells $cell $cell.sizes.tcl]
+    }
+    set liberty {}
+    set options [lrange $argv 1 end]
+    if {[llength $options] % 2} {
+        fail "agree: option '[lindex $options end]' has no value"
+    }
+    foreach {key value} $options {
+        switch -- $key {
+            -record  { dict set records [record_tag $value] $value }
+            -liberty { set liberty $value }
+            default  { fail "agree: unknown option '$key'" }
         }
-        dict set options $key $value
     }
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
@@ -209,39 +249,42 @@ proc ::agree::run {argv} {
         }
     }
 
-    # stored figures of TGPL_X1; the toggle rate is stored at the slow
-    # process only
-    set record [dict get $options -record]
-    if {[llength [dict get $agreements $bench]]} {
-        set stored [stored $record $short]
+    # stored figures of each recorded cell; the toggle rate is stored at
+    # the slow process only
+    set agreed [dict get $agreements $bench]
+    if {$bench eq "toggle" && $::env(SIGNOFF_PROCESS) ne "ss"} {
+        set agreed {}
     }
-    foreach {name key band} [dict get $agreements $bench] {
-        if {$bench eq "toggle" && $::env(SIGNOFF_PROCESS) ne "ss"} {
-            continue
+    foreach {tag cell} [expr {[llength $agreed] ? $recorded : {}}] {
+        set record [dict get $records $tag]
+        set stored [stored $record $short]
+        foreach {name key band} $agreed {
+            set name ${name}_$tag
+            set measured [bench_figure $figures $name]
+            set kept [stored_figure $stored $key $record]
+            set difference [expr {$measured - $kept}]
+            line ${name}_stored $kept
+            if {[lindex $band 0] eq "pct"} {
+                line ${name}_diff_pct [expr {100.0 * $difference / abs($kept)}]
+            } else {
+                line ${name}_diff $difference
+            }
+            line ${name}_band [expr {$difference / [band $band $kept]}]
         }
-        set measured [bench_figure $figures $name]
-        set kept [stored_figure $stored $key $record]
-        set difference [expr {$measured - $kept}]
-        line ${name}_stored $kept
-        if {[lindex $band 0] eq "pct"} {
-            line ${name}_diff_pct [expr {100.0 * $difference / abs($kept)}]
-        } else {
-            line ${name}_diff $difference
-        }
-        line ${name}_band [expr {$difference / [band $band $kept]}]
     }
 
     # Liberty hold at the middle of its table
     if {$bench eq "hold"} {
-        set liberty [dict get $options -liberty]
         if {$liberty eq {}} {
             set liberty [file join $root lib irpulse_$corner.lib]
         }
-        foreach sense {rise fall} {
-            set measured [bench_figure $figures hold_liberty_point_ps_${sense}_tgpl]
-            set table [liberty_hold $liberty $sense]
-            line hold_liberty_ps_${sense}_tgpl $table
-            line hold_liberty_ps_${sense}_tgpl_band [expr {($table - $measured) / [band {either 5 2} $measured]}]
+        foreach {tag cell} $recorded {
+            foreach sense {rise fall} {
+                set measured [bench_figure $figures hold_liberty_point_ps_${sense}_$tag]
+                set table [liberty_hold $liberty $cell $sense]
+                line hold_liberty_ps_${sense}_$tag $table
+                line hold_liberty_ps_${sense}_${tag}_band [expr {($table - $measured) / [band {either 5 2} $measured]}]
+            }
         }
     }
 

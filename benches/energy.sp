@@ -1,4 +1,4 @@
-* energy per cycle of TGPL_X1, sg13g2_dlhq_1 and sg13g2_dfrbp_1 at five data activities
+* energy per cycle of TGPL_X1, sg13g2_dlhq_1, sg13g2_dfrbp_1 and CP3L_X1 at five data activities
 .include $ROOT/benches/latches.inc
 
 * CK (CLK) and D are square waves at the drivers' inputs, from the levels
@@ -6,18 +6,21 @@
 * is high for gate in each period. The edges start beyond the leakage runs.
 .param rmp=50p ck0=0 d0=0 q0=0
 .param ckat=1u ckhi=1n ckper=2n gate=0.3n dat=1u dhi=32n dper=64n
-.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f
+.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f cl_cp3l=10f
 
-* X of TGPL_X1 is the inverse of Q, and the master of sg13g2_dfrbp_1
-* follows D while CLK is low
+* X of TGPL_X1 and QND of CP3L_X1 are the inverse of Q, and the master of
+* sg13g2_dfrbp_1 follows D while CLK is low
 .ic v(xtgpl.x)={vdd*(1-q0)} v(xdlhq.qint)={vdd*q0} v(xdfrbp.net5)={vdd*q0} v(xdfrbp.net4)={vdd*(ck0*q0+(1-ck0)*d0)}
++ v(xcp3l.qnd)={vdd*(1-q0)}
 
 vck_tgpl cki_tgpl 0 pulse({vdd*(1-ck0)} {vdd*ck0} {ckat-rmp/2} {rmp} {rmp} {ckhi-rmp} {ckper})
 vck_dlhq cki_dlhq 0 pulse({vdd*(1-ck0)} {vdd*ck0} {ckat-rmp/2} {rmp} {rmp} {gate-rmp} {ckper})
 vck_dfrbp cki_dfrbp 0 pulse({vdd*(1-ck0)} {vdd*ck0} {ckat-rmp/2} {rmp} {rmp} {ckhi-rmp} {ckper})
+vck_cp3l cki_cp3l 0 pulse({vdd*(1-ck0)} {vdd*ck0} {ckat-rmp/2} {rmp} {rmp} {ckhi-rmp} {ckper})
 vd_tgpl di_tgpl 0 pulse({vdd*(1-d0)} {vdd*d0} {dat-rmp/2} {rmp} {rmp} {dhi-rmp} {dper})
 vd_dlhq di_dlhq 0 pulse({vdd*(1-d0)} {vdd*d0} {dat-rmp/2} {rmp} {rmp} {dhi-rmp} {dper})
 vd_dfrbp di_dfrbp 0 pulse({vdd*(1-d0)} {vdd*d0} {dat-rmp/2} {rmp} {rmp} {dhi-rmp} {dper})
+vd_cp3l di_cp3l 0 pulse({vdd*(1-d0)} {vdd*d0} {dat-rmp/2} {rmp} {rmp} {dhi-rmp} {dper})
 
 .control
 
@@ -72,7 +75,7 @@ reset
 tran 2p 66.25n 0 20p
 
 let ci = 0
-foreach c tgpl dlhq dfrbp
+foreach c tgpl dlhq dfrbp cp3l
 meas tran m_dut_$c integ i(vdd_$c) from=2.25n to=66.25n
 meas tran m_drv_$c integ i(vdr_$c) from=2.25n to=66.25n
 meas tran m_ref_$c integ i(vrf_$c) from=2.25n to=66.25n

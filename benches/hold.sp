@@ -1,43 +1,55 @@
-* hold of TGPL_X1, sg13g2_dlhq_1 and sg13g2_dfrbp_1 behind their drivers, and the Liberty hold point of TGPL_X1
+* hold of TGPL_X1, sg13g2_dlhq_1, sg13g2_dfrbp_1 and CP3L_X1 behind their drivers, and the Liberty hold points of TGPL_X1 and CP3L_X1
 .include $ROOT/benches/latches.inc
 
 * D holds the value to capture until dat, then changes back. Q starts from
-* the other value (X of TGPL_X1 is its inverse). CK and CLK stay high, and
-* GATE of sg13g2_dlhq_1 is a pulse as wide as the internal pulse of TGPL_X1.
+* the other value (X of TGPL_X1 and QND of CP3L_X1 hold its inverse). CK and
+* CLK stay high, and GATE of sg13g2_dlhq_1 is a pulse as wide as the
+* internal pulse of TGPL_X1.
 .param rmp=50p lrmp=0.2n t2=1.2n
-.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f cl_lib=0.5f
-.param d0_tgpl=0 d0_dlhq=0 d0_dfrbp=0 d0_lib=0
-.param q0_tgpl=0 q0_dlhq=0 q0_dfrbp=0 q0_lib=0
-.param dat_tgpl=1 dat_dlhq=1 dat_dfrbp=1 dat_lib=1
+.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f cl_cp3l=10f cl_tgpl_lib=0.5f cl_cp3l_lib=0.5f
+.param d0_tgpl=0 d0_dlhq=0 d0_dfrbp=0 d0_cp3l=0 d0_tgpl_lib=0 d0_cp3l_lib=0
+.param q0_tgpl=0 q0_dlhq=0 q0_dfrbp=0 q0_cp3l=0 q0_tgpl_lib=0 q0_cp3l_lib=0
+.param dat_tgpl=1 dat_dlhq=1 dat_dfrbp=1 dat_cp3l=1 dat_tgpl_lib=1 dat_cp3l_lib=1
 .param w_dlhq=0.3n
-.ic v(xtgpl.x)={vdd*(1-q0_tgpl)} v(xdlhq.qint)={vdd*q0_dlhq} v(xdfrbp.net5)={vdd*q0_dfrbp} v(xlib.x)={vdd*(1-q0_lib)}
+.ic v(xtgpl.x)={vdd*(1-q0_tgpl)} v(xdlhq.qint)={vdd*q0_dlhq} v(xdfrbp.net5)={vdd*q0_dfrbp} v(xcp3l.qnd)={vdd*(1-q0_cp3l)}
++ v(xtgpl_lib.x)={vdd*(1-q0_tgpl_lib)} v(xcp3l_lib.qnd)={vdd*(1-q0_cp3l_lib)}
 
 vck_tgpl cki_tgpl 0 pwl(0 {vdd} {t2-rmp/2} {vdd} {t2+rmp/2} 0)
 vck_dlhq cki_dlhq 0 pwl(0 {vdd} {t2-rmp/2} {vdd} {t2+rmp/2} 0 {t2+w_dlhq-rmp/2} 0 {t2+w_dlhq+rmp/2} {vdd})
 vck_dfrbp cki_dfrbp 0 pwl(0 {vdd} {t2-rmp/2} {vdd} {t2+rmp/2} 0)
+vck_cp3l cki_cp3l 0 pwl(0 {vdd} {t2-rmp/2} {vdd} {t2+rmp/2} 0)
 vd_tgpl di_tgpl 0 pwl(0 {vdd*(1-d0_tgpl)} {dat_tgpl-rmp/2} {vdd*(1-d0_tgpl)} {dat_tgpl+rmp/2} {vdd*d0_tgpl})
 vd_dlhq di_dlhq 0 pwl(0 {vdd*(1-d0_dlhq)} {dat_dlhq-rmp/2} {vdd*(1-d0_dlhq)} {dat_dlhq+rmp/2} {vdd*d0_dlhq})
 vd_dfrbp di_dfrbp 0 pwl(0 {vdd*(1-d0_dfrbp)} {dat_dfrbp-rmp/2} {vdd*(1-d0_dfrbp)} {dat_dfrbp+rmp/2} {vdd*d0_dfrbp})
+vd_cp3l di_cp3l 0 pwl(0 {vdd*(1-d0_cp3l)} {dat_cp3l-rmp/2} {vdd*(1-d0_cp3l)} {dat_cp3l+rmp/2} {vdd*d0_cp3l})
 
-* liberty point, a second TGPL_X1 with straight ramps on its pins
-vdd_lib vdd_lib 0 {vdd}
-vck_lib ck_lib 0 pwl(0 0 {t2-lrmp/2} 0 {t2+lrmp/2} {vdd})
-vd_lib d_lib 0 pwl(0 {vdd*d0_lib} {dat_lib-lrmp/2} {vdd*d0_lib} {dat_lib+lrmp/2} {vdd*(1-d0_lib)})
-xlib d_lib ck_lib q_lib vdd_lib vss TGPL_X1
-cq_lib q_lib 0 {cl_lib}
+* liberty points, a second TGPL_X1 and a second CP3L_X1 with straight
+* ramps on their pins
+vdd_tgpl_lib vdd_tgpl_lib 0 {vdd}
+vck_tgpl_lib ck_tgpl_lib 0 pwl(0 0 {t2-lrmp/2} 0 {t2+lrmp/2} {vdd})
+vd_tgpl_lib d_tgpl_lib 0 pwl(0 {vdd*d0_tgpl_lib} {dat_tgpl_lib-lrmp/2} {vdd*d0_tgpl_lib} {dat_tgpl_lib+lrmp/2} {vdd*(1-d0_tgpl_lib)})
+xtgpl_lib d_tgpl_lib ck_tgpl_lib q_tgpl_lib vdd_tgpl_lib vss TGPL_X1
+cq_tgpl_lib q_tgpl_lib 0 {cl_tgpl_lib}
+
+vdd_cp3l_lib vdd_cp3l_lib 0 {vdd}
+vck_cp3l_lib ck_cp3l_lib 0 pwl(0 0 {t2-lrmp/2} 0 {t2+lrmp/2} {vdd})
+vd_cp3l_lib d_cp3l_lib 0 pwl(0 {vdd*d0_cp3l_lib} {dat_cp3l_lib-lrmp/2} {vdd*d0_cp3l_lib} {dat_cp3l_lib+lrmp/2} {vdd*(1-d0_cp3l_lib)})
+xcp3l_lib d_cp3l_lib ck_cp3l_lib q_cp3l_lib vdd_cp3l_lib vss CP3L_X1
+cq_cp3l_lib q_cp3l_lib 0 {cl_cp3l_lib}
 
 .control
-* search state, one entry per cell (tgpl, dlhq, dfrbp, lib)
-let x = vector(4) * 0
-let lo = vector(4) * 0
-let hi = vector(4) * 0
-let hold = vector(4) * 0
-let bad = vector(4) * 0
-let tck = vector(4) * 0
-let tdd = vector(4) * 0
-let cstop = vector(4) * 0
-let lead = vector(4) * 0
-let tail = vector(4) * 0
+* search state, one entry per cell (tgpl, dlhq, dfrbp, cp3l, tgpl_lib,
+* cp3l_lib)
+let x = vector(6) * 0
+let lo = vector(6) * 0
+let hi = vector(6) * 0
+let hold = vector(6) * 0
+let bad = vector(6) * 0
+let tck = vector(6) * 0
+let tdd = vector(6) * 0
+let cstop = vector(6) * 0
+let lead = vector(6) * 0
+let tail = vector(6) * 0
 let ci = 0
 let j = 0
 let sgn = 0
@@ -59,21 +71,27 @@ let low = -0.3e-9
 let high = 1.2e-9
 let steps = 12
 
-* every corner runs the slow corner's tails, because the deck cannot tell
-* its corner. The liberty point keeps the characteriser's longer tail,
-* counted from the end of its 0.2 ns ramps.
-let tail[0] = 0.98e-9
-let tail[1] = 0.98e-9
-let tail[2] = 0.98e-9
-let tail[3] = 1.716e-9
-
 * verdict window opens one CK ramp ahead of the edge
 let lead[0] = 50e-12
 let lead[1] = 50e-12
 let lead[2] = 50e-12
-let lead[3] = 100e-12
+let lead[3] = 50e-12
+let lead[4] = 100e-12
+let lead[5] = 100e-12
 
 .include $ROOT/benches/design_load.inc
+
+* Q gets 0.6 ns and 25 ps per fF of load to settle, and the liberty points
+* get the characteriser's 1 ns and 20 ps per fF from the end of their 0.2 ns
+* ramps. Both scale with the corner's slowness.
+let tmp = (0.6e-9 + 25e3 * light) * slowness
+let tail[0] = tmp
+let tail[1] = tmp
+let tail[2] = tmp
+let tail[3] = tmp
+let tmp = 0.1e-9 + (1e-9 + 20e3 * light) * slowness
+let tail[4] = tmp
+let tail[5] = tmp
 
 * internal pulse of TGPL_X1 on a rising D settled 1 ns ahead
 let tmp = t2 - settled
@@ -97,7 +115,7 @@ let tmp = pulse * 1e12
 echo pulse_ps_tgpl = $&tmp
 
 * lightest load
-foreach c tgpl dlhq dfrbp lib
+foreach c tgpl dlhq dfrbp cp3l tgpl_lib cp3l_lib
 alterparam cl_$c = $&light
 end
 
@@ -123,21 +141,21 @@ let stored = 0
 let level = 0.9 * vsup
 end
 let tmp = 1 - $d0
-foreach c tgpl dlhq dfrbp lib
+foreach c tgpl dlhq dfrbp cp3l tgpl_lib cp3l_lib
 alterparam d0_$c = $d0
 alterparam q0_$c = $&tmp
 end
-let lo = vector(4) * 0 + low
-let hi = vector(4) * 0 + high
-let bad = vector(4) * 0
-let hold = vector(4) * 0
+let lo = vector(6) * 0 + low
+let hi = vector(6) * 0 + high
+let bad = vector(6) * 0
+let hold = vector(6) * 0
 
 * bisection in lockstep, late end first, then the early end
 let j = 0
 while j < steps + 2
 let ci = 0
 let stop = 0
-foreach c tgpl dlhq dfrbp lib
+foreach c tgpl dlhq dfrbp cp3l tgpl_lib cp3l_lib
 let x[ci] = (lo[ci] + hi[ci]) / 2
 if j = 0
 let x[ci] = hi[ci]
@@ -160,7 +178,7 @@ reset
 tran 2p $&stop 0 5p
 
 let ci = 0
-foreach c tgpl dlhq dfrbp lib
+foreach c tgpl dlhq dfrbp cp3l tgpl_lib cp3l_lib
 meas tran m_tck_$c when v(ck_$c)=$&half rise=1
 meas tran m_tdd_$c when v(d_$c)=$&half $dir=1
 let tck[ci] = m_tck_$c
@@ -209,24 +227,21 @@ destroy all
 let j = j + 1
 end
 
-* figures of this edge
+* figures of this edge, the liberty points last
 let ci = 0
-foreach c tgpl dlhq dfrbp lib
-if $d0 = 0
-set tag = rise_$c
-set ltag = rise_tgpl
-else
-set tag = fall_$c
-set ltag = fall_tgpl
-end
+foreach c tgpl dlhq dfrbp cp3l tgpl cp3l
 let tmp = hold[ci] * 1e12
+if ci > 3
+if bad[ci] = 1
+echo FAULT hold: no $dir hold at the liberty point of $c
+else
+echo hold_liberty_point_ps_{$dir}_$c = $&tmp
+end
+else
 if bad[ci] = 1
 echo FAULT hold: no $dir hold of $c
 else
-if ci = 3
-echo hold_liberty_point_ps_$ltag = $&tmp
-else
-echo hold_ps_$tag = $&tmp
+echo hold_ps_{$dir}_$c = $&tmp
 end
 end
 let ci = ci + 1

@@ -1,19 +1,21 @@
-* retention of TGPL_X1, sg13g2_dlhq_1 and sg13g2_dfrbp_1 with the clock stopped
+* retention of TGPL_X1, sg13g2_dlhq_1, sg13g2_dfrbp_1 and CP3L_X1 with the clock stopped
 .include $ROOT/benches/latches.inc
 
 * Every cell holds the value qv with CK (GATE, CLK) low and D at the other
 * value. At tkick a switch ties each Q to vkick, which pulls it 30 % of the
 * supply toward the other rail, and opens at trel.
 .param qv=0 tkick=2.002u trel={tkick+100p}
-.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f
-.ic v(xtgpl.x)={vdd*(1-qv)} v(xdlhq.qint)={vdd*qv} v(xdfrbp.net5)={vdd*qv}
+.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f cl_cp3l=10f
+.ic v(xtgpl.x)={vdd*(1-qv)} v(xdlhq.qint)={vdd*qv} v(xdfrbp.net5)={vdd*qv} v(xcp3l.qnd)={vdd*(1-qv)}
 
 vck_tgpl cki_tgpl 0 {vdd}
 vck_dlhq cki_dlhq 0 {vdd}
 vck_dfrbp cki_dfrbp 0 {vdd}
+vck_cp3l cki_cp3l 0 {vdd}
 vd_tgpl di_tgpl 0 {vdd*qv}
 vd_dlhq di_dlhq 0 {vdd*qv}
 vd_dfrbp di_dfrbp 0 {vdd*qv}
+vd_cp3l di_cp3l 0 {vdd*qv}
 
 * the kick source leaves the rail only after the switches have closed, so
 * closing them moves no charge
@@ -23,6 +25,7 @@ vkick kick 0 pwl(0 {vdd*qv} {tkick+10p} {vdd*qv} {tkick+30p} {vdd*(0.3+0.4*qv)})
 skick_tgpl q_tgpl kick kickon 0 kick_switch
 skick_dlhq q_dlhq kick kickon 0 kick_switch
 skick_dfrbp q_dfrbp kick kickon 0 kick_switch
+skick_cp3l q_cp3l kick kickon 0 kick_switch
 
 * ticks every 5 ps for 2 ns after the release hold the time step down over
 * the recovery, which the hold's 10 ns step would otherwise cross in a few
@@ -45,7 +48,7 @@ foreach qv 0 1
 alterparam qv = $qv
 reset
 tran 10n $&stop
-foreach c tgpl dlhq dfrbp
+foreach c tgpl dlhq dfrbp cp3l
 if $qv = 0
 set tag = q0_$c
 let dist = abs(v(q_$c))
@@ -67,7 +70,10 @@ if m_depth < 0.3 * vsup - 1e-3
 echo FAULT retention: the kick took Q of $c only $&tmp mV from its rail
 end
 
-* recovery
+* recovery; a Q still away from its rail when the run ends is given the
+* whole watch as its recovery, a bound that fails the 1 ns row with a
+* number, because a cell that has lost its value is a result, not a
+* broken bench
 meas tran m_start find dist at=$&trel
 meas tran m_back min dist from=$&trel to=$&stop
 if m_start <= near
@@ -77,13 +83,15 @@ if m_back <= near
 meas tran m_recovery trig at=$&trel targ dist val=$&near fall=1 td=$&trel
 let tmp = m_recovery * 1e9
 echo retention_recovery_ns_$tag = $&tmp
-else
-echo FAULT retention: Q of $c never came back within 10 % of its rail after the kick
-end
-end
 meas tran m_end find dist at=$&after
 if m_end > near
-echo FAULT retention: Q of $c ends $&m_end V away from its rail
+echo FAULT retention: Q of $c came back and ends $&m_end V away from its rail
+end
+else
+let tmp = (stop - trel) * 1e9
+echo NOTE retention: Q of $c was not back within 10 % of its rail when the run ended
+echo retention_recovery_ns_$tag = $&tmp
+end
 end
 end
 destroy all

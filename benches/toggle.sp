@@ -1,4 +1,4 @@
-* highest toggle rate of TGPL_X1, sg13g2_dlhq_1 and sg13g2_dfrbp_1
+* highest toggle rate of TGPL_X1, sg13g2_dlhq_1, sg13g2_dfrbp_1 and CP3L_X1
 .include $ROOT/benches/latches.inc
 
 * Q starts at 0 and the first rising CK, at t0, captures a 1. D changes a
@@ -6,27 +6,29 @@
 * period. GATE of sg13g2_dlhq_1 is high for as long as the internal pulse
 * of TGPL_X1 lasts.
 .param rmp=50p t0=1n
-.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f
-.param per_tgpl=2n per_dlhq=2n per_dfrbp=2n
-.param high_tgpl=1n high_dlhq=1n high_dfrbp=1n
-.param dat_tgpl=0.5n dat_dlhq=0.5n dat_dfrbp=0.5n
-.ic v(xtgpl.x)={vdd} v(xdlhq.qint)=0 v(xdfrbp.net5)=0
+.param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f cl_cp3l=10f
+.param per_tgpl=2n per_dlhq=2n per_dfrbp=2n per_cp3l=2n
+.param high_tgpl=1n high_dlhq=1n high_dfrbp=1n high_cp3l=1n
+.param dat_tgpl=0.5n dat_dlhq=0.5n dat_dfrbp=0.5n dat_cp3l=0.5n
+.ic v(xtgpl.x)={vdd} v(xdlhq.qint)=0 v(xdfrbp.net5)=0 v(xcp3l.qnd)={vdd}
 
 vck_tgpl cki_tgpl 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_tgpl-rmp} {per_tgpl})
 vck_dlhq cki_dlhq 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_dlhq-rmp} {per_dlhq})
 vck_dfrbp cki_dfrbp 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_dfrbp-rmp} {per_dfrbp})
+vck_cp3l cki_cp3l 0 pulse({vdd} 0 {t0-rmp/2} {rmp} {rmp} {high_cp3l-rmp} {per_cp3l})
 vd_tgpl di_tgpl 0 pulse({vdd} 0 {dat_tgpl-rmp/2} {rmp} {rmp} {per_tgpl-rmp} {2*per_tgpl})
 vd_dlhq di_dlhq 0 pulse({vdd} 0 {dat_dlhq-rmp/2} {rmp} {rmp} {per_dlhq-rmp} {2*per_dlhq})
 vd_dfrbp di_dfrbp 0 pulse({vdd} 0 {dat_dfrbp-rmp/2} {rmp} {rmp} {per_dfrbp-rmp} {2*per_dfrbp})
+vd_cp3l di_cp3l 0 pulse({vdd} 0 {dat_cp3l-rmp/2} {rmp} {rmp} {per_cp3l-rmp} {2*per_cp3l})
 
 .control
-let x = vector(3) * 0
-let act = vector(3) * 0
-let pass = vector(3) * 0
-let worst = vector(3) * 0
-let lo = vector(3) * 0
-let hi = vector(3) * 0
-let bad = vector(3) * 0
+let x = vector(4) * 0
+let act = vector(4) * 0
+let pass = vector(4) * 0
+let worst = vector(4) * 0
+let lo = vector(4) * 0
+let hi = vector(4) * 0
+let bad = vector(4) * 0
 let ci = 0
 let j = 0
 let k = 0
@@ -41,9 +43,13 @@ let t0 = 1e-9
 let cycles = 32
 
 * The period is bisected on a log scale, so 8 steps over a ratio of 3.6
-* leave each cell's period within 0.5 %.
-let shortest = 0.36e-9
-let longest = 1.28e-9
+* leave each cell's period within 0.5 %. CP3L_X1 toggles near 1.5 ns at
+* the slow corner, past the others' long end, so it gets a bracket of the
+* same ratio from 0.56 to 2 ns.
+let shortest = vector(4) * 0 + 0.36e-9
+let longest = vector(4) * 0 + 1.28e-9
+let shortest[3] = 0.56e-9
+let longest[3] = 2e-9
 let steps = 8
 
 .include $ROOT/benches/design_load.inc
@@ -73,13 +79,13 @@ let tmp = pulse * 1e12
 echo pulse_ps_tgpl = $&tmp
 
 * trials: the long end, the short end, then the bisection
-let lo = vector(3) * 0 + shortest
-let hi = vector(3) * 0 + longest
+let lo = shortest
+let hi = longest
 let j = 0
 while j < steps + 2
 let ci = 0
 let stop = 0
-foreach c tgpl dlhq dfrbp
+foreach c tgpl dlhq dfrbp cp3l
 if j = 0
 let x[ci] = hi[ci]
 end
@@ -120,7 +126,7 @@ tran 2p $&stop 0 10p
 
 * Q against the wanted value at each later edge
 let ci = 0
-foreach c tgpl dlhq dfrbp
+foreach c tgpl dlhq dfrbp cp3l
 let pass[ci] = 0
 let worst[ci] = vsup
 if act[ci] = 1
@@ -168,7 +174,7 @@ end
 
 * figures, from the shortest period that passed
 let ci = 0
-foreach c tgpl dlhq dfrbp
+foreach c tgpl dlhq dfrbp cp3l
 if bad[ci] = 0
 let tmp = 1e-9 / hi[ci]
 echo toggle_ghz_$c = $&tmp

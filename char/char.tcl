@@ -76,7 +76,7 @@ proc main {argv} {
             set netlist [file normalize [file join $netlists $cell.spice]]
             set ports [::spice::ports $netlist $cell]
             if {$kind eq "ff"} {
-                ::seq::check $cell $model $ports [${space}::probes]
+                ::seq::check $cell $model $ports [${space}::probes] [::irloop::topology::storage $space]
                 lassign [::seq::jobs $cell $corner $netlist $ports \
                     [file normalize [file join $out char $corner $cell]]] searches runs
                 lappend sessions {*}$searches

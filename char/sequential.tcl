@@ -2,6 +2,9 @@
 # search, pin capacitance, energy and leakage
 
 namespace eval ::seq {
+    # the storage node of each cell, which holds the inverse of Q
+    variable storage {}
+
     # batch runs open with a fast clock pulse at this time (ns), which
     # loads the latch with the initial D
     variable prelim 0.1
@@ -372,13 +375,16 @@ proc ::seq::start {kind previous slews} {
 # search sessions
 
 # the cell with its clock, data and load, whose sources each trial alters.
-# A STATE sets the stored value through X, which holds the inverse of Q.
+# A STATE sets the stored value through the storage node, which holds the
+# inverse of Q.
 proc ::seq::fixture {cell corner netlist ports load {state {}}} {
+    variable storage
     set deck [::comb::fixture $cell $corner $netlist $ports]
     append deck "\nvck ck 0 pwl(0 0 1n 0)\nvd d 0 pwl(0 0 1n 0)\n"
     append deck "cload q 0 [::spice::num $load]p\n"
     if {$state ne {}} {
-        append deck ".ic v(xdut.x)=[::spice::num [expr {(1 - $state) * [vdd $corner]}]]\n"
+        set node [string tolower [dict get $storage $cell]]
+        append deck ".ic v(xdut.$node)=[::spice::num [expr {(1 - $state) * [vdd $corner]}]]\n"
     }
     return $deck
 }
@@ -641,10 +647,13 @@ proc ::seq::pins_deck {cell corner netlist ports} {
     set deck [fixture $cell $corner $netlist $ports [lindex [::grid::loads $cell] 0]]
     append deck ".control\n"
 
-    # D toggled with CK low, then CK toggled with D low and with D high
+    # D toggled with CK low, then CK toggled with D low and with D high.
+    # The first edge waits a whole settling time after the falling CK,
+    # because the phase generator of CP3L_X1 at the slow corner was still
+    # settling half of it later and gave the first D edge 2.3 fJ of its own
     set settle [expr {1.0 * $k}]
     foreach pin {D CK} {
-        set start [expr {$prelim + 1.0 * $k + 0.2}]
+        set start [expr {$prelim + 0.5 * $k + $settle + 0.2}]
         if {$pin eq "D"} {
             set slews [::grid::slews $cell]
             set levels {0}
@@ -787,15 +796,18 @@ proc ::seq::pulse_tables {cell results} {
 
 # the cell and its runs
 
-# decks drive D, CK and Q by those names and set the stored value on X
-proc ::seq::check {cell model ports probes} {
+# decks drive D, CK and Q by those names and set the stored value on the
+# storage node NODE, which must be labelled
+proc ::seq::check {cell model ports probes node} {
+    variable storage
     if {[dict get $model clocked_on] ne "CK" || [dict get $model next_state] ne "D"
             || [dict keys [dict get $model outputs]] ne "Q"} {
         return -code error "char: $cell is not clocked on CK with D and Q, which this characteriser drives"
     }
-    if {"X" ni $probes} {
-        return -code error "char: $cell has no labelled storage node X"
+    if {$node ni $probes} {
+        return -code error "char: $cell has no labelled storage node $node"
     }
+    dict set storage $cell $node
     foreach port {D CK Q VDD VSS} {
         if {$port ni $ports} {
             return -code error "char: the netlist of $cell has no port $port"

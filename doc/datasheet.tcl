@@ -200,8 +200,35 @@ proc ps {ns} {
     return [format %.1f [expr {$ns * 1000}]]
 }
 
-proc tgpl_section {} {
-    set cell TGPL_X1
+# the text that opens each latch's section, by topology
+proc latch_design {cell record chosen} {
+    switch -- [dict get $record topology] {
+        tgpl {
+            set length [dict get $chosen M13 l]
+            set text "The transmission-gate pulsed latch of the paper's Fig. 2, capturing D at the rising CK.\n"
+            append text "Its own pulse generator (three delay inverters with $length um channels and a NAND) opens\n"
+            append text "the transmission gate M3 and M4 after each rising edge, and the gated keeper M7 to M12\n"
+            append text "holds the storage node X while the pulse is closed. "
+        }
+        cp3l {
+            set length [dict get $chosen M28 l]
+            set text "The conditional push-pull pulsed latch of the paper's Fig. 5, capturing D at the rising\n"
+            append text "CK. Its phase generator (four inverters with $length um channels, M27 to M34) is mirrored\n"
+            append text "from the paper's so that the pseudo-NAND M15 to M19 pulls CPFN low while CK and CK3N\n"
+            append text "are both high, and the pseudo-NOR M20 to M24 drives CPR high while CK1N and CK4 are both\n"
+            append text "low, each only when QD, the copy of Q delayed through M13, M14, M25 and M26, allows\n"
+            append text "Q to change that way. The half latch M1 to M3 (M4 to M6) then raises R (lowers S) if D\n"
+            append text "is 0 (1), the push-pull stage M7 and M8 drives Q only while a pulse is open, and the\n"
+            append text "keeper M9 to M12, gated off by R and S while they drive, holds Q afterwards. "
+        }
+        default {
+            stop "datasheet: no description of topology [dict get $record topology]"
+        }
+    }
+    return $text
+}
+
+proc latch_section {cell} {
     set record [::irloop::record::read $cell]
     set chosen [dict get $record devices]
     if {[catch {::irloop::effort::widths $cell [dict get $record start load] \
@@ -213,12 +240,8 @@ proc tgpl_section {} {
     set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
     set run "``make char`` ($stamp), ``char/char.tcl`` on the netlists of ``signoff extract``, read from [join [lmap file $files {string cat ``$file``}] { and }]"
 
-    set text "TGPL_X1\n-------\n\n"
-    set length [dict get $chosen M13 l]
-    append text "The transmission-gate pulsed latch of the paper's Fig. 2, capturing D at the rising CK.\n"
-    append text "Its own pulse generator (three delay inverters with $length um channels and a NAND) opens\n"
-    append text "the transmission gate M3 and M4 after each rising edge, and the gated keeper M7 to M12\n"
-    append text "holds the storage node X while the pulse is closed. "
+    set text "$cell\n[string repeat - [string length $cell]]\n\n"
+    append text [latch_design $cell $record $chosen]
     set from "start of ``irloop::effort`` for [dict get $record start load] minimum inverters\n([dict get $record start cinv_fF] fF each at [dict get $record start corner])"
     if {[dict exists $record run command]} {
         set loop [dict get $record run]
@@ -231,7 +254,8 @@ proc tgpl_section {} {
 
     append text ".. list-table::\n   :header-rows: 1\n\n"
     append text "   * - device\n     - net (drain, gate, source)\n     - start (um x fingers)\n     - drawn (um x fingers)\n"
-    foreach {name kind drain gate source bulk} $::irloop::topology::tgpl::table {
+    set space [::irloop::topology::for_cell $cell]
+    foreach {name kind drain gate source bulk} [set ${space}::table] {
         set show {}
         foreach sizes [list $start $chosen] {
             set size [dict get $sizes $name]
@@ -288,13 +312,12 @@ proc tgpl_section {} {
     append text "stays within 5 % of its value with D settled 1 ns early, with ``max_capacitance`` on Q.\n"
     append text "It is negative because D may arrive while the pulse is open. The hold is taken with\n"
     append text "the lightest load of the delay tables on Q.\n\n"
-    append text [tgpl_measured $record]
+    append text [latch_measured $cell $record]
     return $text
 }
 
 # the table of irloop::report, from the figures stored in the sizes record
-proc tgpl_measured {record} {
-    set cell TGPL_X1
+proc latch_measured {cell record} {
     if {![dict exists $record figures]} {
         stop "datasheet: the sizes record of $cell holds no measured figures"
     }
@@ -309,7 +332,7 @@ proc tgpl_measured {record} {
     lassign $result header rows
     set measured [dict get $record measured]
     set load [dict get $record start load]
-    set text "The loop's own figures of TGPL_X1 follow, as ``irloop::report TGPL_X1`` prints them.\n"
+    set text "The loop's own figures of $cell follow, as ``irloop::report $cell`` prints them.\n"
     append text "They were measured by [dict get $measured run] on ``[dict get $measured netlist]``\n"
     append text "and stored in the sizes record. D and CK are driven through inverters of four times\n"
     append text "the minimum inverter on their own supply, and Q carries $load minimum inverters.\n"
@@ -364,23 +387,27 @@ proc bench_value {figures name} {
     return [dict get $figures $name]
 }
 
-# TGPL_X1 beside the kit's latch and flip-flop on the independent benches
+# the project's latches beside the kit's latch and flip-flop on the
+# independent benches
 proc comparison_section {} {
-    set cells {TGPL_X1 tgpl sg13g2_dlhq_1 dlhq sg13g2_dfrbp_1 dfrbp}
+    set cells {TGPL_X1 tgpl CP3L_X1 cp3l sg13g2_dlhq_1 dlhq sg13g2_dfrbp_1 dfrbp}
+    set latches {TGPL_X1 tgpl CP3L_X1 cp3l}
     set kitlef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-    set areas [list [::liberty::area [file join $::root lef irpulse.lef] TGPL_X1] \
+    set lef [file join $::root lef irpulse.lef]
+    set areas [list [::liberty::area $lef TGPL_X1] [::liberty::area $lef CP3L_X1] \
         [::liberty::area $kitlef sg13g2_dlhq_1] [::liberty::area $kitlef sg13g2_dfrbp_1]]
 
-    set text "TGPL_X1 beside sg13g2_dlhq_1 and sg13g2_dfrbp_1\n"
-    append text "------------------------------------------------\n\n"
-    append text "The benches ``setup_sweep``, ``hold``, ``energy``, ``leakage`` and ``toggle`` run the three\n"
+    set text "TGPL_X1 and CP3L_X1 beside sg13g2_dlhq_1 and sg13g2_dfrbp_1\n"
+    append text "-----------------------------------------------------------\n\n"
+    append text "The benches ``setup_sweep``, ``hold``, ``energy``, ``leakage`` and ``toggle`` run the four\n"
     append text "cells side by side, each on its own supply and its own drivers (inverters of four\n"
     append text "times the minimum on D and on CK, GATE or CLK), with 16 minimum inverters on Q (the\n"
     append text "load is taken from the minimum inverter's input charge at each corner). The kit's\n"
     append text "latch is clocked by a GATE pulse as wide as the internal pulse of TGPL_X1 at that\n"
-    append text "corner, so all three capture at a rising edge. RESET_B of the flip-flop is held high.\n"
-    append text "The Liberty setup is taken with 60 fF on Q and the hold with 0.5 fF, for all three.\n"
-    append text "Every figure comes from $::signoff_run, benches as named, and the areas are the LEF sizes.\n\n"
+    append text "corner, so all four capture at a rising edge. RESET_B of the flip-flop is held high.\n"
+    append text "The Liberty setup is taken with 60 fF on Q and the hold with 0.5 fF, for all four.\n"
+    append text "Every figure comes from $::signoff_run, benches as named, and the areas are the LEF sizes.\n"
+    append text "CP3L_X1 stands at its logical-effort start and TGPL_X1 at the result of its release run.\n\n"
     foreach corner $::corners {
         set figures [dict create]
         foreach bench {setup_sweep hold energy leakage toggle} {
@@ -411,13 +438,16 @@ proc comparison_section {} {
         }
         lappend rows [list "area (um2)" {*}$areas]
         append text [list_table $rows]
-        set ratios {}
-        foreach {name what} {dq_min_ps "least D-Q" energy_fj_a25 "energy at 25 %" leakage_pw leakage} {
-            lappend ratios [format "%s %.2f and %.2f" $what \
-                [expr {[bench_value $figures ${name}_tgpl] / [bench_value $figures ${name}_dfrbp]}] \
-                [expr {[bench_value $figures ${name}_tgpl] / [bench_value $figures ${name}_dlhq]}]]
+        foreach {cell tag} $latches {
+            set ratios {}
+            foreach {name what} {dq_min_ps "least D-Q" energy_fj_a25 "energy at 25 %" leakage_pw leakage} {
+                lappend ratios [format "%s %.2f and %.2f" $what \
+                    [expr {[bench_value $figures ${name}_$tag] / [bench_value $figures ${name}_dfrbp]}] \
+                    [expr {[bench_value $figures ${name}_$tag] / [bench_value $figures ${name}_dlhq]}]]
+            }
+            append text "\nAgainst sg13g2_dfrbp_1 and sg13g2_dlhq_1, $cell has the ratios [join $ratios {, }] at $corner.\n"
         }
-        append text "\nAgainst sg13g2_dfrbp_1 and sg13g2_dlhq_1, TGPL_X1 has the ratios [join $ratios {, }] at $corner.\n\n"
+        append text "\n"
     }
     append text "The toggle rate of sg13g2_dlhq_1 is set by its GATE pulse, which must fit within each period\n"
     append text "with its ramps, not by the latch itself.\n\n"
@@ -429,53 +459,56 @@ proc comparison_section {} {
     set plot [setup_plot]
     append text ".. image:: [file tail $plot]\n\n"
 
-    append text "The same benches hold the figures that the sizing loop stored for TGPL_X1 in its sizes\n"
-    append text "record. Both sides measure the netlist of ``signoff extract``, so the ``signoff`` rows\n"
-    append text "allow only for time step and search resolution: 1 % or 1 ps on D-Q and CK-Q, 2 ps on\n"
+    append text "The same benches hold the figures that the sizing loop stored for TGPL_X1 and CP3L_X1 in\n"
+    append text "their sizes records. Both sides measure the netlist of ``signoff extract``, so the ``signoff``\n"
+    append text "rows allow only for time step and search resolution: 1 % or 1 ps on D-Q and CK-Q, 2 ps on\n"
     append text "the setups and the hold, 1 % on energy and leakage and 2 % on the toggle rate.\n\n"
-    set rows [list [list figure corner bench stored difference]]
+    set rows [list [list figure cell corner bench stored difference]]
     foreach corner $::corners {
         set figures [dict create]
         foreach bench {setup_sweep hold energy leakage toggle} {
             set figures [dict merge $figures [bench_log $bench $corner]]
         }
-        foreach {label name} {
-            "least D-Q, D rising (ps)" dq_min_ps_rise_tgpl
-            "least D-Q, D falling (ps)" dq_min_ps_fall_tgpl
-            "CK-Q, D rising (ps)" ckq_ps_rise_tgpl
-            "CK-Q, D falling (ps)" ckq_ps_fall_tgpl
-            "datasheet setup, D rising (ps)" setup_ps_rise_tgpl
-            "datasheet setup, D falling (ps)" setup_ps_fall_tgpl
-            "Liberty setup, D rising (ps)" setup_liberty_ps_rise_tgpl
-            "Liberty setup, D falling (ps)" setup_liberty_ps_fall_tgpl
-            "hold, D rising (ps)" hold_ps_rise_tgpl
-            "hold, D falling (ps)" hold_ps_fall_tgpl
-            "energy at 6.25 % (fJ)" energy_fj_a6p25_tgpl
-            "energy at 12.5 % (fJ)" energy_fj_a12p5_tgpl
-            "energy at 25 % (fJ)" energy_fj_a25_tgpl
-            "energy at 50 % (fJ)" energy_fj_a50_tgpl
-            "energy at 100 % (fJ)" energy_fj_a100_tgpl
-            "leakage (pW)" leakage_pw_tgpl
-            "toggle rate (GHz)" toggle_ghz_tgpl
-        } {
-            if {![dict exists $figures ${name}_stored]} {
-                continue
+        foreach {cell tag} $latches {
+            foreach {label name} {
+                "least D-Q, D rising (ps)" dq_min_ps_rise
+                "least D-Q, D falling (ps)" dq_min_ps_fall
+                "CK-Q, D rising (ps)" ckq_ps_rise
+                "CK-Q, D falling (ps)" ckq_ps_fall
+                "datasheet setup, D rising (ps)" setup_ps_rise
+                "datasheet setup, D falling (ps)" setup_ps_fall
+                "Liberty setup, D rising (ps)" setup_liberty_ps_rise
+                "Liberty setup, D falling (ps)" setup_liberty_ps_fall
+                "hold, D rising (ps)" hold_ps_rise
+                "hold, D falling (ps)" hold_ps_fall
+                "energy at 6.25 % (fJ)" energy_fj_a6p25
+                "energy at 12.5 % (fJ)" energy_fj_a12p5
+                "energy at 25 % (fJ)" energy_fj_a25
+                "energy at 50 % (fJ)" energy_fj_a50
+                "energy at 100 % (fJ)" energy_fj_a100
+                "leakage (pW)" leakage_pw
+                "toggle rate (GHz)" toggle_ghz
+            } {
+                set name ${name}_$tag
+                if {![dict exists $figures ${name}_stored]} {
+                    continue
+                }
+                set bench [bench_value $figures $name]
+                set stored [bench_value $figures ${name}_stored]
+                if {[dict exists $figures ${name}_diff_pct]} {
+                    set difference "[format %+.2f [bench_value $figures ${name}_diff_pct]] %"
+                } else {
+                    set difference [format %+.2f [bench_value $figures ${name}_diff]]
+                }
+                lappend rows [list $label $cell $corner [format %.6g $bench] [format %.6g $stored] $difference]
             }
-            set bench [bench_value $figures $name]
-            set stored [bench_value $figures ${name}_stored]
-            if {[dict exists $figures ${name}_diff_pct]} {
-                set difference "[format %+.2f [bench_value $figures ${name}_diff_pct]] %"
-            } else {
-                set difference [format %+.2f [bench_value $figures ${name}_diff]]
+            foreach sense {rise fall} {
+                set bench [bench_value $figures hold_liberty_point_ps_${sense}_$tag]
+                set table [bench_value $figures hold_liberty_ps_${sense}_$tag]
+                set word [expr {$sense eq "rise" ? "rising" : "falling"}]
+                lappend rows [list "Liberty hold, D $word, 0.12 ns slews (ps)" $cell $corner [format %.6g $bench] \
+                    [format %.6g $table] [format %+.2f [expr {$table - $bench}]]]
             }
-            lappend rows [list $label $corner [format %.6g $bench] [format %.6g $stored] $difference]
-        }
-        foreach sense {rise fall} {
-            set bench [bench_value $figures hold_liberty_point_ps_${sense}_tgpl]
-            set table [bench_value $figures hold_liberty_ps_${sense}_tgpl]
-            set word [expr {$sense eq "rise" ? "rising" : "falling"}]
-            lappend rows [list "Liberty hold, D $word, 0.12 ns slews (ps)" $corner [format %.6g $bench] \
-                [format %.6g $table] [format %+.2f [expr {$table - $bench}]]]
         }
     }
     append text [list_table $rows]
@@ -485,11 +518,11 @@ proc comparison_section {} {
     return $text
 }
 
-# the setup characteristic of the three cells at every corner, as SVG
+# the setup characteristic of the four cells at every corner, as SVG
 proc setup_plot {} {
     set file [file join $::root doc setup_characteristic.svg]
-    set colours {tgpl #1f5fa8 dlhq #b8501a dfrbp #2e8540}
-    set names {tgpl TGPL_X1 dlhq sg13g2_dlhq_1 dfrbp sg13g2_dfrbp_1}
+    set colours {tgpl #1f5fa8 cp3l #7b3294 dlhq #b8501a dfrbp #2e8540}
+    set names {tgpl TGPL_X1 cp3l CP3L_X1 dlhq sg13g2_dlhq_1 dfrbp sg13g2_dfrbp_1}
     set width 360
     set height 260
     set margin 50
@@ -614,7 +647,8 @@ append text "\nThe taller row, and the 0.31 um that P+ Activ keeps from each sid
 append text "[format %.2f [expr {$ours / $kit}]] times the area of the kit cell, which is four sites wide to its five.\n"
 append text "Its delays lie within [format %.2g $spread] ps of the kit cell's at both corners.\n\n"
 
-append text [tgpl_section]
+append text [latch_section TGPL_X1]
+append text [latch_section CP3L_X1]
 append text [comparison_section]
 
 append text "TAP\n---\n\n"

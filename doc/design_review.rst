@@ -6,7 +6,8 @@ from a second set of cases read against the plan and the specification later, fr
 the review of the changed measurement section, from the runs that drew and
 characterised TGPL_X1, from a routed probe of the row template and a random draw
 of inverter sizes, from the review of the drawing range and the runs that drew
-its vectors, and from the runs of the independent benches.
+its vectors, from the runs of the independent benches, and from the runs that drew,
+characterised and routed CP3L_X1.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -102,7 +103,13 @@ First review
      - serious
      - The patch follows the paper's Fig. 7, judged by a one-sided row of no more than
        0.5 % above the stored energy; a miss is listed.
-     - Not built: CP3L_X1 and the fault "no delay stage".
+     - Fault ``no_delay_stage``, a listed miss. The patched CP3L_X1 glitches CPR to
+       1.17 V at typ (1.02 V at slow) on a falling capture, as Fig. 7 shows, but on the
+       ``energy`` bench it took 1.05 % less than the clean cell at 25 % activity at both
+       corners (60.30 against 60.94 fJ at typ, 48.04 against 48.54 fJ at slow), and
+       2.8 % less at 100 %: the removed stage saves more than the glitches cost. The
+       row energy25_above_stored_CP3L_X1 cannot see a fall; ``signoff/pending`` holds
+       the miss.
    * - R9
      - ``tapcell -distance 25`` places a TAP every 50 um, which breaks LU.b in a narrow
        block.
@@ -165,7 +172,9 @@ First review
        patched CDL alone.
      - minor
      - The fault's build regenerates nothing from the topology.
-     - Not built: CP3L_X1 and the fault "D and CK swapped".
+     - Fault ``d_and_ck_swapped``: its patch changes only the ``.subckt`` line of the
+       committed ``cells/CP3L_X1/CP3L_X1.cdl`` and it has no build, so the item
+       ``lvs:CP3L_X1/port_order`` must fail.
 
 Second review
 -------------
@@ -197,7 +206,7 @@ Second review
        bench shows the case on the kit's latch at typ: a datasheet setup of -249.8 ps
        against a Liberty setup of -15.2 ps (-210.3 and -84.8 ps for TGPL_X1), and the
        rows setup_liberty_*_stored_TGPL_X1 hold the loop's Liberty setup within
-       2 ps. Not built: CP3L_X1.
+       2 ps. CP3L_X1 is characterised by the same rule and held by the same rows.
    * - C2
      - CSP3L is characterised on ideal pulses and PGEN_X2 on equal loads, so a bank whose
        pulses are narrower than CSP3L needs, or whose routed CPR and CPFN differ, passes
@@ -218,7 +227,9 @@ Second review
        require Q to end within 10 % of the new rail (tests setup-short and setup-sag).
        The captures of ``irloop::measure`` apply the same rule and take the Liberty
        setup at 60 fF (tests measure-captured-rise-outside, -fall-outside and -back).
-       Not built: CP3L_X1 and CSP3L_X1.
+       CP3L_X1 carries the same 60 fF, which set its window (K1), and its Liberty
+       setup and ``arcs`` setup items are taken there at both corners. Not built:
+       CSP3L_X1.
 
 Review of the changed measurement section
 -----------------------------------------
@@ -281,7 +292,10 @@ Review of the changed measurement section
      - serious
      - The margin is set from the measured clean scatter, never wider than 0.5 %; a
        miss is listed.
-     - Not built: CP3L_X1 and the fault "no delay stage".
+     - The clean scatter of the ``energy`` bench against the stored figures of CP3L_X1
+       was -0.02 to +0.15 % over the five activities at both corners, inside the
+       row's 0.3 %. The estimate's sign did not hold: without M25 and M26 the net
+       change was -1.05 % at 25 % (R8), so no one-sided margin catches this fault.
 
 Findings while drawing TGPL_X1
 ------------------------------
@@ -750,3 +764,123 @@ R C ln 3 on a stand-in (test bench-retention-rc). For energy, a scratch run of a
 earlier version of the ``energy`` deck at 100 % and typ, with and without the
 14.27 fF load on TGPL_X1 (2026-12-20), gave 10.277 fJ for the load against C V\ :sup:`2` / 2 = 10.274 fJ for a
 Q that rises in every other cycle.
+
+Findings while drawing CP3L_X1
+------------------------------
+
+These were found by the project's own runs and by ``signoff`` while CP3L_X1 was drawn
+at its logical-effort start, characterised and routed in ``rowcells``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - Q of CP3L is driven only while its pulse is open. With the phase generator's
+       channels at 0.20 um the extracted start opened for about 310 ps at typ, and
+       ``irloop::emit`` stopped because a rising D settled 1 ns early was not
+       captured into 60 fF, the ``max_capacitance`` of the delay tables; a hand run
+       on the same netlist also missed a falling D there.
+     - serious
+     - The window starts at 0.30 um (pulses of 451 and 477 ps at typ, 761 and 815 ps
+       at slow on the committed cell), which captured both values into 60 fF at both
+       corners in a hand run on the extracted start.
+     - The Liberty setup of ``irloop::measure`` at 60 fF and the ``arcs`` setup items
+       of ``signoff run`` at both corners.
+   * - K2
+     - In the first arrangement the pseudo-NOR and pseudo-NAND stood side by side,
+       and CPR and CPFN ran on neighbouring tracks to the half latches with 0.88 fF
+       between them. When the fall window closes, CPFN rises while CPR still floats
+       in the rise window, and a hand run gave CPR 7.1 % of the supply at typ with
+       0.20 um channels and 13.6 % with 0.30 um where no pulse was due.
+     - serious
+     - The pseudo-NOR stands beside the rise path's half latch and the pseudo-NAND
+       beside the fall path's, so the two nets no longer share a stretch of the
+       channel (no coupling of the two among the largest of CPR after extraction).
+     - Row ``cpr_glitch_CP3L_X1`` of the ``cpr_glitch`` bench at both corners.
+   * - K3
+     - The kit's generator names a device's cell by a 30-bit hash of its parameter
+       values and draws a second device whose hash collides into the first cell. In
+       the range vectors ``CP3L_X1_L16_OUTPUT_D1`` and ``CP3L_X1_L16_HALF_U3`` a
+       two-finger pmos of 0.55 um landed on a 0.15 um one, and the drawing code found
+       four gates and five contact columns where it asked for two fingers.
+     - serious
+     - Each generated device's cell is renamed after the cell being drawn and the
+       device at once, so no later device can collide with it.
+     - The range list of ``signoff/range.toml`` (both vectors); tests/emit.test
+       (emit-cp3l and emit-tgpl still give the committed views).
+   * - K4
+     - A stack of devices shares one diffusion only when its devices have one width
+       and one finger. With the D devices and their clocked partners in separate
+       groups, or a pmos stack split into fingers, the internal nets needed channel
+       tracks, and 15 of 42 range vectors of CP3L_X1 were refused for want of a track.
+       With the half latches' pmos at 0.90 um (three units of input) the channel had
+       no track for R.
+     - serious
+     - Each stacked pair keeps one width, as the paper's appendix sizes series
+       transistors: the input group holds M5 and M6 with M1 and M2, from n to 2.5 n;
+       the half group is the precharge pair M3 and M4; the pulse generator's gates
+       stop at 1.5 times their start, where their pmos still fit one finger.
+     - ``make range``: all 37 range vectors of CP3L_X1 drawn and passing ``drc``,
+       ``abutment`` and ``lvs``.
+   * - K5
+     - OpenROAD found no access point on the D pin of CP3L_X1 in ``rowcells``: the
+       only Metal2 track that crossed its wire held other nets' risers above and
+       below, 0.17 um from a Via1 pad's landing, under the 0.21 um spacing. The
+       project's pin check passed, because it asks only for a pad on a crossing.
+     - serious
+     - The channel router checks that some crossing of each pin's wire leaves a
+       landing clear of other nets' Metal2 by the spacing, and otherwise routes the
+       pin again with its access on another track, which lengthens its wire. TGPL_X1
+       and INV_X2 are drawn as before.
+     - tests/channel.test (channel-landing-taken, channel-landing-spacing at 0.21 and
+       0.205 um, channel-landing-other); ``make block`` and the ``routed`` items.
+   * - K6
+     - At 0.13 um the phase generator opened CPR for 194 ps at typ, and Q, rising into
+       16 minimum inverters, crossed half the supply 28 ps after CPR had closed, so the
+       keeper pulled it back. The same held at slow.
+     - minor
+     - The window of CP3L runs from 0.20 to 0.40 um. A vector whose window is too
+       short for its output stage still draws, and the loop rejects it for missing a
+       capture.
+     - The range list (window from 0.20 to 0.40 um).
+   * - K7
+     - The pseudo-NOR leaves CPR floating low through its window. When the fall
+       window closes, CK3N's fall and CPFN's edges couple into it, and a run of the
+       ``cpr_glitch`` deck that counted both senses gave 14.8 % at typ, all of it
+       below VSS on CPR (and CPFN about 5 % above VDD).
+     - minor
+     - None in the circuit: an excursion away from the pulse's level closes the half
+       latch harder and stays far below a junction's forward voltage. The bench
+       counts the excursion toward the pulse's level, which is what opens a half
+       latch.
+     - Row ``cpr_glitch_CP3L_X1``.
+   * - K8
+     - At slow the phase generator is still moving when the next edge of a 2 ns clock
+       comes (CK3N at 0.73 V, CK4 at 1.02 V of 1.08 V), and after a rising capture QD
+       stands at 87 % of the supply 0.1 ns before the next edge, so a check of QD at
+       10 % called a working latch dead.
+     - minor
+     - The ``cpr_glitch`` deck checks QD within 25 % of its rail before each edge.
+       The cell's highest toggle rate at slow is 0.65 GHz.
+     - ``toggle`` row and the stored toggle rate.
+   * - K9
+     - The first runs of the latch benches with CP3L_X1 missed the stored datasheet
+       setup by -4.2 and -3.3 ps at typ and +6.9 ps at slow, and the stored hold by
+       -2.28 and -2.18 ps at typ, against bands of 2 ps. The decks judged a capture
+       after a fixed 0.9 ns plus 25 ps per fF (setup) or the slow corner's allowance at
+       both corners (hold), while the loop allows 0.6 ns plus 25 ps per fF, 1.6 times
+       at slow. TGPL_X1 never showed it, but CP3L_X1 finishes a late capture through
+       its minimum keeper: at slow with D 868 ps after the edge, Q crossed half the
+       supply at 2.42 ns and reached 90 % only about 1 ns later.
+     - serious
+     - The decks judge each cell after the loop's allowance at its own stop time, the
+       hold's Liberty points after the characteriser's, and tell the slow corner by its
+       supply (the only one under 1.14 V). No band was changed.
+     - Every CP3L_X1 agreement row of ``setup_sweep`` and ``hold`` at both corners; the
+       TGPL_X1 rows moved by at most 0.3 ps.

@@ -273,13 +273,16 @@ proc ::irloop::channel::terminals {placed supplies} {
 
 # inner Metal2 track for a pin's Via1 pad: inside the net's span if one
 # fits, then farthest from other nets' Metal2 risers, then nearest the span
-proc ::irloop::channel::access {span width risers} {
+proc ::irloop::channel::access {span width risers {banned {}}} {
     variable pad_x
     lassign $span left right
     set best {}
     foreach k [::template::inner_vtracks $width] {
         set x [::template::vtrack $k]
         if {$x - $pad_x < 0.09 || $x + $pad_x > $width - 0.09} {
+            continue
+        }
+        if {[lsearch -real $banned $x] >= 0} {
             continue
         }
         set inside [expr {$x - $pad_x >= $left - 1e-6 && $x + $pad_x <= $right + 1e-6}]
@@ -338,7 +341,7 @@ proc ::irloop::channel::grown {span width} {
 # no tracks; returns net -> {track k left L right R ?access X? segments
 # {{track k left L right R ?from X to X?} ...} ?jogs {X ...}?}
 #   tracks: list of k; blocks: k -> {{x1 x2} ...} where no wire may run
-proc ::irloop::channel::route {cell terminals pins width tracks blocks} {
+proc ::irloop::channel::route {cell terminals pins width tracks blocks {banned {}}} {
     variable pad_x
     variable reach
     variable apart
@@ -370,7 +373,8 @@ proc ::irloop::channel::route {cell terminals pins width tracks blocks} {
                 lappend risers [dict get $terminal x]
             }
         }
-        set x [access [dict get $spans $net] $width $risers]
+        set x [access [dict get $spans $net] $width $risers \
+            [expr {[dict exists $banned $net] ? [dict get $banned $net] : {}}]]
         if {$x eq ""} {
             ::irloop::fail "$cell has no inner Metal2 track for pin $net"
         }
@@ -1245,6 +1249,115 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
     }
 }
 
+# a route whose every pin a block's router can reach: some Metal2 track
+# must cross the pin's wire where a Via1 pad fits and its Metal2 landing
+# clears other nets' Metal2 by the spacing, or the pin is routed again
+# with its access on another track. The router found no access point on
+# the D pin of CP3L_X1, whose one crossing lay 0.17 um from another net's
+# riser
+proc ::irloop::channel::reachable {cell terminals pins width tracks blocks} {
+    set banned [dict create]
+    while 1 {
+        set routes [route $cell $terminals $pins $width $tracks $blocks $banned]
+        set taken [taken_pins $terminals $routes $pins $width]
+        if {![dict size $taken]} {
+            return $routes
+        }
+        dict for {net x} $taken {
+            dict lappend banned $net $x
+        }
+    }
+}
+
+# pins with no free landing on their wire, as pin and access track
+proc ::irloop::channel::taken_pins {terminals routes pins width} {
+    variable pad_x
+    variable riser
+    set shapes [metal2 $terminals $routes]
+    set taken [dict create]
+    foreach net $pins {
+        set route [dict get $routes $net]
+        if {![dict exists $route access]} {
+            continue
+        }
+        set y [::template::htrack [dict get $route track]]
+        set free 0
+        foreach k [::template::inner_vtracks $width] {
+            set x [::template::vtrack $k]
+            if {$x - $pad_x < [dict get $route left] - 1e-6 || $x + $pad_x > [dict get $route right] + 1e-6} {
+                continue
+            }
+            set clear 1
+            foreach shape $shapes {
+                lassign $shape owner x1 y1 x2 y2
+                if {$owner eq $net} {
+                    continue
+                }
+                set dx [expr {max(0.0, $x1 - $x - $pad_x, $x - $pad_x - $x2)}]
+                set dy [expr {max(0.0, $y1 - $y - $riser, $y - $riser - $y2)}]
+                if {hypot($dx, $dy) < $::template::metal2_space - 1e-6} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                set free 1
+                break
+            }
+        }
+        if {!$free} {
+            dict set taken $net [dict get $route access]
+        }
+    }
+    return $taken
+}
+
+# the Metal2 that paint draws for the routes, as {net x1 y1 x2 y2}
+proc ::irloop::channel::metal2 {terminals routes} {
+    variable pad_x
+    variable riser
+    set shapes {}
+    foreach terminal $terminals {
+        set net [dict get $terminal net]
+        if {[dict get $terminal layer] ne "metal2" || ![dict exists $routes $net]} {
+            continue
+        }
+        set x [dict get $terminal x]
+        set y0 [dict get $terminal y]
+        set ys [lsort -real -unique [lmap track [tracks_at [dict get $routes $net] $x] {::template::htrack $track}]]
+        set far [expr {[dict get $terminal side] eq "bottom" ? [lindex $ys end] : [lindex $ys 0]}]
+        foreach y [concat $y0 $ys] {
+            lappend shapes [list $net [expr {$x - $pad_x}] [expr {$y - $riser}] [expr {$x + $pad_x}] [expr {$y + $riser}]]
+        }
+        lappend shapes [list $net [expr {$x - $riser}] [expr {min($y0, $far)}] [expr {$x + $riser}] [expr {max($y0, $far)}]]
+    }
+    dict for {net route} $routes {
+        foreach pair [pairs $terminals $net] {
+            lassign $pair x1 x2 layer
+            if {$layer ne "metal2"} {
+                continue
+            }
+            foreach track [tracks_at $route $x1] {
+                if {$track in [tracks_at $route $x2]} {
+                    set y [::template::htrack $track]
+                    lappend shapes [list $net [expr {$x1 - $pad_x}] [expr {$y - $riser}] [expr {$x2 + $pad_x}] [expr {$y + $riser}]]
+                }
+            }
+        }
+        if {![dict exists $route jogs]} {
+            continue
+        }
+        foreach x [dict get $route jogs] {
+            set ys [lsort -real -unique [lmap track [tracks_at $route $x] {::template::htrack $track}]]
+            foreach y $ys {
+                lappend shapes [list $net [expr {$x - $pad_x}] [expr {$y - $riser}] [expr {$x + $pad_x}] [expr {$y + $riser}]]
+            }
+            lappend shapes [list $net [expr {$x - $riser}] [lindex $ys 0] [expr {$x + $riser}] [lindex $ys end]]
+        }
+    }
+    return $shapes
+}
+
 # the tracks of a route that a riser at X joins: those of the segments
 # that reach its column
 proc ::irloop::channel::tracks_at {route x} {
@@ -1382,7 +1495,7 @@ proc ::irloop::channel::draw {cell table sizes rows align pins supplies} {
                 set sites [expr {int(ceil($extent / $::template::site_width - 1e-6))}]
                 set width [::template::width $sites]
                 set terminals [terminals $placed $supplies]
-                set routes [route $cell $terminals $pins $width $tracks [blocks $placed $tracks]]
+                set routes [reachable $cell $terminals $pins $width $tracks [blocks $placed $tracks]]
             } message options]} {
                 if {[dict get $options -errorcode] ne "IRLOOP"} {
                     return -options $options $message

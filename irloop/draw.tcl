@@ -95,7 +95,15 @@ proc ::irloop::draw::mos {kind name xc yc w nf {l ""}} {
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l \
         nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
-    set paint [paint_of [instance list celldef $name]]
+
+    # the generator names a device's cell by a 30-bit hash of its
+    # parameters and draws a second device whose hash collides into the
+    # first cell (a 0.55 um pmos of two fingers landed on a 0.15 um one),
+    # so every device's cell takes a name of its own at once
+    variable scratch
+    set own ${scratch}_$name
+    cellname rename [instance list celldef $name] $own
+    set paint [paint_of $own]
 
     set diff [string index $kind 0]diff
     foreach layer [list $kind $diff ${diff}c] {

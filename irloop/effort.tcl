@@ -72,18 +72,31 @@ proc ::irloop::effort {cell args} {
     set load [expr {16 * $drive}]
     set corner typ
     set record 0
+    set file ""
+    set loaded 0
     while {[llength $args]} {
         set args [lassign $args option]
         switch -- $option {
-            -load   { set args [lassign $args load] }
+            -load   { set args [lassign $args load]; set loaded 1 }
             -corner { set args [lassign $args corner] }
             -record { set record 1 }
+            -sizes  { set args [lassign $args file] }
             default { ::irloop::fail "effort: unknown option $option" }
         }
     }
-    lassign [effort::widths $cell $load $corner] sizes start farads wl
+    if {$file ne "" && $record} {
+        ::irloop::fail "effort: -sizes reads a record and -record writes one, not both"
+    }
+    if {$file ne ""} {
+        lassign [effort::of_record $cell $file $load $loaded $corner] sizes start farads wl load
+    } else {
+        lassign [effort::widths $cell $load $corner] sizes start farads wl
+    }
     puts [format "irloop: %s for %g minimum inverters of %.3f fF at %s: CL %.2f fF, WL %.2f units of %.2f um" \
         $cell $load [expr {$farads * 1e15}] $corner [expr {$load * $farads * 1e15}] $wl $::template::device_wmin]
+    if {$file ne ""} {
+        puts "  the widths of $file"
+    }
     puts [format "  %-38s %6s %6s %6s %6s %8s  %s" stage g h p f width devices]
     foreach stage [dict get $start stages] {
         set widths {}
@@ -106,6 +119,41 @@ proc ::irloop::effort {cell args} {
         puts "irloop: wrote $file"
     }
     return $sizes
+}
+
+# the stage efforts of the widths in a sizes record, which must hold every
+# device of its topology inside its drawing range:
+# {sizes stages farads wl load}
+proc ::irloop::effort::of_record {cell file load loaded corner} {
+    set space [::irloop::topology::for_cell $cell]
+    if {[info commands ${space}::efforts] eq ""} {
+        ::irloop::fail "topology [::irloop::topology::of $cell] has no stage efforts"
+    }
+    if {[catch {::corners::get $corner} message]} {
+        ::irloop::fail "effort: $message"
+    }
+    set record [::irloop::record::read $cell $file]
+    if {[dict get $record topology] ne [::irloop::topology::of $cell]} {
+        ::irloop::fail "sizes record of $cell names topology [dict get $record topology]"
+    }
+    set sizes [dict get $record devices]
+    ${space}::check $cell $sizes
+    if {!$loaded && [dict exists $record start load]} {
+        set load [dict get $record start load]
+    }
+    if {![string is double -strict $load] || $load <= 0} {
+        ::irloop::fail "effort: the load must be a count of minimum inverters above zero, not '$load'"
+    }
+    dict set record start load $load
+    ::irloop::range::check $cell $record
+
+    set farads [cinv $corner]
+    set wl [expr {$load * $::irloop::effort::inverter_units}]
+    set units [dict create]
+    dict for {device size} $sizes {
+        dict set units $device [expr {[dict get $size w] * [dict get $size nf] / $::template::device_wmin}]
+    }
+    return [list $sizes [dict create stages [${space}::efforts $wl $units]] $farads $wl $load]
 }
 
 proc ::irloop::effort::drive {cell} {

@@ -91,7 +91,7 @@ proc ::irloop::measure::plan {cell corner load set} {
 
 # deck
 
-proc ::irloop::measure::deck {plan netlist ports probe} {
+proc ::irloop::measure::deck {plan netlist ports probe {storage X}} {
     variable driver
     variable ramp
     variable edge_at
@@ -128,7 +128,7 @@ proc ::irloop::measure::deck {plan netlist ports probe} {
         "xrd di dr vrf vss irloop_driver" \
         "xdut $nodes $cell" \
         "cload q 0 {cl}" \
-        ".ic v(xdut.x)={xic}" \
+        ".ic v(xdut.[string tolower $storage])={xic}" \
         "" \
         ".control"]
     lappend lines {*}[declarations $plan]
@@ -268,21 +268,50 @@ proc ::irloop::measure::stop_line {search edge why} {
     return [list "echo STOP $search $edge $why" "quit"]
 }
 
+# the net whose pulse opens the latch for a capture on EDGE, and whether
+# it is active high or low; PROBE is one net, active high on both edges,
+# or a dict of edge and {net active}
+proc ::irloop::measure::pulse_net {probe edge} {
+    if {[llength $probe] == 1} {
+        return [list $probe high]
+    }
+    if {![dict exists $probe $edge]} {
+        ::irloop::fail "measure: the topology names no pulse for a $edge capture"
+    }
+    lassign [dict get $probe $edge] name active
+    if {$active ni {high low}} {
+        ::irloop::fail "measure: pulse $name is active '$active', not high or low"
+    }
+    return [list $name $active]
+}
+
 # CK-Q with D settled, and the width of the pulse on PROBE
 proc ::irloop::measure::reference {plan edge search probe} {
     variable settled
     set half [num [expr {[dict get $plan vdd] / 2.0}]]
     set extra {}
     if {$probe ne ""} {
-        set net v(xdut.[string tolower $probe])
-        set extra [list \
-            "let pulse = 0" \
-            "meas tran m_pmax max $net from=\$&tck to=\$&stop" \
-            "if m_pmax > $half" \
-            "meas tran m_pup when $net=$half rise=1 td=\$&from" \
-            "meas tran m_pdown when $net=$half fall=1 td=\$&from" \
-            "let pulse = m_pdown - m_pup" \
-            "end"]
+        lassign [pulse_net $probe $edge] name active
+        set net v(xdut.[string tolower $name])
+        if {$active eq "high"} {
+            set extra [list \
+                "let pulse = 0" \
+                "meas tran m_pmax max $net from=\$&tck to=\$&stop" \
+                "if m_pmax > $half" \
+                "meas tran m_pup when $net=$half rise=1 td=\$&from" \
+                "meas tran m_pdown when $net=$half fall=1 td=\$&from" \
+                "let pulse = m_pdown - m_pup" \
+                "end"]
+        } else {
+            set extra [list \
+                "let pulse = 0" \
+                "meas tran m_pmin min $net from=\$&tck to=\$&stop" \
+                "if m_pmin < $half" \
+                "meas tran m_pdown when $net=$half fall=1 td=\$&from" \
+                "meas tran m_pup when $net=$half rise=1 td=\$&from" \
+                "let pulse = m_pup - m_pdown" \
+                "end"]
+        }
     }
     dict set plan cl_now [expr {$search eq "libref" ? [dict get $plan heavy] : [dict get $plan cl]}]
     set lines [list "let x = [num [expr {$settled * 1e-9}]]"]
@@ -1163,8 +1192,9 @@ proc ::irloop::measure {cell args} {
     if {[dict get $model kind] ne "ff" || [dict get $model clocked_on] ne "CK" || [dict get $model next_state] ne "D"} {
         ::irloop::fail "measure: $cell is not a latch clocked on CK with data D"
     }
-    if {"X" ni [${space}::probes]} {
-        ::irloop::fail "measure: $cell has no labelled storage node X"
+    set storage [topology::storage $space]
+    if {$storage ni [${space}::probes]} {
+        ::irloop::fail "measure: $cell has no labelled storage node $storage"
     }
     set probe [expr {[info commands ${space}::pulse] ne "" ? [${space}::pulse] : ""}]
     if {$load eq {}} {
@@ -1211,7 +1241,7 @@ proc ::irloop::measure {cell args} {
         file delete -force $folder
         file mkdir $folder
         spiceinit $folder
-        write_file [file join $folder deck.sp] [measure::deck $plan $netlist $ports $probe]
+        write_file [file join $folder deck.sp] [measure::deck $plan $netlist $ports $probe $storage]
         lappend runs $corner $folder
     }
     set logs [measure::run_all $runs $jobs]

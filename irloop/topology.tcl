@@ -43,3 +43,11 @@ proc ::irloop::topology::load {name} {
 proc ::irloop::topology::for_cell {cell} {
     return [load [of $cell]]
 }
+
+# the labelled net that holds the inverse of Q, which a bench sets with .ic
+proc ::irloop::topology::storage {space} {
+    if {[info commands ${space}::storage] eq ""} {
+        ::irloop::fail "topology [namespace tail $space] names no storage node"
+    }
+    return [${space}::storage]
+}

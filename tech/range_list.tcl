@@ -13,6 +13,7 @@ package require irloop
 # every open drive at every load that a recipe or the manual's examples use
 set drawn {
     TGPL_X1 {16 64}
+    CP3L_X1 {16}
 }
 
 # vectors that a review draw or a loop run found refused or dirty, kept

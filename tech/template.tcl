@@ -33,6 +33,9 @@ namespace eval ::template {
     # a pin holds a whole Via1 pad, either way round, centred on a crossing
     variable via1_pad {0.29 0.21}
 
+    # Metal2 spacing (M2.b), which a pin's landing keeps from other nets
+    variable metal2_space 0.21
+
     # P+ Activ from a side edge: the NWell stops at the edge (NW.c)
     variable side_clearance 0.31
 

@@ -50,13 +50,15 @@ proc figure {output name} {
 }
 
 set record [file join $cases record.tcl]
+set cp3l [file join $cases record_cp3l.tcl]
 
-# the case record with one line changed, written to a file of its own
-proc variant {name from to} {
+# the case record (of TGPL_X1 unless named) with one line changed, written
+# to a file of its own
+proc variant {name from to {source record.tcl}} {
     set file [file join [::tcltest::temporaryDirectory] $name.tcl]
-    set text [case record.tcl]
+    set text [case $source]
     if {[string first $from $text] < 0} {
-        return -code error "no '$from' in the case record"
+        return -code error "no '$from' in the case record $source"
     }
     set handle [open $file w]
     puts -nonewline $handle [string map [list $from $to] $text]
@@ -66,23 +68,23 @@ proc variant {name from to} {
 
 # the worse of the two senses, taken either way round
 test agree-worse-fall {a falling D that is slower gives the figure} -body {
-    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] dq_min_ps_tgpl
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] dq_min_ps_tgpl
 } -result 261.83
 
 test agree-worse-rise {a rising D that is slower gives the figure} -body {
-    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] dq_min_ps_dlhq
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] dq_min_ps_dlhq
 } -result 203.495
 
 test agree-worse-setup {the later of two setups is the worse} -body {
-    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] setup_ps_dfrbp
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] setup_ps_dfrbp
 } -result 124.004
 
 test agree-diff {the difference is the bench less the stored figure} -body {
-    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] setup_ps_rise_tgpl_diff
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] setup_ps_rise_tgpl_diff
 } -result -0.449
 
 test agree-band-share {a D-Q over 100 ps has a band of 1 % of its stored value} -body {
-    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record] dq_min_ps_rise_tgpl_band
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] dq_min_ps_rise_tgpl_band
 } -result -0.168443
 
 test agree-band-percent {the larger of 1 % and 1 ps, above 100 ps} -body {
@@ -99,47 +101,152 @@ test agree-band-liberty {the larger of 5 % and 2 ps, either way round} -body {
 
 # the Liberty hold
 test agree-liberty-middle {the middle of each hold table, in ps} -body {
-    list [::agree::liberty_hold [file join $cases liberty_hold.lib] rise] \
-        [::agree::liberty_hold [file join $cases liberty_hold.lib] fall]
+    list [::agree::liberty_hold [file join $cases liberty_hold.lib] TGPL_X1 rise] \
+        [::agree::liberty_hold [file join $cases liberty_hold.lib] TGPL_X1 fall]
 } -result {411.094 338.047}
 
+test agree-liberty-cp3l-middle {the middle of each hold table of CP3L_X1, ahead of TGPL_X1 in the file} -body {
+    list [::agree::liberty_hold [file join $cases liberty_hold.lib] CP3L_X1 rise] \
+        [::agree::liberty_hold [file join $cases liberty_hold.lib] CP3L_X1 fall]
+} -result {297.969 410.312}
+
 test agree-liberty-hold {the Liberty hold less the bench's, over its band} -body {
-    figure [post hold typ [case hold_run.txt] -record $record -liberty [file join $cases liberty_hold.lib]] \
+    figure [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]] \
         hold_liberty_ps_rise_tgpl_band
 } -result -0.0439806
 
+test agree-liberty-cp3l-hold {the Liberty hold of CP3L_X1 less the bench's, over its band} -body {
+    set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
+    list [figure $output hold_liberty_ps_rise_cp3l] [figure $output hold_liberty_ps_rise_cp3l_band] \
+        [figure $output hold_liberty_ps_fall_cp3l_band]
+} -result {297.969 -0.461049 0.0641565}
+
+test agree-liberty-cp3l-past {a Liberty hold of CP3L_X1 just over 5 % from the bench's is past its band} -body {
+    figure [post hold typ [string map {"hold_liberty_point_ps_fall_cp3l = 409.0" "hold_liberty_point_ps_fall_cp3l = 390.7"} \
+        [case hold_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]] \
+        hold_liberty_ps_fall_cp3l_band
+} -result 1.00394
+
+test agree-liberty-cp3l-unprinted {a run without the liberty point of CP3L_X1 is void} -body {
+    post hold typ [string map {"hold_liberty_point_ps_fall_cp3l = 409.0" ""} [case hold_run.txt]] \
+        -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]
+} -returnCodes error -result {agree: the run printed no hold_liberty_point_ps_fall_cp3l}
+
 test agree-liberty-committed {the committed Liberty of both corners has the table} -body {
-    list [::agree::liberty_hold [file join $root lib irpulse_typ_1p20V_25C.lib] rise] \
-        [::agree::liberty_hold [file join $root lib irpulse_slow_1p08V_125C.lib] fall]
+    list [::agree::liberty_hold [file join $root lib irpulse_typ_1p20V_25C.lib] TGPL_X1 rise] \
+        [::agree::liberty_hold [file join $root lib irpulse_slow_1p08V_125C.lib] TGPL_X1 fall]
 } -match glob -result {4* 5*}
+
+test agree-liberty-committed-cp3l {the committed Liberty of both corners has the table of CP3L_X1} -body {
+    list [::agree::liberty_hold [file join $root lib irpulse_typ_1p20V_25C.lib] CP3L_X1 rise] \
+        [::agree::liberty_hold [file join $root lib irpulse_slow_1p08V_125C.lib] CP3L_X1 fall]
+} -match glob -result {2* 6*}
 
 foreach {name message} {
     liberty_index.lib   {agree: the hold table of TGPL_X1 in * has index_2 0.01, 0.1, 0.35, not a middle of 0.12 ns}
     liberty_garbled.lib {agree: the hold table of TGPL_X1 in * has a garbled middle row}
     liberty_other.lib   {agree: * has no cell TGPL_X1}
     no_such.lib         {agree: no Liberty at *}
+    liberty_no_cp3l.lib {agree: * has no cell CP3L_X1}
+    liberty_cp3l_garbled.lib {agree: the hold table of CP3L_X1 in * has a garbled middle row}
 } {
     test agree-$name "a bad Liberty ($name) voids the run" -body {
-        post hold typ [case hold_run.txt] -record $record -liberty [file join $cases $name]
+        post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases $name]
     } -returnCodes error -match glob -result $message
 }
 
 # energy, leakage and the toggle rate against their stored shares
 test agree-energy {energy as a share of the stored value} -body {
-    figure [post energy typ [case energy_run.txt] -record $record] energy_fj_a25_tgpl_diff_pct
+    figure [post energy typ [case energy_run.txt] -record $record -record $cp3l] energy_fj_a25_tgpl_diff_pct
 } -result 0.182149
 
 test agree-toggle-typ {no toggle rate is stored at typ, so none is read} -body {
-    post toggle typ [case toggle_run.txt] -record [variant no_toggle "toggle_GHz 0.9217" ""]
+    post toggle typ [case toggle_run.txt] -record [variant no_toggle "toggle_GHz 0.9217" ""] -record $cp3l
 } -result {}
 
 test agree-toggle-slow {the toggle rate is held at slow} -body {
-    figure [post toggle slow [case toggle_run.txt] -record $record] toggle_ghz_tgpl_diff_pct
+    figure [post toggle slow [case toggle_run.txt] -record $record -record $cp3l] toggle_ghz_tgpl_diff_pct
 } -result 0.90051
 
 test agree-toggle-missing {a record without the slow toggle rate voids the run} -body {
-    post toggle slow [case toggle_run.txt] -record [variant no_toggle "toggle_GHz 0.9217" ""]
+    post toggle slow [case toggle_run.txt] -record [variant no_toggle "toggle_GHz 0.9217" ""] -record $cp3l
 } -returnCodes error -match glob -result {agree: * stores no toggle_GHz}
+
+# CP3L_X1 held to its own record beside TGPL_X1
+test agree-cp3l-worse-fall {a falling D that is slower gives the least D-Q of CP3L_X1} -body {
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] dq_min_ps_cp3l
+} -result 255.132
+
+test agree-cp3l-worse-rise {a rising D that is slower gives the CK-Q of CP3L_X1} -body {
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] ckq_ps_cp3l
+} -result 450.682
+
+test agree-cp3l-diff {the setup of CP3L_X1 less its stored setup} -body {
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record -record $cp3l] setup_ps_fall_cp3l_diff
+} -result 0.071
+
+test agree-cp3l-band-past {a D-Q just over 1 % from the stored value is past its band} -body {
+    figure [post setup_sweep typ [case setup_sweep_run.txt] -record $record \
+        -record [variant dq_past "dq_min_rise_ps 187.16" "dq_min_rise_ps 185.39" record_cp3l.tcl]] dq_min_ps_rise_cp3l_band
+} -result 1.00167
+
+test agree-cp3l-setup-past {a Liberty setup 2.01 ps from the stored value is past its band} -body {
+    set output [post setup_sweep typ [case setup_sweep_run.txt] -record $record \
+        -record [variant setup_past "setup_liberty_fall_ps -106.33" "setup_liberty_fall_ps -108.596" record_cp3l.tcl]]
+    list [figure $output setup_liberty_ps_fall_cp3l_diff] [figure $output setup_liberty_ps_fall_cp3l_band]
+} -result {2.01 1.005}
+
+test agree-cp3l-unprinted {a run without a figure of CP3L_X1 is void} -body {
+    post setup_sweep typ [string map {"dq_min_ps_fall_cp3l = 255.132" ""} [case setup_sweep_run.txt]] -record $record -record $cp3l
+} -returnCodes error -result {agree: the run printed no dq_min_ps_fall_cp3l}
+
+test agree-cp3l-garbled {a figure of CP3L_X1 printed as no number voids the run} -body {
+    post setup_sweep typ [string map {"ckq_ps_rise_cp3l = 450.682" "ckq_ps_rise_cp3l = 450.6x2"} [case setup_sweep_run.txt]] \
+        -record $record -record $cp3l
+} -returnCodes error -result {agree: the run printed ckq_ps_rise_cp3l = 450.6x2, which is no number}
+
+test agree-cp3l-hold {the hold of CP3L_X1 less its stored hold, the falling D the worse} -body {
+    set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
+    list [figure $output hold_ps_cp3l] [figure $output hold_ps_tgpl] [figure $output hold_ps_rise_cp3l_diff]
+} -result {350.9 407.5 0.42}
+
+test agree-cp3l-energy {the energy of CP3L_X1 as a share of its stored value} -body {
+    figure [post energy typ [case energy_run.txt] -record $record -record $cp3l] energy_fj_a25_cp3l_diff_pct
+} -result 0.295664
+
+test agree-cp3l-energy-past {an energy just over 1 % above the stored value is past its band} -body {
+    figure [post energy typ [string map {"energy_fj_a100_cp3l = 88.30" "energy_fj_a100_cp3l = 89.14"} [case energy_run.txt]] \
+        -record $record -record $cp3l] energy_fj_a100_cp3l_band
+} -result 1.0085
+
+test agree-cp3l-toggle {the toggle rate of CP3L_X1 is held at slow} -body {
+    figure [post toggle slow [case toggle_run.txt] -record $record -record $cp3l] toggle_ghz_cp3l_diff_pct
+} -result -0.230238
+
+test agree-cp3l-toggle-missing {a CP3L_X1 record without the slow toggle rate voids the run} -body {
+    post toggle slow [case toggle_run.txt] -record $record -record [variant no_toggle_cp3l "toggle_GHz 0.6515" "" record_cp3l.tcl]
+} -returnCodes error -match glob -result {agree: *no_toggle_cp3l.tcl stores no toggle_GHz}
+
+test agree-cp3l-record-missing {a CP3L_X1 record without a figure voids the run} -body {
+    post setup_sweep typ [case setup_sweep_run.txt] -record $record -record [variant missing_cp3l "ckq_rise_ps 450.67" "" record_cp3l.tcl]
+} -returnCodes error -match glob -result {agree: *missing_cp3l.tcl stores no ckq_rise_ps}
+
+test agree-cp3l-record-garbled {a CP3L_X1 record whose figure is no number voids the run} -body {
+    post setup_sweep typ [case setup_sweep_run.txt] -record $record \
+        -record [variant garbled_cp3l "ckq_rise_ps 450.67" "ckq_rise_ps 450,67" record_cp3l.tcl]
+} -returnCodes error -match glob -result {agree: *garbled_cp3l.tcl stores ckq_rise_ps = 450,67, which is no number}
+
+test agree-record-unnamed {a record that names no cell voids the run} -body {
+    post setup_sweep typ [case setup_sweep_run.txt] -record $record -record [variant unnamed "cell CP3L_X1" "" record_cp3l.tcl]
+} -returnCodes error -match glob -result {agree: *unnamed.tcl names no cell}
+
+test agree-record-garbled-text {a record that is no dictionary voids the run} -body {
+    post setup_sweep typ [case setup_sweep_run.txt] -record $record -record [variant stray "cell CP3L_X1" "cell CP3L_X1 stray" record_cp3l.tcl]
+} -returnCodes error -match glob -result {agree: *stray.tcl is no sizes record}
+
+test agree-record-other {the record of a cell that the benches do not run voids the run} -body {
+    post setup_sweep typ [case setup_sweep_run.txt] -record $record -record [variant other "cell CP3L_X1" "cell CP3L_X4" record_cp3l.tcl]
+} -returnCodes error -match glob -result {agree: *other.tcl is the record of CP3L_X4, which the latch benches do not hold}
 
 # retention, the worse value either way round
 test agree-retention-droop {the droop of Q at 0, as a share of the supply} -body {
@@ -151,37 +258,42 @@ test agree-retention-recovery {the slower recovery, of Q at 1} -body {
         [figure [post retention slow [case retention_run.txt]] retention_recovery_ns_dlhq]
 } -result {0.07 0.04}
 
+test agree-retention-cp3l {CP3L_X1 droops more at 1 and recovers slower at 0, the other way round from TGPL_X1} -body {
+    set output [post retention slow [case retention_run.txt]]
+    list [figure $output retention_droop_pct_cp3l] [figure $output retention_recovery_ns_cp3l]
+} -result {3 0.21}
+
 # stored figures missing or garbled, and broken runs
 test agree-record-missing {a record without a figure voids the run} -body {
-    post setup_sweep typ [case setup_sweep_run.txt] -record [variant missing "ckq_fall_ps 358.12" ""]
+    post setup_sweep typ [case setup_sweep_run.txt] -record [variant missing "ckq_fall_ps 358.12" ""] -record $cp3l
 } -returnCodes error -match glob -result {agree: *missing.tcl stores no ckq_fall_ps}
 
 test agree-record-garbled {a record whose figure is no number voids the run} -body {
-    post setup_sweep typ [case setup_sweep_run.txt] -record [variant garbled "ckq_fall_ps 358.12" "ckq_fall_ps 358.1.2"]
+    post setup_sweep typ [case setup_sweep_run.txt] -record [variant garbled "ckq_fall_ps 358.12" "ckq_fall_ps 358.1.2"] -record $cp3l
 } -returnCodes error -match glob -result {agree: *garbled.tcl stores ckq_fall_ps = 358.1.2, which is no number}
 
 test agree-record-none {a missing record voids the run} -body {
-    post setup_sweep typ [case setup_sweep_run.txt] -record [file join $cases no_such.tcl]
+    post setup_sweep typ [case setup_sweep_run.txt] -record [file join $cases no_such.tcl] -record $cp3l
 } -returnCodes error -match glob -result {agree: no sizes record at *}
 
 test agree-fault {a FAULT line of the deck voids the run} -body {
-    post setup_sweep typ "FAULT setup_sweep: no pulse on CP of TGPL_X1\n[case setup_sweep_run.txt]" -record $record
+    post setup_sweep typ "FAULT setup_sweep: no pulse on CP of TGPL_X1\n[case setup_sweep_run.txt]" -record $record -record $cp3l
 } -returnCodes error -result {agree: setup_sweep: no pulse on CP of TGPL_X1}
 
 test agree-unfinished {a run that stopped before DONE is void} -body {
-    post setup_sweep typ [string map {"DONE setup_sweep" ""} [case setup_sweep_run.txt]] -record $record
+    post setup_sweep typ [string map {"DONE setup_sweep" ""} [case setup_sweep_run.txt]] -record $record -record $cp3l
 } -returnCodes error -result {agree: the setup_sweep run did not finish}
 
 test agree-garbled {a figure printed as no number voids the run} -body {
-    post setup_sweep typ [string map {"ckq_ps_fall_tgpl = 358.057" "ckq_ps_fall_tgpl = nan"} [case setup_sweep_run.txt]] -record $record
+    post setup_sweep typ [string map {"ckq_ps_fall_tgpl = 358.057" "ckq_ps_fall_tgpl = nan"} [case setup_sweep_run.txt]] -record $record -record $cp3l
 } -returnCodes error -result {agree: the run printed ckq_ps_fall_tgpl = nan, which is no number}
 
 test agree-unprinted {a figure the run did not print voids it} -body {
-    post setup_sweep typ [string map {"setup_ps_fall_dfrbp = 124.004" ""} [case setup_sweep_run.txt]] -record $record
+    post setup_sweep typ [string map {"setup_ps_fall_dfrbp = 124.004" ""} [case setup_sweep_run.txt]] -record $record -record $cp3l
 } -returnCodes error -result {agree: the run printed no setup_ps_fall_dfrbp}
 
 test agree-unknown {an unknown bench stops} -body {
-    post nobench typ "" -record $record
+    post nobench typ "" -record $record -record $cp3l
 } -returnCodes error -match glob -result {agree: unknown bench 'nobench' *}
 
 test agree-environment {a run without its corner stops} -body {
@@ -235,16 +347,19 @@ proc retention_on {standin} {
 test bench-retention-rc {the recovery of a stand-in's Q is R C ln 3 for either value} -body {
     set log [retention_on stand_in]
     set expected [expr {10e3 * [figure $log load_ff] * 1e-15 * log(3) * 1e9}]
-    lmap value {q0 q1} {
-        set recovery [figure $log retention_recovery_ns_${value}_tgpl]
+    lmap cell {tgpl tgpl cp3l cp3l} value {q0 q1 q0 q1} {
+        set recovery [figure $log retention_recovery_ns_${value}_$cell]
         expr {abs($recovery - $expected) <= 0.01 * $expected}
     }
-} -result {1 1}
+} -result {1 1 1 1}
 
-test bench-retention-weak {a Q that does not come back gives a FAULT and no figure} -body {
+# the watch after the release is 6 ns long
+test bench-retention-weak {a Q that does not come back is given the whole watch, which fails its row, and no FAULT} -body {
     set log [retention_on stand_in_weak]
-    list [regexp -line {^FAULT retention: Q of tgpl never came back} $log] \
-        [regexp {retention_recovery_ns_q0_tgpl} $log] [regexp -line {^DONE retention} $log]
-} -result {1 0 1}
+    list [regexp -line {^NOTE retention: Q of tgpl was not back} $log] \
+        [regexp -line {^NOTE retention: Q of cp3l was not back} $log] \
+        [figure $log retention_recovery_ns_q0_tgpl] [figure $log retention_recovery_ns_q0_cp3l] \
+        [regexp -line {^FAULT} $log] [regexp -line {^DONE retention} $log]
+} -result {1 1 6 6 0 1}
 
 cleanupTests

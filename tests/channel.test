@@ -196,4 +196,30 @@ test channel-reversed {a group is reversed end for end only where its device is 
         [::irloop::channel::reversed [dict replace $group contacts {0.145 0.70 1.175}]]
 } -result {{Z Y X} {MB MA} {B A} {}}
 
+# a pin's landing: the Via1 pad on Metal2 track 16 (x 7.68) of a wire on
+# track 7 spans 7.535 to 7.825, so another net's riser 0.20 um wide must
+# stand with its centre 0.31 um off for the 0.21 um spacing
+proc landing {riser_x wire} {
+    lassign $wire left right
+    set terminals [list \
+        [dict create net D x 7.68 side top layer poly y 4.5 length 0.13] \
+        [dict create net R x $riser_x side bottom layer metal2 y 0.7]]
+    set routes [dict create \
+        D [dict create track 7 left $left right $right access 7.68 segments [list [list track 7 left $left right $right]]] \
+        R [dict create track 8 left 7.9 right 9.0 segments {{track 8 left 7.9 right 9.0}}]]
+    ::irloop::channel::taken_pins $terminals $routes {D} 17.76
+}
+
+test channel-landing-taken {a riser 0.175 um from the only landing takes the pin} -body {
+    landing 8.10 {7.16 8.02}
+} -result {D 7.68}
+
+test channel-landing-spacing {a riser 0.21 um from the landing leaves it, 0.205 um does not} -body {
+    list [landing 8.135 {7.16 8.02}] [landing 8.13 {7.16 8.02}]
+} -result {{} {D 7.68}}
+
+test channel-landing-other {a second crossing of the wire that is free leaves the pin reachable} -body {
+    landing 8.10 {7.00 8.60}
+} -result {}
+
 cleanupTests

@@ -84,6 +84,74 @@ foreach {name arguments message} {
     } -returnCodes error -result $message
 }
 
+# CP3L_X1 at 16 loads, by hand: WL = 48 units, and equal efforts on the
+# rise path, (2/3)(2 W2 + 1 + 1) / W1 = (2/3)(4 + WL) / W2 with W1 = 1,
+# give 2 W2^2 + 2 W2 - 52 = 0, W2 = (-2 + sqrt(4 + 416)) / 4 = 4.6235
+# units; M7 = 0.6935 um in two fingers of 0.35 (over the 0.50 um nmos
+# finger), M8 = 1.387 um in two of 0.69; each rise stage has
+# f = (2/3)(52 / 4.6235) = 7.498, and the fall path's half latch
+# h = (4.6235 + 1 + 1) / 2 = 3.312
+test effort-cp3l {CP3L_X1 at 16 loads: W2 from the rise path of (A.9)} -body {
+    set sizes [quiet irloop::effort CP3L_X1]
+    list [dict get $sizes M7] [dict get $sizes M8] [width $sizes M5] [width $sizes M2] \
+        [width $sizes M6] [width $sizes M1] [width $sizes M10] [dict get $sizes M26]
+} -result {{w 0.35 nf 2} {w 0.69 nf 2} 0.15 0.30 0.15 0.30 0.15 {w 0.15 nf 1 l 0.30}}
+
+test effort-cp3l-table {the table gives g, h and p of the rise and fall paths} -body {
+    rename ::puts ::puts_real
+    proc ::puts {line} {append ::text $line \n}
+    set ::text {}
+    catch {irloop::effort CP3L_X1}
+    rename ::puts {}
+    rename ::puts_real ::puts
+    list [regexp {fall: half latch M1 to M3 into R\s+1\.333\s+3\.312\s+1\.333\s+4\.416} $::text] \
+        [regexp {fall: pull-down M7 into Q\s+0\.333\s+11\.247\s+1\.000} $::text] \
+        [regexp {rise: half latch M4 to M6 into S\s+0\.667\s+11\.247\s+0\.667\s+7\.498} $::text] \
+        [regexp {rise: pull-up M8 into Q\s+0\.667\s+11\.247\s+1\.000\s+7\.498} $::text]
+} -result {1 1 1 1}
+
+# the efforts of a record's own widths: at the start they are the start's
+test effort-sizes {the efforts of the committed record's widths} -body {
+    set sizes [quiet irloop::effort CP3L_X1 -sizes $root/cells/CP3L_X1/CP3L_X1.sizes.tcl]
+    expr {$sizes eq [dict get [::irloop::record::read CP3L_X1] devices]}
+} -result 1
+
+set cp3l_devices [dict get [::irloop::record::read CP3L_X1 $root/cells/CP3L_X1/CP3L_X1.sizes.tcl] devices]
+proc cp3l_record {name devices} {
+    makeFile "cell CP3L_X1\ntopology cp3l\nstart {load 16}\ndevices {$devices}" $name.sizes.tcl
+}
+
+# 3 W2 = 13.87 units is the greatest output stage at 16 loads; five
+# fingers of 0.42 um are 14 units
+foreach {name devices message} [list \
+    no_m25  [dict remove $cp3l_devices M25] {irloop: sizes of CP3L_X1 have no M25} \
+    no_m26  [dict remove $cp3l_devices M26] {irloop: sizes of CP3L_X1 have no M26} \
+    narrow  [dict replace $cp3l_devices M7 {w 0.10 nf 1}] {irloop: device M7 of CP3L_X1 is 0.10 um wide, under the kit's 0.15 um} \
+    outside [dict replace $cp3l_devices M7 {w 0.42 nf 5} M8 {w 0.84 nf 5}] \
+        {irloop: group output of CP3L_X1 lies above its greatest, 13.87 units (M7 2.08 um)} \
+] {
+    test effort-cp3l-$name "effort -sizes refuses a record with $name with one line" -body {
+        quiet irloop::effort CP3L_X1 -sizes [cp3l_record $name $devices]
+    } -returnCodes error -result $message
+}
+
+foreach {name arguments message} {
+    zero     {CP3L_X1 -load 0}   {irloop: effort: the load must be a count of minimum inverters above zero, not '0'}
+    negative {CP3L_X1 -load -16} {irloop: effort: the load must be a count of minimum inverters above zero, not '-16'}
+} {
+    test effort-cp3l-$name "effort refuses CP3L_X1 with a $name load" -body {
+        quiet irloop::effort {*}$arguments
+    } -returnCodes error -result $message
+}
+
+test effort-sizes-load {a record's efforts at no load stop} -body {
+    quiet irloop::effort CP3L_X1 -load 0 -sizes $root/cells/CP3L_X1/CP3L_X1.sizes.tcl
+} -returnCodes error -result {irloop: effort: the load must be a count of minimum inverters above zero, not '0'}
+
+test effort-sizes-record {-sizes and -record together stop} -body {
+    quiet irloop::effort CP3L_X1 -record -sizes $root/cells/CP3L_X1/CP3L_X1.sizes.tcl
+} -returnCodes error -result {irloop: effort: -sizes reads a record and -record writes one, not both}
+
 # emit adds the measured figures below the widths, so the two records
 # agree on every line that effort writes
 test effort-record {the committed record starts where effort writes, and its run began from those widths} -body {

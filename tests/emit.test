@@ -226,6 +226,30 @@ test emit-range-none {a topology file that declares no range stops} -body {
     list {*}[irloop "irloop::emit TGPL_X1 -into $out" -home $copy] [snapshot $out]
 } -result {1 {irloop: topology tgpl declares no drawing range} {}}
 
+test emit-cp3l {CP3L_X1 emits the committed views, with its probed nets labelled} -body {
+    set out [makeDirectory cp3l]
+    set result [irloop "irloop::emit CP3L_X1 -into $out"]
+    set mag [slurp $out/cells/CP3L_X1/CP3L_X1.mag]
+    set labels [lsort [lmap {- name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $mag] {set name}]]
+    list {*}$result [expr {$mag eq [slurp $root/cells/CP3L_X1/CP3L_X1.mag]}] \
+        [expr {[slurp $out/cells/CP3L_X1/CP3L_X1.cdl] eq [slurp $root/cells/CP3L_X1/CP3L_X1.cdl]}] $labels
+} -result {0 {} 1 1 {CK CPFN CPR D Q QD QND R S VDD VSS}}
+
+set cp3l_devices [dict get [::irloop::record::read CP3L_X1 $root/cells/CP3L_X1/CP3L_X1.sizes.tcl] devices]
+
+# 3 W2 = 13.87 units is the greatest output stage at 16 loads
+foreach {name devices message} [list \
+    no-m25  [dict remove $cp3l_devices M25] {irloop: sizes of CP3L_X1 have no M25} \
+    no-m26  [dict remove $cp3l_devices M26] {irloop: sizes of CP3L_X1 have no M26} \
+    narrow  [dict replace $cp3l_devices M7 {w 0.10 nf 1}] {irloop: device M7 of CP3L_X1 is 0.10 um wide, under the kit's 0.15 um} \
+    outside [dict replace $cp3l_devices M7 {w 0.42 nf 5} M8 {w 0.84 nf 5}] \
+        {irloop: group output of CP3L_X1 lies above its greatest, 13.87 units (M7 2.08 um)} \
+] {
+    test emit-cp3l-$name "emit refuses a CP3L_X1 record with $name and writes nothing" -body {
+        spoiled CP3L_X1 "cell CP3L_X1\ntopology cp3l\nstart {load 16}\ndevices {$devices}"
+    } -result [list 1 $message {}]
+}
+
 test emit-record-option {a record named by -record is drawn, never measured} -body {
     set out [makeDirectory recorded]
     set file [makeFile "cell TGPL_X1_L16_INPUT_U1\ntopology tgpl\nstart {load 16}\ndevices {[dict replace $tgpl_devices \

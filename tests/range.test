@@ -193,7 +193,7 @@ test range-list-records {the records are written, one emit script a job} -body {
     set dir [makeDirectory list]
     exec [info nameofexecutable] [file join $root tech range_list.tcl] records $dir 2
     list [llength [glob -directory [file join $dir records] *.sizes.tcl]] [llength [glob -directory $dir emit*.tcl]]
-} -result {74 2}
+} -result {111 2}
 
 test range-draw {a draw writes its records inside the range and its own configuration, the same for one seed} -body {
     set dir [makeDirectory draw]
@@ -210,7 +210,7 @@ test range-draw {a draw writes its records inside the range and its own configur
     set first [slurp [file join $dir draw.toml]]
     exec [info nameofexecutable] [file join $root tech range_list.tcl] draw $dir 7 3
     list $names $outside [expr {$first eq [slurp [file join $dir draw.toml]]}] [string match "*name = \"draw\"*" $first]
-} -result {{TGPL_X1_L_DRAW01 TGPL_X1_L_DRAW02 TGPL_X1_L_DRAW03} {} 1 1}
+} -result {{CP3L_X1_L_DRAW01 CP3L_X1_L_DRAW02 TGPL_X1_L_DRAW03} {} 1 1}
 
 test range-draw-bad {a draw of no vectors stops} -body {
     catch {exec [info nameofexecutable] [file join $root tech range_list.tcl] draw [makeDirectory draw] 7 0} message

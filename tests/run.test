@@ -26,7 +26,7 @@ foreach {name arguments message} {
     no-cell      {-load 16}                                {irloop: run: -cell names no cell}
     unknown-cell {-cell FOO_X1}                            {irloop: unknown cell 'FOO_X1'}
     garbled-cell {-cell tgpl_x1}                           {irloop: unknown cell 'tgpl_x1'}
-    no-topology  {-cell CP3L_X1}                           {irloop: topology 'cp3l' is not built yet}
+    no-topology  {-cell CSP3L_X1}                          {irloop: topology 'csp3l' is not built yet}
     no-latch     {-cell INV_X2}                            {irloop: run: INV_X2 is no latch, and the loop sizes latches only}
     load-zero    {-cell TGPL_X1 -load 0}                   {irloop: run: the load must be a count of minimum inverters above zero, not '0'}
     load-below   {-cell TGPL_X1 -load -16}                 {irloop: run: the load must be a count of minimum inverters above zero, not '-16'}

@@ -418,15 +418,19 @@ test session-kind {a session of an unknown kind fails its run} -body {
 # the cell
 
 test check-ports {a netlist without CK stops} -body {
-    ::seq::check TGPL_X1 [::irloop::topology::tgpl::model] {D CLK Q VDD VSS} {X CP CPN}
+    ::seq::check TGPL_X1 [::irloop::topology::tgpl::model] {D CLK Q VDD VSS} {X CP CPN} X
 } -returnCodes error -result {char: the netlist of TGPL_X1 has no port CK}
 
 test check-probe {a cell without a labelled X stops} -body {
-    ::seq::check TGPL_X1 [::irloop::topology::tgpl::model] {D CK Q VDD VSS} {CP CPN}
+    ::seq::check TGPL_X1 [::irloop::topology::tgpl::model] {D CK Q VDD VSS} {CP CPN} X
 } -returnCodes error -result {char: TGPL_X1 has no labelled storage node X}
 
+test check-probe-cp3l {a CP3L cell whose QND is not labelled stops} -body {
+    ::seq::check CP3L_X1 [[::irloop::topology::for_cell CP3L_X1]::model] {D CK Q VDD VSS} {CPR CPFN R S QD} QND
+} -returnCodes error -result {char: CP3L_X1 has no labelled storage node QND}
+
 test check-model {a cell clocked on another pin stops} -body {
-    ::seq::check CELL_X1 {kind ff clocked_on CLK next_state D outputs {Q {function IQ}}} {D CLK Q VDD VSS} {X}
+    ::seq::check CELL_X1 {kind ff clocked_on CLK next_state D outputs {Q {function IQ}}} {D CLK Q VDD VSS} {X} X
 } -returnCodes error -result {char: CELL_X1 is not clocked on CK with D and Q, which this characteriser drives}
 
 test grid-clock {clock tables end where CK's max_transition is set} -body {

@@ -2,6 +2,21 @@
 `timescale 1ns/1ps
 
 `celldefine
+module CP3L_X1 (D, CK, Q);
+  input D;
+  input CK;
+  output Q;
+  reg IQ;
+  always @(posedge CK) IQ <= D;
+  assign Q = IQ;
+  specify
+    (posedge CK => (Q : D)) = (0.44897, 0.348535);
+    $setuphold(posedge CK, D, -0.0967969, 0.410312);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module FILL_X1 ();
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-set core_sites 102
+set core_sites 124
 set core_rows 6
 set margin_sites 2
 set margin_rows 1
@@ -12,7 +12,9 @@ set strap_offset 5.0
 # its side edge
 set fixed {
     u0_0 0 0
-    u5_9 3 97
+    u5_9 3 119
     l0_0 1 0
-    l5_1 4 80
+    l5_1 4 102
+    p2_0 3 0
+    p2_1 2 87
 }

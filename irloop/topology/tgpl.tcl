@@ -76,6 +76,11 @@ proc ::irloop::topology::tgpl::probes {} {
     return {X CP CPN}
 }
 
+# the inverse of Q, which a bench sets to start from a stored value
+proc ::irloop::topology::tgpl::storage {} {
+    return X
+}
+
 # the net that is high while the latch is transparent
 proc ::irloop::topology::tgpl::pulse {} {
     return CP
@@ -131,11 +136,6 @@ proc ::irloop::topology::tgpl::range {drive load} {
 proc ::irloop::topology::tgpl::start {wl w1} {
     variable window_length
     set w2 [expr {sqrt($wl * $w1 / 5.0)}]
-    set stages [list \
-        [dict create stage "input inverter and transmission gate" devices {M1 M2 M3 M4} \
-            g [expr {5.0 / 3}] h [expr {(3 * $w2 + 4) / (3.0 * $w1)}] p [expr {25.0 / 9}] width $w1] \
-        [dict create stage "output inverter" devices {M5 M6} \
-            g 1.0 h [expr {$wl / (3.0 * $w2)}] p 1.0 width $w2]]
 
     # units per device; the keeper is minimum, the transmission gate as W1
     set units [dict create \
@@ -147,7 +147,19 @@ proc ::irloop::topology::tgpl::start {wl w1} {
         M23 [expr {2 * $w1}] M24 [expr {2 * $w1}]]
     set lengths [dict create M13 $window_length M14 $window_length M15 $window_length \
         M16 $window_length M17 $window_length M18 $window_length]
-    return [dict create stages $stages units $units lengths $lengths]
+    return [dict create stages [efforts $wl $units] units $units lengths $lengths]
+}
+
+# g, h and p of each stage of the critical path for widths in UNITS
+# (device and units of the least width), from (A.1) and (A.2)
+proc ::irloop::topology::tgpl::efforts {wl units} {
+    set w1 [dict get $units M2]
+    set w2 [dict get $units M6]
+    return [list \
+        [dict create stage "input inverter and transmission gate" devices {M1 M2 M3 M4} \
+            g [expr {5.0 / 3}] h [expr {(3 * $w2 + 4) / (3.0 * $w1)}] p [expr {25.0 / 9}] width $w1] \
+        [dict create stage "output inverter" devices {M5 M6} \
+            g 1.0 h [expr {$wl / (3.0 * $w2)}] p 1.0 width $w2]]
 }
 
 # device chains of each row, left to right; each link is a device and the

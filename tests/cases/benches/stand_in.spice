@@ -25,3 +25,11 @@ rx hold net5 1meg
 bq drive VSS v = v(VDD) * u(v(net5) - v(VDD) / 2)
 rq drive Q 10k
 .ends
+
+.subckt CP3L_X1 D CK Q VDD VSS
+cx qnd VSS 1f
+bx hold VSS v = v(VDD) * u(v(qnd) - v(VDD) / 2)
+rx hold qnd 1meg
+bq drive VSS v = v(VDD) * u(v(VDD) / 2 - v(qnd))
+rq drive Q 10k
+.ends

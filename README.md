@@ -40,6 +40,7 @@ status 1.
 | command | result |
 |---|---|
 | `irloop::effort NAME ?-load N? ?-corner C? ?-record?` | the logical-effort start of a latch for N minimum inverters (default 16 per drive), printed as g, h and p of each stage beside the widths; `-record` writes it as `cells/NAME/NAME.sizes.tcl` |
+| `irloop::effort NAME -sizes FILE ?-load N?` | g, h and p of each stage for the widths of the sizes record FILE, which must lie inside the drawing range |
 | `irloop::emit NAME` | `cells/NAME/NAME.mag` and `.cdl`, the cell's MACRO in `lef/irpulse.lef`, and `build/gds/NAME.gds`; a latch is then measured and its figures stored in its sizes record |
 | `irloop::emit NAME -into DIR` | the same views under DIR, not measured |
 | `irloop::emit NAME -into DIR -record FILE` | the views of the sizes record FILE, such as a range vector, never measured |
@@ -91,8 +92,39 @@ at 0.50 um (nmos) and 0.93 um (pmos).
 | delay (M14) | 0.15 to 0.45 um | 0.15 to 0.45 um |
 | window | 0.13 to 0.30 um | 0.13 to 0.30 um |
 
+CP3L keeps each stacked pair at one width (the D device and the clocked device in
+series with it), as the paper's appendix sizes series transistors, because the
+channel router draws a stack as one shared diffusion only when its devices are
+equal and unsplit.
+
+| CP3L_Xn group | devices and ratios | least | greatest |
+|---|---|---|---|
+| input | M5, M6 = M5, M2 = M1 = 2 M5 | n | 2.5 n |
+| half | M3, M4 = M3 (the precharge of R and S) | 1 | 3 |
+| output | M7, M8 = 2 M7 | W2 / 2 | 3 W2 |
+| gate | M15 to M21 equal, M22 to M24 twice as wide | G / 2, at least 1 | 1.5 G |
+| delay | M28, M30, M32, M34, with M27, M29, M31, M33 twice as wide | 1 | 3 |
+| window | the length of M25 to M34 | 0.20 um | 0.40 um |
+
+W2 solves the rise path's equal efforts of (A.5) and (A.7),
+2 W2^2 + 2 W2 = n (4 + 3 N), and G = 2 n. The keeper (M9 to M12) and the inverter
+M13 and M14 stay at the least width, and M25 and M26 at the least width with the
+window's length, so QD follows Q later by as much as the window grows. The
+pulse generator's stacks stop where their pmos still fits one finger, and the half
+latches' input stage at 2.5 n, because at 3 n its 0.90 um pmos leave the channel
+no track for R. CP3L splits fingers at 0.50 um (nmos) and 0.93 um (pmos).
+
+| CP3L_X1 group | 16 loads |
+|---|---|
+| input (M5) | 0.15 to 0.38 um |
+| half (M3) | 0.15 to 0.45 um |
+| output (M7) | 0.35 to 2.08 um |
+| gate (M15) | 0.15 to 0.45 um |
+| delay (M28) | 0.15 to 0.45 um |
+| window | 0.20 to 0.40 um |
+
 The fixed list of range vectors is written by `tech/range_list.tcl`: for TGPL_X1 at
-16 and at 64 loads, the start, each group alone on its ladder (the start times 1.25
+16 and at 64 loads and CP3L_X1 at 16 loads, the start, each group alone on its ladder (the start times 1.25
 to the power k, out to both bounds, bounds included) and every group at its greatest
 and at its least, then the records kept in `tests/cases/range/list/`. A vector that
 draws the same cell as one already listed is left out. `make range` draws them into
@@ -207,8 +239,8 @@ then bring the library's views up to date.
 ## Independent benches
 
 The benches under `benches/` are plain ngspice decks that `signoff run` runs on its
-own extracted netlists at both corners. Each latch bench holds TGPL_X1, the kit's
-`sg13g2_dlhq_1` and `sg13g2_dfrbp_1` side by side (`benches/latches.inc`), every
+own extracted netlists at both corners. Each latch bench holds TGPL_X1, CP3L_X1, the
+kit's `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` side by side (`benches/latches.inc`), every
 cell on its own supply with its own drivers, inverters of four times the minimum
 on D and on CK (GATE, CLK) fed from a second supply, and an unloaded copy of the
 drivers on a third. The design load of 16 minimum inverters is measured at the
@@ -216,33 +248,65 @@ start of every deck from the input charge of one minimum inverter, as
 `benches/cin_inverter.sp` measures it, so a deck needs no corner table. The kit's
 latch gets a GATE pulse as wide as the internal pulse of TGPL_X1, measured on its
 CP net in the same deck, and RESET_B of the flip-flop is tied high. Every cell
-starts from its stored value set with `.ic` (X of TGPL_X1, `qint` of the latch and
-`net5` of the flip-flop), and the searches run all three cells in each transient,
-each cell with its own data time. The decks use gear integration and a charge
-tolerance of 0.1 fC, as the sizing loop does. No deck reads irloop or `char/`.
+starts from its stored value set with `.ic` (X of TGPL_X1, QND of CP3L_X1, `qint` of
+the latch and `net5` of the flip-flop), and the searches run all four cells in each transient,
+each cell with its own data time. A capture is judged after Q has had
+0.6 ns plus 25 ps per fF of load to settle, 1.6 times as long at the slow corner,
+as in the loop, because CP3L_X1 finishes a late capture through its minimum keeper
+(at slow, with D 868 ps after the edge, Q crossed half the supply at 2.42 ns and
+reached 90 % only about 1 ns later). The decks tell the slow corner by its supply,
+the only one under 1.14 V. The decks use gear integration and a charge tolerance of
+0.1 fC, as the sizing loop does. No deck reads irloop or `char/`.
 
 | bench | prints for each cell | search |
 |---|---|---|
 | `setup_sweep` | least D-Q, CK-Q with D settled 1 ns early, the datasheet setup and the Liberty setup (60 fF on Q), for a rising and a falling D, and the setup characteristic | scan from 400 ps of early data in 80 ps steps to the first missed capture, 4 refinement steps, 8 bisection steps for the datasheet setup, 12 for the Liberty setup |
-| `hold` | hold after the capturing edge at 0.5 fF, for a rising and a falling late D; for TGPL_X1 also the hold with 0.12 ns ramps on D and CK, the middle point of its Liberty table | 12 bisection steps from -0.3 to 1.2 ns |
+| `hold` | hold after the capturing edge at 0.5 fF, for a rising and a falling late D; for TGPL_X1 and CP3L_X1 also the hold with 0.12 ns ramps on D and CK, the middle point of its Liberty table | 12 bisection steps from -0.3 to 1.2 ns |
 | `energy` | energy per cycle at 6.25, 12.5, 25, 50 and 100 % data activity: 32 cycles of a 2 ns clock, the drivers' supply counted, less the unloaded drivers and the leakage | none |
 | `leakage` | supply power averaged over every static state of CK, D and the stored value (six for the kit's latch, whose Q follows D while GATE is high) | none |
-| `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 8 bisection steps of the period on a log scale from 0.36 to 1.28 ns |
+| `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 8 bisection steps of the period on a log scale from 0.36 to 1.28 ns (0.56 to 2 ns for CP3L_X1, which toggles near 1.5 ns at slow) |
 | `retention` | with the clock stopped and D at the other value, Q's droop over 2 us, and its recovery time after a kick of 30 % of the supply | none |
+| `cpr_glitch` | CP3L_X1 alone: the largest excursion of CPR and of CPFN toward the other rail in every cycle where no pulse is due on that net, over 16 cycles of a 2 ns clock that hold and change Q both ways | none |
 
 A deck prints `FAULT` and the reason for a search that does not bracket its answer or
 a Q that leaves its stored value, and ends with `DONE` and the bench's name. The
 `post` script `benches/agree.tcl` voids the run on either, or on a figure that is
 missing or no number. It prints the worse of rising and falling data for each cell,
-and for TGPL_X1 the stored figure of its sizes record, the difference and the
-difference as a share of its band. The binding rows of `signoff/irpulse.toml` hold
+and for TGPL_X1 and CP3L_X1 the stored figure of the sizes record, the difference
+and the difference as a share of its band. The binding rows of `signoff/irpulse.toml` hold
 the sizes record to the bench: least D-Q and CK-Q within 1 % or 1 ps, whichever is
 larger, the setups and the hold within 2 ps, energy and leakage within 1 %, the
 toggle rate within 2 % (stored at the slow corner only), the energy at 25 % at most
 0.3 % above the stored value, and the Liberty hold within 5 % or 2 ps of the bench.
-The retention rows bind TGPL_X1 to a recovery within 1 ns and a droop under 10 % of
-the supply. The kit cells' rows are stretch rows and only printed. The datasheet
-sets the three cells side by side from the same run.
+The retention rows bind TGPL_X1 and CP3L_X1 to a recovery within 1 ns and a droop
+under 10 % of the supply. The kit cells' rows are stretch rows and only printed. The
+datasheet sets the four cells side by side from the same run.
+
+A pulse is due on CPR of CP3L_X1 at a rising CK whose QD before the edge is 0, and
+on CPFN at one whose QD is 1. `cpr_glitch` decides that from QD 0.1 ns before each
+edge, checks that Q follows D, and watches a net from the later of the falling CK
+and the end of its own pulse. Its row binds the worse excursion to 10 % of the
+supply; an excursion away from the pulse's level (CPR below VSS, CPFN above VDD)
+closes the half latch harder and is not counted.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` and a `[[fault]]` entry of
+`signoff/irpulse.toml`. `signoff run` applies it to a copy of the project, runs the
+entry's build, and requires the named check to fail where the clean project passes.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| optimiser keeps the worse | the optimiser's comparison inverted | none | `tclsh tests/all.tcl optimise`, which prints "kept a worse candidate" |
+| Q fed back for QD | M15 and M22 of CP3L read Q, M25 and M26 left in place | `make cell CELL=CP3L_X1` | `spec:cpr_glitch_CP3L_X1` |
+| D and CK swapped | the `.subckt` line of the committed CP3L_X1 schematic exchanges D and CK | none, so nothing is drawn again from the topology | `lvs:CP3L_X1/port_order` |
+| keeper on the wrong pulse | M11 of CP3L takes S and M10 takes R, so the keeper is off in every steady state | `make cell CELL=CP3L_X1` | `spec:retention_CP3L_X1` |
+| no delay stage | M25 and M26 of CP3L removed, M15 and M22 reading Q as in the paper's Fig. 7 | `make cell CELL=CP3L_X1` | `spec:energy25_above_stored_CP3L_X1` |
+
+`make cell CELL=NAME` draws one cell again from its topology into `build/` and copies
+its schematic over the committed one. A fault that still passes stays in the
+configuration as a listed miss, with its measured effect in `signoff/pending`; the
+design is never weakened to catch it.
 
 ## Views
 
@@ -291,8 +355,8 @@ every contact and gate back from the device it has just placed, since devices un
 
 ## Block
 
-`make block` places and routes `block/rowcells` (inverter chains, with TAP and the
-fillers) from the views in `build/` and writes `build/block/rowcells/` with its
+`make block` places and routes `block/rowcells` (inverter chains ending in pairs of
+TGPL_X1 and CP3L_X1, with TAP and the fillers) from the views in `build/` and writes `build/block/rowcells/` with its
 database, DEF and GDS. It is the `[routed]` block of the sign-off. The flow is
 described in `block/README.md`.
 

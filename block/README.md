@@ -2,9 +2,9 @@
 
 A block is a structural netlist of the row cells, placed and routed by OpenROAD on
 the `ir12t` row and streamed out to GDS by KLayout. The first block is `rowcells`:
-six chains of ten INV_X2 between ports, two of them ending in a pair of TGPL_X1 on a
-common clock, with an inverter and a latch at the left end of one row and at the
-right end of another. With its taps and fillers it holds every row cell
+six chains of ten INV_X2 between ports, two of them ending in a pair of TGPL_X1 and
+one in a pair of CP3L_X1 on a common clock, with an inverter and a latch at the left
+end of one row and at the right end of another, and each CP3L_X1 at a row end. With its taps and fillers it holds every row cell
 drawn so far, and it is the `[routed]` block of `signoff/irpulse.toml`. The register
 bank `regbank8` will use the same flow.
 
