@@ -47,24 +47,11 @@ proc ::irloop::topology::tgpl::ports {} {
 }
 
 proc ::irloop::topology::tgpl::names {} {
-    variable table
-    set names {}
-    foreach {name kind drain gate source bulk} $table {
-        lappend names $name
-    }
-    return $names
+    return [::irloop::topology::table_names [namespace current]]
 }
 
 proc ::irloop::topology::tgpl::devices {sizes} {
-    variable table
-    set devices {}
-    foreach {name kind drain gate source bulk} $table {
-        set size [dict get $sizes $name]
-        set l [expr {[dict exists $size l] ? [dict get $size l] : ""}]
-        lappend devices [list $name sg13_lv_$kind $drain $gate $source $bulk \
-            [dict get $size w] [dict get $size nf] $l]
-    }
-    return $devices
+    return [::irloop::topology::table_devices [namespace current] $sizes]
 }
 
 proc ::irloop::topology::tgpl::model {} {
@@ -87,17 +74,7 @@ proc ::irloop::topology::tgpl::pulse {} {
 }
 
 proc ::irloop::topology::tgpl::check {cell sizes} {
-    set names [names]
-    foreach device $names {
-        if {![dict exists $sizes $device]} {
-            ::irloop::fail "sizes of $cell have no $device"
-        }
-    }
-    foreach device [dict keys $sizes] {
-        if {$device ni $names} {
-            ::irloop::fail "sizes of $cell list $device, which TGPL does not have"
-        }
-    }
+    ::irloop::topology::table_check [namespace current] $cell $sizes
 }
 
 # drawing range for an Xn latch (n = 1 or 4) at LOAD minimum inverters,
@@ -191,34 +168,5 @@ proc ::irloop::topology::tgpl::align {} {
 }
 
 proc ::irloop::topology::tgpl::draw {cell sizes} {
-    variable table
-    set terminals [dict create]
-    foreach {name kind drain gate source bulk} $table {
-        dict set terminals $name [list $kind $drain $gate $source]
-    }
-
-    ::irloop::draw::begin $cell
-    lassign [::irloop::channel::draw $cell $terminals $sizes [rows] [align] {D CK Q} {VDD VSS}] sites routes
-    set width [::template::width $sites]
-    ::irloop::draw::rails $sites
-    ::irloop::draw::nwell $sites
-
-    set top $::template::row_height
-    set ports [dict create]
-    foreach {pin direction use} {D input signal CK input clock Q output signal} {
-        set route [dict get $routes $pin]
-        dict set ports $pin [list $direction $use metal1 [dict get $route access] \
-            [::template::htrack [dict get $route track]]]
-    }
-    dict set ports VDD [list inout power metal1 [expr {$width / 2.0}] $top]
-    dict set ports VSS [list inout ground metal1 [expr {$width / 2.0}] 0]
-
-    set labels [dict create]
-    foreach net [probes] {
-        set route [dict get $routes $net]
-        dict set labels $net [list metal1 [expr {[dict get $route left] + $::irloop::channel::pad_x}] \
-            [::template::htrack [dict get $route track]]]
-    }
-    ::irloop::draw::finish $cell $sites $ports [::template::psd_band $width] CORE $labels
-    return $sites
+    return [::irloop::topology::channel_draw [namespace current] $cell $sizes]
 }
