@@ -1,4 +1,4 @@
-* cpr_glitch: CPR and CPFN of CP3L_X1 away from their resting rails where no pulse is due
+* cpr_glitch: CPR and CPFN of CP3L_X1 toward the other rail where no pulse is due
 
 .subckt glitch_driver a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1.20u l=0.13u

@@ -86,6 +86,11 @@ let points = 40
 
 .include $ROOT/benches/design_load.inc
 
+* the scan's step grows with the corner's slowness, as the captures' own
+* time does, so the slow corner's wider windows take about as many points
+* as the typical corner's
+let step = step * slowness
+
 * internal pulse of TGPL_X1 on a rising D settled 1 ns ahead
 let tmp = t2 - settled
 alterparam dat_tgpl = $&tmp

@@ -42,17 +42,17 @@ let rmp = 50e-12
 let t0 = 1e-9
 let cycles = 32
 
-* The period is bisected on a log scale, so 8 steps over a ratio of 3.6
-* leave each cell's period within 0.5 %. CP3L_X1 toggles near 1.5 ns at
-* the slow corner, past the others' long end, so it gets a bracket of the
-* same ratio from 0.56 to 2 ns.
+* The period is bisected on a log scale, so 7 steps over a ratio of 3.6
+* leave each cell's period within 1 %. CP3L_X1 toggles near 1.5 ns at the
+* slow corner, past the others' long end, so its bracket of the same ratio
+* grows with the corner's slowness, to 0.58 to 2.05 ns there.
 let shortest = vector(4) * 0 + 0.36e-9
 let longest = vector(4) * 0 + 1.28e-9
-let shortest[3] = 0.56e-9
-let longest[3] = 2e-9
-let steps = 8
+let steps = 7
 
 .include $ROOT/benches/design_load.inc
+let shortest[3] = 0.36e-9 * slowness
+let longest[3] = 1.28e-9 * slowness
 
 * internal pulse of TGPL_X1, CK rising at 1.2 ns with D settled 1 ns ahead
 alterparam t0 = 1.2n

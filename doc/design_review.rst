@@ -95,8 +95,13 @@ First review
      - The ``retention`` bench and its rows retention_TGPL_X1 (recovery within 1 ns:
        0.044 ns at typ, 0.063 ns at slow) and retention_droop_TGPL_X1 (under 10 % of
        the supply over 2 us); tests bench-retention-rc (a stand-in's recovery against
-       R C ln 3) and bench-retention-weak (a Q that never returns voids the run).
-       Not built: CP3L_X1 and the fault "keeper on the wrong pulse".
+       R C ln 3). CP3L_X1 recovers in 0.380 ns at typ and 0.641 ns at slow. A Q that
+       is not back when the run ends is given the whole 6 ns watch, which fails the
+       row with a number (test bench-retention-weak); a run that printed FAULT
+       there gave no value, and ``signoff`` does not count a row without a value as
+       a catch. Fault ``keeper_on_wrong_pulse`` (M11 on S, M10 on R) is caught by
+       retention_CP3L_X1 at 6 ns at both corners, after Q had drifted 92 % of the
+       supply while held at 0.
    * - R8
      - The energy fault as first written froze the latch, and the faithful one adds
        only 0.9 to 3.4 % of energy.
@@ -884,3 +889,17 @@ at its logical-effort start, characterised and routed in ``rowcells``.
        supply (the only one under 1.14 V). No band was changed.
      - Every CP3L_X1 agreement row of ``setup_sweep`` and ``hold`` at both corners; the
        TGPL_X1 rows moved by at most 0.3 ps.
+   * - K10
+     - With CP3L_X1 on the latch benches, ``.ci/run`` on a clean clone of 9114272,
+       held to two cores with ``taskset -c 0,1``, took 3601 s: the signoff run 2325 s
+       against its 20 min (benches 1807 s, faults 518 s) and the range stage 489 s
+       against its 5 min. The toggle bench alone ran for about 12 minutes at the end
+       of the benches, because CP3L_X1's bracket reached 2 ns at both corners.
+     - serious
+     - The toggle bench bisects in 7 steps (1 % of the period, inside the 2 % band),
+       and CP3L_X1's bracket grows with the corner's slowness instead of covering the
+       slow corner at typ; the scan step of ``setup_sweep`` grows by 1.6 at slow. No
+       corner, cell or check was cut, and both overruns stand in ``signoff/pending``.
+     - The stage times that ``.ci/run`` prints; the toggle and setup_sweep rows at
+       both corners after the cut (TGPL_X1 toggle -0.67 % and CP3L_X1 -0.10 % of the
+       stored rate at slow).

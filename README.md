@@ -260,11 +260,11 @@ the only one under 1.14 V. The decks use gear integration and a charge tolerance
 
 | bench | prints for each cell | search |
 |---|---|---|
-| `setup_sweep` | least D-Q, CK-Q with D settled 1 ns early, the datasheet setup and the Liberty setup (60 fF on Q), for a rising and a falling D, and the setup characteristic | scan from 400 ps of early data in 80 ps steps to the first missed capture, 4 refinement steps, 8 bisection steps for the datasheet setup, 12 for the Liberty setup |
+| `setup_sweep` | least D-Q, CK-Q with D settled 1 ns early, the datasheet setup and the Liberty setup (60 fF on Q), for a rising and a falling D, and the setup characteristic | scan from 400 ps of early data in 80 ps steps (128 ps at slow) to the first missed capture, 4 refinement steps, 8 bisection steps for the datasheet setup, 12 for the Liberty setup |
 | `hold` | hold after the capturing edge at 0.5 fF, for a rising and a falling late D; for TGPL_X1 and CP3L_X1 also the hold with 0.12 ns ramps on D and CK, the middle point of its Liberty table | 12 bisection steps from -0.3 to 1.2 ns |
 | `energy` | energy per cycle at 6.25, 12.5, 25, 50 and 100 % data activity: 32 cycles of a 2 ns clock, the drivers' supply counted, less the unloaded drivers and the leakage | none |
 | `leakage` | supply power averaged over every static state of CK, D and the stored value (six for the kit's latch, whose Q follows D while GATE is high) | none |
-| `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 8 bisection steps of the period on a log scale from 0.36 to 1.28 ns (0.56 to 2 ns for CP3L_X1, which toggles near 1.5 ns at slow) |
+| `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 7 bisection steps of the period on a log scale from 0.36 to 1.28 ns (for CP3L_X1, which toggles near 1.5 ns at slow, 1.6 times that at slow) |
 | `retention` | with the clock stopped and D at the other value, Q's droop over 2 us, and its recovery time after a kick of 30 % of the supply | none |
 | `cpr_glitch` | CP3L_X1 alone: the largest excursion of CPR and of CPFN toward the other rail in every cycle where no pulse is due on that net, over 16 cycles of a 2 ns clock that hold and change Q both ways | none |
 
