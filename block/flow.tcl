@@ -109,8 +109,18 @@ dict for {layer grid} $tracks {
 tapcell -tapcell_master $tap -distance $::template::tap_distance
 fits
 
-# cells that the design places itself, by row and site
+# cells that the design places itself, by row and site; a site of "end"
+# puts the cell flush with the row's right end, whatever its width
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 foreach {inst row site} $fixed {
+    if {$site eq "end"} {
+        set found [[ord::get_db_block] findInst $inst]
+        if {$found eq "NULL"} {
+            stop "no instance $inst to place at the end of row $row"
+        }
+        set width [expr {double([[$found getMaster] getWidth]) / $dbu}]
+        set site [expr {$core_sites - int(round($width / $site_width))}]
+    }
     set orientation [expr {$row % 2 ? "MX" : "R0"}]
     place_inst -name $inst -orientation $orientation -status FIRM \
         -location [list [expr {$left + $site * $site_width}] [expr {$bottom + $row * $row_height}]]

@@ -246,8 +246,15 @@ proc latch_section {cell} {
     if {[dict exists $record run command]} {
         set loop [dict get $record run]
         append text "Its widths are the result of the release\nrecipe, ``[dict get $loop command]``, from the logical-effort\n$from.\n"
-        append text "The run stopped on its [dict get $loop stop] rule after [dict get $loop iterations] iterations and\n"
-        append text "[dict get $loop candidates] candidates, in [dict get $loop seconds] s on [dict get $loop jobs] cores.\n\n"
+        set count "[dict get $loop candidates] candidates"
+        if {[dict exists $loop measured]} {
+            append count " ([dict get $loop measured] widths measured, the rest taken from the run's own figures)"
+        }
+        if {[dict exists $loop phases]} {
+            append text "The run measured the logical-effort family first and then searched by pattern. "
+        }
+        append text "It stopped on its\n[dict get $loop stop] rule after [dict get $loop iterations] iterations and $count,\n"
+        append text "in [dict get $loop seconds] s on [dict get $loop jobs] cores.\n\n"
     } else {
         append text "Its widths are the logical-effort\n$from.\n\n"
     }
@@ -389,6 +396,37 @@ proc bench_value {figures name} {
 
 # the project's latches beside the kit's latch and flip-flop on the
 # independent benches
+# the capacitance of PIN of CELL in a Liberty file in pF units, in fF
+proc pin_capacitance {file cell pin} {
+    if {![file readable $file]} {
+        stop "datasheet: no $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
+        stop "datasheet: $file gives no capacitance in pF"
+    }
+    if {![regexp -indices "\n\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $text found]} {
+        stop "datasheet: $file has no $cell"
+    }
+    set body [string range $text [lindex $found 1] end]
+    if {[regexp -indices "\n  cell\\s*\\(" $body next]} {
+        set body [string range $body 0 [lindex $next 0]]
+    }
+    if {![regexp -indices "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)" $body found]} {
+        stop "datasheet: $cell in $file has no pin $pin"
+    }
+    set body [string range $body [lindex $found 1] end]
+    if {[regexp -indices {pin\s*\(} $body next]} {
+        set body [string range $body 0 [lindex $next 0]]
+    }
+    if {![regexp {\n\s*capacitance\s*:\s*([-+0-9.eE]+)\s*;} $body -> value] || ![string is double -strict $value]} {
+        stop "datasheet: pin $pin of $cell in $file has no capacitance"
+    }
+    return [expr {$value * 1000}]
+}
+
 proc comparison_section {} {
     set cells {TGPL_X1 tgpl CP3L_X1 cp3l sg13g2_dlhq_1 dlhq sg13g2_dfrbp_1 dfrbp}
     set latches {TGPL_X1 tgpl CP3L_X1 cp3l}
@@ -406,7 +444,8 @@ proc comparison_section {} {
     append text "latch is clocked by a GATE pulse as wide as the internal pulse of TGPL_X1 at that\n"
     append text "corner, so all four capture at a rising edge. RESET_B of the flip-flop is held high.\n"
     append text "The Liberty setup is taken with 60 fF on Q and the hold with 0.5 fF, for all four.\n"
-    append text "Every figure comes from $::signoff_run, benches as named, and the areas are the LEF sizes.\n"
+    append text "Every figure comes from $::signoff_run, benches as named, the D pin capacitance from each\n"
+    append text "cell's Liberty at the corner and the areas from the LEF sizes.\n"
     append text "CP3L_X1 stands at its logical-effort start and TGPL_X1 at the result of its release run.\n\n"
     foreach corner $::corners {
         set figures [dict create]
@@ -436,6 +475,15 @@ proc comparison_section {} {
             }
             lappend rows $row
         }
+        set row [list "D pin capacitance (fF)"]
+        foreach {cell tag} $cells {
+            set file [file join $::root lib irpulse_$corner.lib]
+            if {[string match sg13g2_* $cell]} {
+                set file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib]
+            }
+            lappend row [format %.2f [pin_capacitance $file $cell D]]
+        }
+        lappend rows $row
         lappend rows [list "area (um2)" {*}$areas]
         append text [list_table $rows]
         foreach {cell tag} $latches {

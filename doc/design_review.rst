@@ -6,8 +6,8 @@ from a second set of cases read against the plan and the specification later, fr
 the review of the changed measurement section, from the runs that drew and
 characterised TGPL_X1, from a routed probe of the row template and a random draw
 of inverter sizes, from the review of the drawing range and the runs that drew
-its vectors, from the runs of the independent benches, and from the runs that drew,
-characterised and routed CP3L_X1.
+its vectors, from the runs of the independent benches, from the runs that drew,
+characterised and routed CP3L_X1, and from the review of the optimiser's two phases.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -644,8 +644,9 @@ is held here, with what the runs found.
        rejection set on the candidates in order of metric until one passes or none
        left gains 0.5 %.
      - tests/optimise.test (optimise-screening keeps the candidate that measuring
-       every rejection set keeps, optimise-screening-calls, -verdicts). The release
-       run measured 4 rejection sets for 52 candidates and took 1267 s on 2 cores.
+       every rejection set keeps, optimise-screening-calls, -verdicts). The first
+       release run measured 4 rejection sets for 52 candidates and took 1267 s on
+       2 cores, the run of the two phases 7 for 87 candidates in 1166 s on 6 cores.
    * - L1
      - Magic 8.3 crashed (exit 139) in ``drc catchup`` on TGPL_X1 drawn in the same
        session; the saved cell loaded in a fresh Magic checked clean.
@@ -679,12 +680,13 @@ is held here, with what the runs found.
        wiring against 3.02 fF at the start, and the least D-Q was 415 ps (2.20 of
        the start's ED3).
      - serious
-     - None yet: the optimiser moves each group alone, as the plan gives it. Moving
-       the output stage with the input stage by (A.3), and a channel-router cost on
-       the wiring of X, are the fixes to review.
-     - The release run's history; two probes of nine vectors through
-       ``irloop::run::metric_all`` (2026-12-20). The miss stands in
-       ``signoff/pending``.
+     - The optimiser measures the logical-effort family first (the input stage on its
+       ladder with W2 from (A.3)) and then runs a pattern search in which the family
+       moves as one, the output stage by the square root of the step. The wiring of
+       the probe nets is written beside every candidate in ``history.tsv``.
+     - tests/optimise.test (optimise-ridge: every single move from the start loses
+       and the family member at 3.81 units wins; optimise-valley); the release run
+       of TGPL_X1 below.
    * - L4
      - ``drc listall why`` reads the box, which ``drc check`` leaves elsewhere, so a
        rejection named the error count and no rule.
@@ -692,10 +694,84 @@ is held here, with what the runs found.
      - The box is set over the cell before the rules are read.
      - tests/run.test (run-drc-fails finds M1.a on a Metal1 sliver).
 
-The release run moved the window to its greatest (0.24 to 0.30 um, 0.680 of the
-start's ED3), the gate group to 2.5 units (0.617) and, at a step of 1.03125, the
-input stage to 1.03 units (0.599), where only M1 rounds from 0.30 to 0.31 um. No
-candidate was rejected. The step then fell under 1.02 after the seventh iteration.
+The first release run, with one group moved at a time, moved the window to its
+greatest (0.24 to 0.30 um, 0.680 of the start's ED3), the gate group to 2.5 units
+(0.617) and, at a step of 1.03125, the input stage to 1.03 units (0.599), where only
+M1 rounds from 0.30 to 0.31 um. The step then fell under 1.02 after the seventh
+iteration.
+
+Review of the optimiser
+-----------------------
+
+The finding L3 changed the plan's optimiser to two phases: the logical-effort
+family on the input group's ladder, then a pattern search after Hooke and Jeeves.
+The changed section was read against the code by one reviewer who had no part in
+it. The fixes below were built with the two phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - O1
+     - The family's vectors were not in the range list. At 16 loads none of the
+       seven new members of TGPL_X1 was listed (W1 = 3.81 draws M1 as 2 x 0.57 um and
+       M5 as 2 x 0.91 um), and at 64 loads only the X4 start. A refusal would first
+       show in an hour-long release run outside CI.
+     - serious
+     - Every member of the family at every listed load joins the range list
+       (``TGPL_X1_L16_FAMILY_U1`` and on, CP3L_X1 at 16 loads as well).
+     - ``signoff run signoff/range.toml``; tests range-family-16 and range-family-cp3l.
+   * - O2
+     - An iteration of 14 first-corner candidates and its rejection sets takes about
+       7.4 min on 2 cores, and the family 3.7 min, so twelve iterations could take
+       93 min against the hour. Only counts bound a run.
+     - serious
+     - Each release recipe gives ``-candidates``, priced from the measured cost of a
+       candidate and a rejection set (110 for TGPL, 75 for CP3L), counting distinct
+       widths. The family comes first.
+     - test run-recipes; test optimise-candidate-count; the release run's printed
+       count and time.
+   * - O3
+     - A run at another load writes the cell's record with a new start and drops the
+       old start's figures, so ``irloop::report`` can no longer give the gain after
+       emit.
+     - minor
+     - ``irloop::emit`` draws, extracts and measures the start whenever the record
+       holds no figures for it, before the cell itself.
+     - tests record-start-kept, -measured, -same and -none. ``irloop::emit TGPL_X1``
+       on a copy of the project whose record had its start figures removed
+       (2026-12-20) measured the start again and stored every figure equal to the
+       ones stored before at both corners (318.37 ps and 46.35 fJ at typ).
+   * - O4
+     - A second-phase family move that set the output stage to the appendix's value at
+       the new W1 jumped 23 % at a step of 1.031 (W1 = 4 and W2 = 4.96 after an
+       output-down move gave W2 = 6.10), so the step no longer bounded a move.
+     - serious
+     - Only the first phase takes the appendix's values. A second-phase family move
+       scales the input group by the step and the output stage by its square root.
+     - tests optimise-family-move (W2 4.96 to 4.885 at a step of 1.031),
+       optimise-valley-within-step and optimise-ridge-within-step (every second-phase
+       candidate within the step of the point it moved from).
+
+The release run of the two phases (``make loop CELL=TGPL_X1 JOBS=6`` of 2026-12-20,
+1166 s on six cores) measured the family first. Its members at 1, 1.25, 1.56, 1.95,
+2.44, 3.05, 3.81 and 4 units gave 1.000, 1.606, 1.440, 0.851, 0.502, 0.266, 0.208
+and 0.239 of the start's ED3 at typ, and the member at 3.81 units passed at both
+corners. The storage node X carried 3.02 fF of wiring at the start, 4.31 fF at
+1.25 units and 3.34 to 4.15 fF from 1.56 units on. The pattern search then kept
+the window at 0.30 um (0.171), the window and the gate together (a combined move,
+0.166), the input stage at 4 units (0.160), the gate at 3.13 units (0.159) and, at
+a step of 1.03125, the output stage at 6.24 units (0.158). It stopped on its step
+rule after nine iterations, with 87 candidates and 79 distinct widths measured,
+none rejected. On the netlist of ``signoff extract`` the sized cell has 0.158 of
+the start's ED3 at typ (160.96 ps and 56.55 fJ against 318.37 ps and 46.35 fJ)
+and 0.123 at slow. Its area grew from 22 to 27 sites and the capacitance of D from
+1.80 to 5.41 fF at typ.
 
 Independent benches
 -------------------

@@ -1,5 +1,6 @@
-# optimiser: every free group of the drawing range scaled up and down by
-# the current step, on figures that an evaluator measures
+# optimiser: the logical-effort family first, then a pattern search over
+# the free groups of the drawing range, on figures that an evaluator
+# measures
 
 namespace eval ::irloop::optimise {
     variable first_step 1.25
@@ -47,19 +48,83 @@ proc ::irloop::optimise::halved {step} {
 }
 
 # every group up and down from VALUES, a step past a bound landing on it;
-# a group on its bound gets no candidate past it
+# a group on its bound gets no candidate past it. Each move is a triple
+# of its name, the values it starts from and its values.
 proc ::irloop::optimise::moves {groups values step} {
     set moves {}
     dict for {group info} $groups {
         set value [dict get $values $group]
-        set most [dict get $info most]
-        set least [dict get $info least]
-        if {$value < $most - 1e-9} {
-            lappend moves "$group up" [dict replace $values $group [expr {min($value * $step, $most)}]]
+        if {$value < [dict get $info most] - 1e-9} {
+            lappend moves $group+ $values [dict replace $values $group [clamp $info [expr {$value * $step}]]]
         }
-        if {$value > $least + 1e-9} {
-            lappend moves "$group down" [dict replace $values $group [expr {max($value / $step, $least)}]]
+        if {$value > [dict get $info least] + 1e-9} {
+            lappend moves $group- $values [dict replace $values $group [clamp $info [expr {$value / $step}]]]
         }
+    }
+    return $moves
+}
+
+proc ::irloop::optimise::clamp {info value} {
+    return [expr {min(max($value, [dict get $info least]), [dict get $info most])}]
+}
+
+# the input group by the step and every stage that follows it by the step
+# to its exponent, both ways; none where the input group stands on its
+# bound
+proc ::irloop::optimise::family_moves {groups family values step} {
+    set input [dict get $family input]
+    set info [dict get $groups $input]
+    set value [dict get $values $input]
+    set moves {}
+    foreach {sign power} {+ 1 - -1} {
+        if {($power > 0 && $value >= [dict get $info most] - 1e-9)
+                || ($power < 0 && $value <= [dict get $info least] + 1e-9)} {
+            continue
+        }
+        set next [dict replace $values $input [clamp $info [expr {$value * $step ** $power}]]]
+        dict for {group exponent} [dict get $family follow] {
+            dict set next $group [clamp [dict get $groups $group] \
+                [expr {[dict get $values $group] * $step ** ($power * $exponent)}]]
+        }
+        lappend moves family$sign $values $next
+    }
+    return $moves
+}
+
+# after an iteration that kept a candidate: its displacement repeated from
+# where it landed, and the single moves that gained on the iteration's
+# point taken together from that point (the better way for a group that
+# gained both ways), each clamped to the range
+proc ::irloop::optimise::pattern_moves {groups last} {
+    set point [dict get $last point]
+    set kept [dict get $last kept]
+    set here [dict get $kept values]
+    set from [dict get $kept base]
+    set repeated [dict create]
+    dict for {group info} $groups {
+        set value [dict get $here $group]
+        dict set repeated $group [clamp $info [expr {$value * $value / double([dict get $from $group])}]]
+    }
+    set moves [list pattern $here $repeated]
+
+    set reference [dict get $point metric]
+    set chosen [dict create]
+    foreach row [dict get $last rows] {
+        if {![regexp {^(.+)[+-]$} [dict get $row move] -> group] || ![dict exists $groups $group]
+                || [dict get $row verdict] eq "rejected" || [dict get $row metric] eq ""
+                || ![improves [dict get $row metric] $reference]} {
+            continue
+        }
+        if {![dict exists $chosen $group] || [better [dict get $row metric] [dict get $chosen $group metric]]} {
+            dict set chosen $group $row
+        }
+    }
+    if {[dict size $chosen] > 1} {
+        set together [dict get $point values]
+        dict for {group row} $chosen {
+            dict set together $group [dict get $row values $group]
+        }
+        lappend moves combined [dict get $point values] $together
     }
     return $moves
 }
@@ -109,10 +174,11 @@ proc ::irloop::optimise::judge {checked start corners} {
     return ""
 }
 
-# the search; JOB holds groups start power corners iter count sizes cache
-# and an optional report command, called as {*}REPORT EVENT ROWS ?ARG?;
-# EVALUATE is called as {*}EVALUATE metric CANDIDATES or {*}EVALUATE check
-# CANDIDATE
+# the search; JOB holds groups start power corners iter count sizes cache,
+# an optional family {input GROUP follow {GROUP EXPONENT ...} members
+# {VALUES ...}} and an optional report command, called as {*}REPORT EVENT
+# ROWS ?ARG?; EVALUATE is called as {*}EVALUATE metric CANDIDATES or
+# {*}EVALUATE check CANDIDATE
 proc ::irloop::optimise::search {job evaluate} {
     variable first_step
     variable least_step
@@ -121,8 +187,8 @@ proc ::irloop::optimise::search {job evaluate} {
     set corners [dict get $job corners]
 
     # the start, measured for the metric and the rejection rules alike
-    set start [candidate state 0 0 start [dict get $job start] $first_step]
-    measure_metric state [list $start]
+    set origin [dict get $job start]
+    measure_metric state [list [candidate state start 0 0 start $origin $origin $first_step]]
     set start [row state 0]
     if {[dict get $start verdict] eq "rejected"} {
         finish state none
@@ -141,72 +207,56 @@ proc ::irloop::optimise::search {job evaluate} {
     set best 0
     tell state decided 0
 
-    set step $first_step
+    # phase one: the logical-effort family, judged as one iteration
     set stop iterations
-    for {set iteration 1} {$iteration <= [dict get $job iter]} {incr iteration} {
+    if {[dict exists $job family]} {
+        set proposals {}
+        foreach values [dict get $job family members] {
+            lappend proposals family $origin $values
+        }
+        set first [llength [dict get $state rows]]
+        if {![batch state family 0 $start $proposals $first_step]} {
+            set stop count
+        }
+        if {[llength [dict get $state rows]] > $first} {
+            set kept [decide state $first $start $start]
+            if {$kept ne {}} {
+                set best $kept
+            }
+        }
+    }
+
+    # phase two: pattern search from the family's best
+    set step $first_step
+    set last {}
+    set iteration 1
+    for {} {$stop eq "iterations" && $iteration <= [dict get $job iter]} {incr iteration} {
         if {$step < $least_step} {
             set stop step
             break
         }
-        set room [expr {[dict get $job count] - [llength [dict get $state rows]]}]
-        if {$room <= 0} {
+        if {[room state] <= 0} {
             set stop count
             break
         }
-
-        # the moves that give new widths, at most as many as the count allows
         set point [row state $best]
-        set seen [list [dict get $point key]]
-        set batch {}
-        set index 0
-        foreach {move values} [moves $groups [dict get $point values] $step] {
-            set sizes [{*}[dict get $job sizes] $values]
-            set key [key $sizes]
-            if {$key in $seen} {
-                continue
-            }
-            lappend seen $key
-            if {[llength $batch] >= $room} {
-                break
-            }
-            lappend batch [candidate state $iteration [incr index] $move $values $step]
+        set values [dict get $point values]
+        # the pattern moves go first, so a single or family move that
+        # repeats one is not made twice
+        set proposals {}
+        if {$last ne {}} {
+            set proposals [pattern_moves $groups $last]
+        }
+        lappend proposals {*}[moves $groups $values $step]
+        if {[dict exists $job family]} {
+            lappend proposals {*}[family_moves $groups [dict get $job family] $values $step]
         }
         set first [llength [dict get $state rows]]
-        measure_metric state $batch
-
-        # in order of metric, the rejection set until one passes or none
-        # left gains enough
-        set measured {}
-        for {set at $first} {$at < [llength [dict get $state rows]]} {incr at} {
-            set row [row state $at]
-            if {[dict get $row verdict] ne "rejected"} {
-                lappend measured [dict replace $row at $at]
-            }
-        }
-        set reference [dict get $point metric]
-        set kept {}
-        foreach row [lsort -command ::irloop::optimise::order $measured] {
-            set at [dict get $row at]
-            if {![improves [dict get $row metric] $reference]} {
-                set_row state $at verdict "no gain"
-                continue
-            }
-            if {$kept ne {}} {
-                set_row state $at verdict "not checked"
-                continue
-            }
-            measure_check state $at
-            set reason [judge [dict get [row state $at] checked] $start $corners]
-            if {$reason ne ""} {
-                set_row state $at verdict rejected reason $reason
-                continue
-            }
-            set_row state $at verdict kept
-            set kept $at
-        }
-        tell state decided $first
-
+        batch state search $iteration $point $proposals $step
+        set kept [decide state $first $point $start]
+        set last {}
         if {$kept ne {}} {
+            set last [dict create rows [lrange [dict get $state rows] $first end] point $point kept [row state $kept]]
             set best $kept
         } else {
             set step [halved $step]
@@ -215,6 +265,82 @@ proc ::irloop::optimise::search {job evaluate} {
     finish state $stop
     return [dict create best [row state $best] rows [dict get $state rows] stop $stop step $step \
         iterations [expr {$iteration - 1}]]
+}
+
+# the widths that the count still allows: every distinct width measured
+# counts once, so widths taken from the cache cost nothing
+proc ::irloop::optimise::room {name} {
+    upvar 1 $name state
+    set keys [lsort -unique [lmap row [dict get $state rows] {dict get $row key}]]
+    return [expr {[dict get $state job count] - [llength $keys]}]
+}
+
+# candidates of PROPOSALS (move base values triples) that give new widths
+# around POINT, measured for the metric; 0 when the count cut the batch
+proc ::irloop::optimise::batch {name phase iteration point proposals step} {
+    upvar 1 $name state
+    set measured [lsort -unique [lmap row [dict get $state rows] {dict get $row key}]]
+    set seen [list [dict get $point key]]
+    set room [room state]
+    set list {}
+    set index 0
+    set whole 1
+    foreach {move base values} $proposals {
+        set key [key [{*}[dict get $state job sizes] $values]]
+        if {$key in $seen} {
+            continue
+        }
+        if {$key ni $measured} {
+            if {$room <= 0} {
+                set whole 0
+                break
+            }
+            incr room -1
+        }
+        lappend seen $key
+        lappend list [candidate state $phase $iteration [incr index] $move $base $values $step]
+    }
+    if {[llength $list]} {
+        measure_metric state $list
+    }
+    return $whole
+}
+
+# in order of metric, the rejection set until one passes or none left
+# gains on POINT; the row kept, or ""
+proc ::irloop::optimise::decide {name first point start} {
+    upvar 1 $name state
+    set corners [dict get $state job corners]
+    set measured {}
+    for {set at $first} {$at < [llength [dict get $state rows]]} {incr at} {
+        set row [row state $at]
+        if {[dict get $row verdict] ne "rejected"} {
+            lappend measured [dict replace $row at $at]
+        }
+    }
+    set reference [dict get $point metric]
+    set kept {}
+    foreach row [lsort -command ::irloop::optimise::order $measured] {
+        set at [dict get $row at]
+        if {![improves [dict get $row metric] $reference]} {
+            set_row state $at verdict "no gain"
+            continue
+        }
+        if {$kept ne {}} {
+            set_row state $at verdict "not checked"
+            continue
+        }
+        measure_check state $at
+        set reason [judge [dict get [row state $at] checked] $start $corners]
+        if {$reason ne ""} {
+            set_row state $at verdict rejected reason $reason
+            continue
+        }
+        set_row state $at verdict kept
+        set kept $at
+    }
+    tell state decided $first
+    return $kept
 }
 
 proc ::irloop::optimise::key {sizes} {
@@ -229,11 +355,11 @@ proc ::irloop::optimise::key {sizes} {
     return [join $words ", "]
 }
 
-proc ::irloop::optimise::candidate {name iteration index move values step} {
+proc ::irloop::optimise::candidate {name phase iteration index move base values step} {
     upvar 1 $name state
     set sizes [{*}[dict get $state job sizes] $values]
-    return [dict create id [format i%02dc%02d $iteration $index] iteration $iteration index $index \
-        move $move step $step values $values sizes $sizes key [key $sizes] \
+    return [dict create id [format i%02dc%02d $iteration $index] phase $phase iteration $iteration index $index \
+        move $move step $step base $base values $values sizes $sizes key [key $sizes] \
         verdict "" reason "" metric "" measured {} checked {}]
 }
 

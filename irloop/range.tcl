@@ -211,10 +211,58 @@ proc ::irloop::range::rungs {info start} {
     return $rungs
 }
 
+# the logical-effort family of CELL at LOAD: the input group at its start
+# and on its coarse ladder, the groups that follow it as the topology's
+# start gives them at that input, the others at their start, and a group
+# past its bound put on it:
+# {input GROUP follow {GROUP EXPONENT ...} steps {START U1 ...} members {VALUES ...}}
+proc ::irloop::range::family {cell load} {
+    set declared [declared $cell $load]
+    set name [::irloop::topology::of $cell]
+    set groups [dict get $declared groups]
+    if {![dict exists $declared family input] || ![dict exists $groups [dict get $declared family input]]
+            || [dict exists $groups [dict get $declared family input] lengths]} {
+        ::irloop::fail "topology $name gives no logical-effort family: its drawing range names no input group"
+    }
+    set input [dict get $declared family input]
+    set follow {}
+    if {[dict exists $declared family follow]} {
+        set follow [dict get $declared family follow]
+    }
+    if {[catch {dict size $follow}] || ![dict size $follow]} {
+        ::irloop::fail "topology $name gives no logical-effort family: no group follows its input group"
+    }
+    dict for {group exponent} $follow {
+        if {$group eq $input || ![dict exists $groups $group] || [dict exists $groups $group lengths]
+                || ![string is double -strict $exponent] || $exponent <= 0} {
+            ::irloop::fail "topology $name gives no rule for group $group of its logical-effort family"
+        }
+    }
+
+    set space [::irloop::topology::for_cell $cell]
+    set wl [expr {$load * $::irloop::effort::inverter_units}]
+    set origin [dict get $declared start $input]
+    set steps {}
+    set members {}
+    foreach {step value} [list START $origin {*}[rungs [dict get $groups $input] $origin]] {
+        set units [dict get [${space}::start $wl $value] units]
+        set member [dict replace [dict get $declared start] $input $value]
+        dict for {group exponent} $follow {
+            set info [dict get $groups $group]
+            set device [lindex [dict keys [dict get $info devices]] 0]
+            set value [expr {[dict get $units $device] / double([dict get $info devices $device])}]
+            dict set member $group [expr {min(max($value, [dict get $info least]), [dict get $info most])}]
+        }
+        lappend steps $step
+        lappend members $member
+    }
+    return [dict create input $input follow $follow steps $steps members $members]
+}
+
 # the list of range vectors of CELL at LOAD, in order, as NAME SIZES pairs:
-# the start, each group alone on its ladder, then every group at its
-# greatest and at its least; a vector that rounds to one already listed
-# is left out
+# the start, each group alone on its ladder, the logical-effort family,
+# then every group at its greatest and at its least; a vector that rounds
+# to one already listed is left out
 proc ::irloop::range::vectors {cell load} {
     set declared [declared $cell $load]
     set prefix ${cell}_L[format %g $load]
@@ -223,6 +271,10 @@ proc ::irloop::range::vectors {cell load} {
         foreach {step value} [rungs $info [dict get $declared start $group]] {
             lappend list ${prefix}_[string toupper $group]_$step [dict create $group $value]
         }
+    }
+    set family [family $cell $load]
+    foreach step [dict get $family steps] values [dict get $family members] {
+        lappend list ${prefix}_FAMILY_$step $values
     }
     foreach {name bound} {ALL_MAX most ALL_MIN least} {
         set values [dict create]

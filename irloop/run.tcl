@@ -17,7 +17,7 @@ proc ::irloop::run {args} {
         if {![file exists $history]} {
             ::irloop::fail "run $cell: nothing to resume, $history does not exist"
         }
-        set cache [run::read_history $history [dict get $job line] [dict get $job groups] [dict get $job corners]]
+        set cache [run::read_history $history $job]
         puts "irloop: resuming $cell from $history, [dict size $cache] widths measured"
     } else {
         file delete -force {*}[glob -nocomplain -directory $dir history.tsv defects.txt i*c*]
@@ -122,6 +122,7 @@ proc ::irloop::run::options {arguments} {
     }
 
     set declared [::irloop::range::declared $cell $load]
+    set family [::irloop::range::family $cell $load]
     set dir [file join $into irloop $cell]
     if {$into eq $::irloop::home} {
         set dir [file join $into build irloop $cell]
@@ -132,7 +133,8 @@ proc ::irloop::run::options {arguments} {
     }
     return [dict create cell $cell space $space load $load metric $metric power [dict get $powers $metric] \
         corners $shorts iter $iter jobs $jobs resume $resume count $count into $into dir $dir \
-        groups [dict get $declared groups] start [dict get $declared start] line $line]
+        groups [dict get $declared groups] start [dict get $declared start] line $line \
+        family [dict remove $family steps] probes [${space}::probes]]
 }
 
 # the evaluator of the optimiser
@@ -315,6 +317,7 @@ proc ::irloop::run::metric_candidate {folder cell load corner} {
             error "no netlist written"
         }
         tie_bulks [file join $folder $cell.spice]
+        set wiring [wiring [file join $folder $cell.spice] [[::irloop::topology::for_cell $cell]::probes]]
     } message]} {
         write_result $folder [dict create rejected "extraction failed: [lindex [split $message \n] 0]" \
             seconds $seconds]
@@ -337,7 +340,44 @@ proc ::irloop::run::metric_candidate {folder cell load corner} {
         write_result $folder [dict create rejected "$corner: [dict get $figures rejected]" seconds $seconds]
         return
     }
-    write_result $folder [dict create figures [dict remove $figures seconds] seconds $seconds]
+    write_result $folder [dict create figures [dict remove $figures seconds] wiring $wiring seconds $seconds]
+}
+
+# the extracted capacitance on each of NETS in fF, every capacitor that
+# touches it counted once, to whatever node its other end is on
+proc ::irloop::run::wiring {netlist nets} {
+    set scale {a 1e-3 f 1 p 1e3 n 1e6 u 1e9}
+    set total [dict create]
+    set seen [dict create]
+    foreach line [split [::irloop::read_file $netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string match {[*.+]*} [lindex $words 0]]} {
+            continue
+        }
+        foreach net [lrange $words 1 end] {
+            dict set seen $net 1
+        }
+        if {![string match {[Cc]*} [lindex $words 0]]} {
+            continue
+        }
+        lassign $words name one other value
+        if {![regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)([afpnu]?)f?$} $value -> number unit]
+                || ![string is double -strict $number]} {
+            ::irloop::fail "run: capacitor $name of $netlist has no value in farads ('$value')"
+        }
+        set femto [expr {$number * ($unit eq "" ? 1e15 : [dict get $scale [string tolower $unit]])}]
+        foreach net [lsort -unique [list $one $other]] {
+            dict set total $net [expr {[dict exists $total $net] ? [dict get $total $net] + $femto : $femto}]
+        }
+    }
+    set result [dict create]
+    foreach net $nets {
+        if {![dict exists $seen $net]} {
+            ::irloop::fail "run: $netlist has no net $net"
+        }
+        dict set result $net [format %.4f [expr {[dict exists $total $net] ? [dict get $total $net] : 0.0}]]
+    }
+    return $result
 }
 
 # A row cell has no taps of its own, so Magic leaves its NWell and the
@@ -399,15 +439,19 @@ proc ::irloop::run::check {job candidate} {
 
 # history
 
-proc ::irloop::run::columns {groups corners} {
+proc ::irloop::run::columns {job} {
+    set corners [dict get $job corners]
     set first [lindex $corners 0]
-    set names [list iteration candidate move step {*}[dict keys $groups] \
+    set names [list phase iteration candidate move step {*}[dict keys [dict get $job groups]] \
         dq_min_ps@$first energy25_fJ@$first metric relative]
     foreach corner $corners {
         if {$corner ne $first} {
             lappend names dq_min_ps@$corner
         }
         lappend names hold_ps@$corner
+    }
+    foreach net [dict get $job probes] {
+        lappend names wire_fF@$net
     }
     lappend names verdict reason seconds widths measured checked
     return $names
@@ -417,10 +461,10 @@ proc ::irloop::run::history_text {job rows} {
     set corners [dict get $job corners]
     set first [lindex $corners 0]
     set text "# [dict get $job line]\n"
-    append text [join [columns [dict get $job groups] $corners] \t]\n
+    append text [join [columns $job] \t]\n
     set reference [dict get [lindex $rows 0] metric]
     foreach row $rows {
-        set line [list [dict get $row iteration] [dict get $row id] [dict get $row move] \
+        set line [list [dict get $row phase] [dict get $row iteration] [dict get $row id] [dict get $row move] \
             [format %.5g [dict get $row step]]]
         dict for {group value} [dict get $row values] {
             lappend line [format %.4f $value]
@@ -442,6 +486,10 @@ proc ::irloop::run::history_text {job rows} {
                 lappend line [field $values dq_min_ps]
             }
             lappend line [field $values hold_ps]
+        }
+        set wiring [expr {[dict exists $measured wiring] ? [dict get $measured wiring] : {}}]
+        foreach net [dict get $job probes] {
+            lappend line [field $wiring $net]
         }
         set verdict [dict get $row verdict]
         lappend line [expr {$verdict eq "" ? "measured" : $verdict}] [string map {\t " " \n " "} [dict get $row reason]] \
@@ -476,14 +524,25 @@ proc ::irloop::run::field {figures key} {
 
 # widths -> {measured R ?checked R?} from the rows of a stopped run, which
 # must have been started with the same arguments
-proc ::irloop::run::read_history {file line groups corners} {
+proc ::irloop::run::read_history {file job} {
+    set line [dict get $job line]
     set lines [split [string trimright [::irloop::read_file $file] \n] \n]
     if {[lindex $lines 0] ne "# $line"} {
         ::irloop::fail "run: $file is the history of '[string range [lindex $lines 0] 2 end]', not of '$line'"
     }
-    set names [columns $groups $corners]
-    if {[split [lindex $lines 1] \t] ne $names} {
+    set names [columns $job]
+    set header [split [lindex $lines 1] \t]
+    foreach column {phase move} {
+        if {$column ni $header} {
+            ::irloop::fail "run: $file has no $column column"
+        }
+    }
+    if {$header ne $names} {
         ::irloop::fail "run: $file has other columns than this run writes"
+    }
+    set moves [list start family pattern combined family+ family-]
+    foreach group [dict keys [dict get $job groups]] {
+        lappend moves $group+ $group-
     }
     set cache [dict create]
     set number 2
@@ -496,6 +555,12 @@ proc ::irloop::run::read_history {file line groups corners} {
         set row [dict create]
         foreach name $names value $fields {
             dict set row $name $value
+        }
+        if {[dict get $row phase] ni {start family search}} {
+            ::irloop::fail "run: line $number of $file has an unknown phase '[dict get $row phase]'"
+        }
+        if {[dict get $row move] ni $moves} {
+            ::irloop::fail "run: line $number of $file has an unknown move '[dict get $row move]'"
         }
         foreach part {measured checked} {
             set value [dict get $row $part]
@@ -536,8 +601,8 @@ proc ::irloop::run::report {job event rows args} {
                 if {[dict get $row reason] ne ""} {
                     append verdict ": [dict get $row reason]"
                 }
-                puts [format "irloop: %s iteration %d candidate %d (%s) %s %s, %s, %s s" $cell \
-                    [dict get $row iteration] [dict get $row index] [dict get $row move] \
+                puts [format "irloop: %s %s iteration %d candidate %d (%s) %s %s, %s, %s s" $cell \
+                    [dict get $row phase] [dict get $row iteration] [dict get $row index] [dict get $row move] \
                     [dict get $job metric] $text $verdict [seconds $row]]
             }
         }
@@ -593,14 +658,24 @@ proc ::irloop::run::store {job result seconds} {
     set start [dict create load [dict get $job load] corner typ cinv_fF [format %.4g [expr {$farads * 1e15}]] \
         wl [format %.3f $wl]]
     set reasons [dict create]
+    set phases [dict create]
+    set moves [dict create]
     foreach row $rows {
         if {[dict get $row verdict] eq "rejected"} {
             dict incr reasons [reason_kind [dict get $row reason]]
         }
+        dict incr phases [dict get $row phase]
+        regsub {^[a-z]+([+-])$} [dict get $row move] {single\1} move
+        if {[string match family* [dict get $row move]]} {
+            set move [dict get $row move]
+        }
+        dict incr moves $move
     }
     set reference [dict get [lindex $rows 0] metric]
     set run [dict create command [dict get $job line] stop [dict get $result stop] \
-        iterations [dict get $result iterations] candidates [llength $rows] rejected $reasons \
+        iterations [dict get $result iterations] candidates [llength $rows] \
+        measured [llength [lsort -unique [lmap row $rows {dict get $row key}]]] phases $phases moves $moves \
+        rejected $reasons \
         start_metric [format %.6g $reference] result_metric [format %.6g [dict get $best metric]] \
         gain_pct [format %.2f [expr {100.0 * (1.0 - [dict get $best metric] / $reference)}]] \
         seconds $seconds jobs [dict get $job jobs] history [file join build irloop $cell history.tsv]]

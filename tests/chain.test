@@ -15,7 +15,8 @@ proc slurp {file} {
 }
 
 # the short loop run through the user's command line: three candidates of
-# TGPL_X1 at typ, each drawn, checked, extracted and measured
+# TGPL_X1 at typ (the start and the first two of its family), each drawn,
+# checked, extracted and measured
 set into [makeDirectory chain]
 file delete -force $into
 file mkdir $into
@@ -24,7 +25,7 @@ set command "irloop::run -cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 1
 set kit $env(PDK_ROOT)
 set status [catch {exec magic -dnull -noconsole -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
     [file join $root loop.tcl] << $command\n 2>@1} output]
-set progress [lsearch -all -inline -regexp [split $output \n] {^irloop: TGPL_X1 (iteration|sized|stops)}]
+set progress [lsearch -all -inline -regexp [split $output \n] {^irloop: TGPL_X1 ((start|family|search) iteration|sized|stops)}]
 puts [join $progress \n]
 
 proc history_rows {} {
@@ -45,19 +46,20 @@ test chain-runs {the run ends with its record written} -body {
     list $status [file exists [file join $into cells TGPL_X1 TGPL_X1.sizes.tcl]]
 } -result {0 1}
 
-test chain-history {history.tsv holds the start and two candidates, each with its metric} -body {
+test chain-history {history.tsv holds the start and two family members, each with its metric and the wiring of X, CP and CPN} -body {
     lmap row [history_rows] {
-        list [dict get $row candidate] [string is double -strict [dict get $row metric]] \
-            [expr {[dict get $row seconds] > 0}]
+        list [dict get $row phase] [dict get $row candidate] [string is double -strict [dict get $row metric]] \
+            [expr {[dict get $row seconds] > 0}] \
+            [expr {[dict get $row wire_fF@X] > 0 && [dict get $row wire_fF@CP] > 0 && [dict get $row wire_fF@CPN] > 0}]
     }
-} -result {{i00c00 1 1} {i01c01 1 1} {i01c02 1 1}}
+} -result {{start i00c00 1 1 1} {family i00c01 1 1 1} {family i00c02 1 1 1}}
 
 test chain-progress {one progress line per candidate} -body {
-    llength [lsearch -all $progress {irloop: TGPL_X1 iteration *}]
+    llength [lsearch -all $progress {irloop: TGPL_X1 * iteration *}]
 } -result 3
 
 test chain-folders {each candidate has its own folder with its layout and extracted netlist} -body {
-    lmap id {i00c00 i01c01 i01c02} {
+    lmap id {i00c00 i00c01 i00c02} {
         expr {[file exists [file join $into irloop TGPL_X1 $id TGPL_X1.mag]]
             && [file exists [file join $into irloop TGPL_X1 $id TGPL_X1.spice]]}
     }

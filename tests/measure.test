@@ -575,7 +575,7 @@ test measure-ngspice-replay {an ngspice that replays the recorded log gives its 
         [file exists [file join $run deck.sp]] [file exists [file join $run protocol.log]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] replay_path]
-} -result {typ 319.43 53.2224 1 1}
+} -result {typ 319.43 65.3184 1 1}
 
 # report on bad input
 foreach {name arguments message} {
@@ -624,7 +624,7 @@ test measure-report-table {the report's rows take the figures of both recorded r
     lassign [::irloop::report::table $figures {} {typ slow}] header lines
     list $header [expr {[llength $lines] * 3 == [llength $::irloop::report::rows]}] \
         [lindex $lines 1] [lindex $lines 12] [lindex $lines 16] [lindex $lines end-1] [lindex $lines end]
-} -result {{figure unit typ slow} 1 {{minimum D-Q, the worse} ps 319.43 559.37} {{load on Q for the Liberty setup} fF 60 60} {{load on Q for the hold} fF 0.5 0.5} {{highest toggle rate} GHz - 0.9462} {area um2 53.2224 53.2224}}
+} -result {{figure unit typ slow} 1 {{minimum D-Q, the worse} ps 319.43 559.37} {{load on Q for the Liberty setup} fF 60 60} {{load on Q for the hold} fF 0.5 0.5} {{highest toggle rate} GHz - 0.9462} {area um2 65.3184 65.3184}}
 
 test measure-report-no-figures {a record without figures is refused with one line} -body {
     set record [::irloop::record::read TGPL_X1]

@@ -67,11 +67,11 @@ test hand-energy-6 {energy at 6.25 % activity is one rising D in 32 cycles, with
     expr {abs($energy - 0.45) / 0.45 < 0.04 ? "ok" : $energy}
 } -result ok
 
-# the cell is 22 sites of 0.48 um on the 5.04 um row, and its load is 16
+# the cell is 27 sites of 0.48 um on the 5.04 um row, and its load is 16
 # minimum inverters of 0.8919 fF at typ and 0.8438 fF at slow
-test hand-area {the stored area is that of 22 sites} -body {
-    list [expr {abs([stored typ area_um2] - 22 * 0.48 * 5.04) < 1e-4}] [stored typ area_um2] [stored slow area_um2]
-} -result {1 53.2224 53.2224}
+test hand-area {the stored area is that of 27 sites} -body {
+    list [expr {abs([stored typ area_um2] - 27 * 0.48 * 5.04) < 1e-4}] [stored typ area_um2] [stored slow area_um2]
+} -result {1 65.3184 65.3184}
 
 test hand-load {the stored load is 16 minimum inverters at each corner} -body {
     list [stored typ load_fF] [stored slow load_fF] [format %.4g [expr {16 * 0.8919}]] [format %.4g [expr {16 * 0.8438}]]

@@ -104,6 +104,9 @@ proc search {case} {
     set job [dict create groups [dict get $case groups] start [dict get $case start] \
         power [dict get $case power] corners [dict get $case corners] iter [dict get $case iter] \
         count [dict get $case count] cache {} sizes widths]
+    if {[dict exists $case family]} {
+        dict set job family [dict get $case family]
+    }
     return [::irloop::optimise::search $job [list recorded $case]]
 }
 
@@ -135,37 +138,37 @@ proc verdicts {result} {
 # choosing
 
 test optimise-better-of-two {a up gains 10 % and b up 5 %: a up is kept} -body {
-    expect_kept [search [load_case better_of_two]] "a up"
-} -result {a up}
+    expect_kept [search [load_case better_of_two]] "a+"
+} -result a+
 
 test optimise-better-of-two-swapped {with the groups in the other order a up is still kept} -body {
     set case [load_case better_of_two]
     dict set case groups {b {least 0.5 most 4} a {least 0.5 most 4}}
-    expect_kept [search $case] "a up"
-} -result {a up}
+    expect_kept [search $case] "a+"
+} -result a+
 
 test optimise-tie {equal metrics: the earlier candidate is kept} -body {
     set result [search [load_case tie]]
     list [kept $result] [dict get $result best id]
-} -result {{a up} i01c01}
+} -result {a+ i01c01}
 
 test optimise-tie-swapped {equal metrics with the groups swapped: b up comes first and is kept} -body {
     set case [load_case tie]
     dict set case groups {b {least 0.5 most 4} a {least 0.5 most 4}}
     kept [search $case]
-} -result {b up}
+} -result b+
 
 # the step
 
 test optimise-gain-049 {a gain of 0.49 %: nothing kept and the step halved to 1.125} -body {
     set result [search [load_case gain_049]]
     list [kept $result] [dict get $result step] [lindex [verdicts $result] 1]
-} -result {start 1.125 {{a up} {no gain}}}
+} -result {start 1.125 {a+ {no gain}}}
 
 test optimise-gain-051 {a gain of 0.51 %: a up kept and the step stays 1.25} -body {
     set result [search [load_case gain_051]]
     list [kept $result] [dict get $result step]
-} -result {{a up} 1.25}
+} -result {a+ 1.25}
 
 test optimise-step-limit {no gain ever: the step halves to 1.125, 1.0625, 1.03125 and 1.015625, then stops} -body {
     set result [search [load_case flat]]
@@ -190,11 +193,137 @@ test optimise-candidate-count {a count of three candidates ends the run after th
 test optimise-bound {a step past the greatest lands on it, and no candidate goes past it next} -body {
     set result [search [load_case bound]]
     lmap row [dict get $result rows] {list [dict get $row iteration] [dict get $row move] [dict get $row values]}
-} -result {{0 start {a 3}} {1 {a up} {a 3.5}} {1 {a down} {a 2.4}} {2 {a down} {a 2.8}}}
+} -result {{0 start {a 3}} {1 a+ {a 3.5}} {1 a- {a 2.4}} {2 a- {a 2.8}}}
 
 test optimise-moves-least {a group on its least gets no candidate under it} -body {
     ::irloop::optimise::moves {a {least 1 most 4} b {least 1 most 4}} {a 1 b 2} 1.25
-} -result {{a up} {a 1.25 b 2} {b up} {a 1 b 2.5} {b down} {a 1 b 1.6}}
+} -result {a+ {a 1 b 2} {a 1.25 b 2} b+ {a 1 b 2} {a 1 b 2.5} b- {a 1 b 2} {a 1 b 1.6}}
+
+# the family and the pattern moves
+
+proc moved {result} {
+    lmap row [dict get $result rows] {list [dict get $row phase] [dict get $row move] [dict get $row verdict]}
+}
+
+# the least metric of a case's table
+proc table_best {case} {
+    set least {}
+    foreach {vector figures} [dict get $case figures] {
+        set metric [::irloop::optimise::metric [dict create dq_min_ps [dict get $figures dq] \
+            energy_fJ [list 25 [dict get $figures energy]]] [dict get $case power]]
+        if {$least eq {} || $metric < $least} {
+            set least $metric
+        }
+    }
+    return $least
+}
+
+# every group of every second-phase candidate within the step of the
+# values it moved from
+proc within_step {result} {
+    set far {}
+    foreach row [dict get $result rows] {
+        if {[dict get $row phase] ne "search"} {
+            continue
+        }
+        set step [dict get $row step]
+        dict for {group value} [dict get $row values] {
+            set ratio [expr {$value / double([dict get $row base $group])}]
+            if {$ratio > $step + 1e-9 || $ratio < 1.0 / $step - 1e-9} {
+                lappend far [format "%s %s %s %.4f" [dict get $row id] [dict get $row move] $group $ratio]
+            }
+        }
+    }
+    return $far
+}
+
+test optimise-ridge {every single move from the start loses and the family member at 3.8147 wins} -body {
+    set result [search [load_case ridge]]
+    list [kept $result] [dict get $result best values input] [dict get $result best phase] \
+        [lsearch -all -inline -glob [moved $result] {search * kept}]
+} -result {family 3.8147 family {}}
+
+test optimise-ridge-singles {from the start, every move of one group in the table loses} -body {
+    set case [load_case ridge]
+    set start [entry $case [dict get $case start]]
+    set worse {}
+    foreach {move base values} [::irloop::optimise::moves [dict get $case groups] [dict get $case start] 1.25] {
+        lappend worse [expr {[dict get [entry $case $values] dq] > [dict get $start dq]}]
+    }
+    lsort -unique $worse
+} -result 1
+
+test optimise-ridge-phases {the family is one batch after the start, its start member not measured twice} -body {
+    set result [search [load_case ridge]]
+    list [llength [lsearch -all -inline -glob [moved $result] {family family *}]] \
+        [lrange [lsearch -all -inline $calls metric:*] 0 1] [lsearch -all -inline $calls check:*]
+} -result {7 {metric:i00c00 metric:i00c01} {check:i00c00 check:i00c06}}
+
+test optimise-iter-one {-iter 1 measures the family and one iteration of the second phase} -body {
+    set case [load_case ridge]
+    dict set case iter 1
+    set result [search $case]
+    list [dict get $result iterations] [lsort -unique [lmap row [dict get $result rows] {dict get $row iteration}]] \
+        [dict get $result best values input]
+} -result {1 {0 1} 3.8147}
+
+test optimise-valley {along a diagonal valley the pattern moves reach the table's best within 5 % in six iterations} -body {
+    set case [load_case valley]
+    set result [search $case]
+    set kept [lmap row [dict get $result rows] {
+        if {[dict get $row verdict] ne "kept"} continue
+        dict get $row move
+    }]
+    list [expr {[dict get $result best metric] <= 1.05 * [table_best $case]}] $kept
+} -result {1 {a+ combined pattern pattern pattern}}
+
+test optimise-valley-within-step {every second-phase candidate of the valley lies within the step of its point} -body {
+    within_step [search [load_case valley]]
+} -result {}
+
+test optimise-ridge-within-step {every second-phase candidate of the ridge, the family moves included, lies within the step of its point} -body {
+    set result [search [load_case ridge]]
+    list [within_step $result] [expr {[llength [lsearch -all -glob [moved $result] {search family* *}]] > 0}]
+} -result {{} 1}
+
+test optimise-pattern-bound {a repeated displacement past the greatest of c lands on it} -body {
+    set case [load_case valley]
+    dict set case groups c {least 1 most 2}
+    set result [search $case]
+    set landed {}
+    foreach row [dict get $result rows] {
+        if {[dict get $row move] eq "pattern" && [dict get $row values c] == 2} {
+            lappend landed [format "%.4f %.4f %.4f" {*}[dict values [dict get $row values]]]
+        }
+    }
+    set landed
+} -result {{2.4414 2.4414 2.0000}}
+
+test optimise-pattern-cached {a pattern move onto the widths of a family member takes their figures, and moves back onto measured widths are not measured again} -body {
+    set result [search [load_case pattern_cached]]
+    set row [lsearch -inline -index 1 [lmap row [dict get $result rows] {list [dict get $row id] [dict get $row move] \
+        [dict get $row values] [dict get $row metric]}] pattern]
+    list $row [lsearch -all -inline $calls metric:*]
+} -result {{i02c01 pattern {a 1.5625 b 1.5625 c 1.0} 3984.0} {metric:i00c00 metric:i00c01 metric:i01c01 metric:i01c02 metric:i01c03 metric:i01c04 metric:i01c05 metric:i01c06 metric:i01c07 metric:i01c08 metric:i02c02 metric:i02c04 metric:i02c06 metric:i02c07}}
+
+test optimise-family-move {from W1 4 and W2 4.96 a family step of 1.031 moves W2 by its square root only, and never past the input's bound} -body {
+    set groups {input {least 1 most 4} output {least 1.55 most 9.3}}
+    lmap {move base values} [::irloop::optimise::family_moves $groups {input input follow {output 0.5}} \
+        {input 4 output 4.96} 1.031] {list $move [format "%.4f %.4f" {*}[dict values $values]]}
+} -result {{family- {3.8797 4.8849}}}
+
+test optimise-combined {the two single moves that gained on the point are taken together, the better way for each group} -body {
+    set groups {a {least 0.5 most 4} b {least 0.5 most 4} c {least 0.5 most 4}}
+    set point {values {a 1 b 1 c 1} metric 100}
+    set rows [list \
+        {move a+ verdict kept metric 90 values {a 1.25 b 1 c 1} base {a 1 b 1 c 1}} \
+        {move a- verdict "no gain" metric 99 values {a 0.8 b 1 c 1} base {a 1 b 1 c 1}} \
+        {move b+ verdict "not checked" metric 101 values {a 1 b 1.25 c 1} base {a 1 b 1 c 1}} \
+        {move b- verdict "not checked" metric 95 values {a 1 b 0.8 c 1} base {a 1 b 1 c 1}} \
+        {move c+ verdict rejected metric 80 values {a 1 b 1 c 1.25} base {a 1 b 1 c 1}}]
+    set last [dict create rows $rows point $point kept [lindex $rows 0]]
+    ::irloop::optimise::pattern_moves $groups $last
+} -result {pattern {a 1.25 b 1 c 1} {a 1.5625 b 1.0 c 1.0} combined {a 1 b 1 c 1} {a 1.25 b 0.8 c 1}}
 
 # screening
 
@@ -222,7 +351,7 @@ proc full_choice {case} {
 test optimise-screening {screening keeps the candidate that a full measurement keeps} -body {
     set case [load_case screening]
     list [kept [search $case]] [full_choice $case]
-} -result {{b up} {b up}}
+} -result {b+ b+}
 
 test optimise-screening-calls {screening measures the rejection set of the start and the first two in order only} -body {
     search [load_case screening]
@@ -231,17 +360,17 @@ test optimise-screening-calls {screening measures the rejection set of the start
 
 test optimise-screening-verdicts {the third is recorded as not checked} -body {
     verdicts [search [load_case screening]]
-} -result {{start start} {{a up} rejected} {{a down} {no gain}} {{b up} kept} {{b down} {not checked}}}
+} -result {{start start} {a+ rejected} {a- {no gain}} {b+ kept} {b- {not checked}}}
 
 test optimise-rejected-never-kept {a candidate with a tenth of the metric that misses a capture is never kept} -body {
     set result [search [load_case rejected_best]]
     list [kept $result] [lindex [verdicts $result] 1] [dict get [lindex [dict get $result rows] 1] reason]
-} -result {{a down} {{a up} rejected} {slow: no capture of a rising D at slow}}
+} -result {a- {a+ rejected} {slow: no capture of a rising D at slow}}
 
 test optimise-refused {a refusal of the generator is a rejection with its reason, and the run goes on} -body {
     set result [search [load_case refused]]
     list [kept $result] [dict get [lindex [dict get $result rows] 1] reason]
-} -result {{a down} {the generator refused it: no channel track for net X}}
+} -result {a- {the generator refused it: no channel track for net X}}
 
 test optimise-all-rejected {a run whose every candidate is rejected ends with an error} -body {
     search [load_case all_rejected]

@@ -129,10 +129,10 @@ test range-rungs-both {a group inside its bounds climbs both ways} -body {
     lmap {step value} [::irloop::range::rungs {least 0.13 most 0.30} 0.24] {format %s=%.3f $step $value}
 } -result {MAX=0.300 D1=0.192 D2=0.154 MIN=0.130}
 
-test range-vectors-16 {the list of TGPL_X1 at 16 loads: the start, five ladders and both corners of the box} -body {
+test range-vectors-16 {the list of TGPL_X1 at 16 loads: the start, five ladders, the family and both corners of the box} -body {
     set names [dict keys [::irloop::range::vectors TGPL_X1 16]]
     list [llength $names] [lindex $names 0] [lrange $names end-1 end]
-} -result {36 TGPL_X1_L16_START {TGPL_X1_L16_ALL_MAX TGPL_X1_L16_ALL_MIN}}
+} -result {43 TGPL_X1_L16_START {TGPL_X1_L16_ALL_MAX TGPL_X1_L16_ALL_MIN}}
 
 # 3.098 x 1.25 = 3.873 units: M6 0.58 um in two fingers of 0.29, M5 1.16 um in
 # two of 0.58
@@ -140,6 +140,20 @@ test range-vector-width {a rung's widths are rounded per finger and split at the
     set sizes [dict get [::irloop::range::vectors TGPL_X1 16] TGPL_X1_L16_OUTPUT_U1]
     list [dict get $sizes M6] [dict get $sizes M5] [dict get $sizes M2]
 } -result {{w 0.29 nf 2} {w 0.58 nf 2} {w 0.15 nf 1}}
+
+# 3.815 units: M2 0.57 um, M1 1.14 um as 2 x 0.57; W2 = (48 x 3.815 / 5)^1/2
+# = 6.052 units, M6 0.91 um and M5 1.82 um as 2 x 0.91
+test range-family-16 {the family of TGPL_X1 at 16 loads: eight members from 1 to 4 units, W2 from (A.3)} -body {
+    set family [::irloop::range::family TGPL_X1 16]
+    set sizes [dict get [::irloop::range::vectors TGPL_X1 16] TGPL_X1_L16_FAMILY_U6]
+    list [dict get $family steps] [format %.3f [dict get [lindex [dict get $family members] 6] output]] \
+        [dict get $sizes M1] [dict get $sizes M5] [dict get $sizes M24]
+} -result {{START U1 U2 U3 U4 U5 U6 MAX} 6.052 {w 0.57 nf 2} {w 0.91 nf 2} {w 0.30 nf 1}}
+
+test range-family-cp3l {the family of CP3L_X1 at 16 loads runs from 1 to 2.5 units with W2 from the rise path} -body {
+    set family [::irloop::range::family CP3L_X1 16]
+    list [dict get $family steps] [lmap member [dict get $family members] {format %.3f [dict get $member output]}]
+} -result {{START U1 U2 U3 U4 MAX} {4.623 5.223 5.893 6.644 7.483 7.578}}
 
 test range-vectors-inside {every vector of the list lies inside its own range} -body {
     set outside {}
@@ -193,7 +207,7 @@ test range-list-records {the records are written, one emit script a job} -body {
     set dir [makeDirectory list]
     exec [info nameofexecutable] [file join $root tech range_list.tcl] records $dir 2
     list [llength [glob -directory [file join $dir records] *.sizes.tcl]] [llength [glob -directory $dir emit*.tcl]]
-} -result {111 2}
+} -result {129 2}
 
 test range-draw {a draw writes its records inside the range and its own configuration, the same for one seed} -body {
     set dir [makeDirectory draw]

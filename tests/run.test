@@ -64,12 +64,13 @@ test run-groups {the free groups are the topology's drawing range at the load} -
     list [dict keys [dict get $job groups]] [format %.3f [dict get $job start output]]
 } -result {{input output gate delay window} 6.197}
 
-test run-recipes {the release recipes: every latch for ED3 at both corners, X1 at 16 loads and X4 at 64} -body {
+test run-recipes {the release recipes: every latch for ED3 at both corners, X1 at 16 loads and X4 at 64, each held to its candidate count} -body {
     set recipes [::irloop::data_body [slurp [file join $root cells recipes.tcl]]]
     lmap {cell options} $recipes {
-        list $cell [dict get $options -load] [dict get $options -metric] [dict get $options -corners] [dict get $options -iter]
+        list $cell [dict get $options -load] [dict get $options -metric] [dict get $options -corners] [dict get $options -iter] \
+            [dict get $options -candidates]
     }
-} -result {{TGPL_X1 16 ED3 {typ slow} 12} {CP3L_X1 16 ED3 {typ slow} 12} {CSP3L_X1 16 ED3 {typ slow} 12} {TGPL_X4 64 ED3 {typ slow} 12} {CP3L_X4 64 ED3 {typ slow} 12} {CSP3L_X4 64 ED3 {typ slow} 12}}
+} -result {{TGPL_X1 16 ED3 {typ slow} 12 110} {CP3L_X1 16 ED3 {typ slow} 12 75} {CSP3L_X1 16 ED3 {typ slow} 12 75} {TGPL_X4 64 ED3 {typ slow} 12 110} {CP3L_X4 64 ED3 {typ slow} 12 75} {CSP3L_X4 64 ED3 {typ slow} 12 75}}
 
 test run-recipe-missing {a cell without a recipe stops with one line} -body {
     refusal {irloop::recipe INV_X2}
@@ -77,13 +78,12 @@ test run-recipe-missing {a cell without a recipe stops with one line} -body {
 
 # recorded candidates: a real run's history serves every measurement
 
-set recorded [file join $cases TGPL_X1_typ_iter3.tsv]
-set arguments {-cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 3 -jobs 2}
-set line {irloop::run -cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 3}
+set recorded [file join $cases TGPL_X1_typ_iter2.tsv]
+set arguments {-cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 2 -jobs 2}
+set line {irloop::run -cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 2}
 
 proc served {} {
-    set job [::irloop::run::options $::arguments]
-    return [::irloop::run::read_history $::recorded $::line [dict get $job groups] [dict get $job corners]]
+    return [::irloop::run::read_history $::recorded [::irloop::run::options $::arguments]]
 }
 
 # the evaluator from the history; STOP_AFTER metric calls it stops as a
@@ -170,7 +170,7 @@ test run-interrupted {a run stopped in its second metric batch leaves its record
     list $message [expr {[slurp $record] eq $before}] [llength [rows [history $into]]]
 } -result {interrupted 1 1}
 
-test run-resume {a run stopped in its third metric batch resumes to the whole run's history and record, measuring the other 11 of 20 widths only} -body {
+test run-resume {a run stopped in its third metric batch resumes to the whole run's history and record, measuring the other 19 of 27 widths only} -body {
     set whole [makeDirectory whole]
     quiet {with_recorded 1000 {irloop::run {*}$arguments -into $whole}}
     set stopped [makeDirectory resumed]
@@ -183,7 +183,7 @@ test run-resume {a run stopped in its third metric batch resumes to the whole ru
     set fresh [lsearch -all -inline -not $calls(ids) check:*]
     list $same_history [expr {$record_whole eq $record_resumed}] \
         [llength $before] [llength $fresh] [llength [widths [history $whole]]]
-} -result {1 1 9 11 20}
+} -result {1 1 8 19 27}
 
 test run-result-record {the record of a run names it, keeps the start's figures and holds no figures of its own} -body {
     set into [makeDirectory recorded_result]
@@ -201,16 +201,17 @@ test run-resume-nothing {-resume with no history stops} -body {
 } -match glob -result {irloop: run TGPL_X1: nothing to resume, */history.tsv does not exist}
 
 test run-resume-other {a history of other arguments is not resumed} -body {
-    refusal {::irloop::run::read_history $recorded {irloop::run -cell TGPL_X1 -load 16 -metric ED -corners typ -iter 3} \
-        [dict get [::irloop::run::options $arguments] groups] typ}
-} -match glob -result {irloop: run: * is the history of 'irloop::run -cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 3', not of 'irloop::run -cell TGPL_X1 -load 16 -metric ED -corners typ -iter 3'}
+    set job [::irloop::run::options $arguments]
+    dict set job line {irloop::run -cell TGPL_X1 -load 16 -metric ED -corners typ -iter 2}
+    refusal {::irloop::run::read_history $recorded $job}
+} -match glob -result {irloop: run: * is the history of 'irloop::run -cell TGPL_X1 -load 16 -metric ED3 -corners typ -iter 2', not of 'irloop::run -cell TGPL_X1 -load 16 -metric ED -corners typ -iter 2'}
 
 test run-history-garbled {a history line with a column missing stops the resume} -body {
     set lines [split [string trim [slurp $recorded]] \n]
     set row [split [lindex $lines 3] \t]
     lset lines 3 [join [lrange $row 0 end-1] \t]
     set file [makeFile [join $lines \n] garbled.tsv]
-    refusal {::irloop::run::read_history $file $line [dict get [::irloop::run::options $arguments] groups] typ}
+    refusal {::irloop::run::read_history $file [::irloop::run::options $arguments]}
 } -match glob -result {irloop: run: line 4 of */garbled.tsv is garbled}
 
 test run-history-not-a-result {a history whose measured column is no result stops the resume} -body {
@@ -219,8 +220,91 @@ test run-history-not-a-result {a history whose measured column is no result stop
     lset row end-1 {figures}
     lset lines 2 [join $row \t]
     set file [makeFile [join $lines \n] notresult.tsv]
-    refusal {::irloop::run::read_history $file $line [dict get [::irloop::run::options $arguments] groups] typ}
+    refusal {::irloop::run::read_history $file [::irloop::run::options $arguments]}
 } -match glob -result {irloop: run: line 3 of */notresult.tsv is garbled}
+
+# the history's own line with one field changed
+proc changed_history {name column value} {
+    set lines [split [string trim [slurp $::recorded]] \n]
+    set names [split [lindex $lines 1] \t]
+    set row [split [lindex $lines 3] \t]
+    lset row [lsearch $names $column] $value
+    lset lines 3 [join $row \t]
+    return [makeFile [join $lines \n] $name]
+}
+
+test run-history-no-phase {a history without the phase column stops the resume} -body {
+    set lines [split [string trim [slurp $recorded]] \n]
+    set file [makeFile [join [lmap line $lines {
+        if {[string match #* $line]} {set line} else {join [lrange [split $line \t] 1 end] \t}
+    }] \n] nophase.tsv]
+    refusal {::irloop::run::read_history $file [::irloop::run::options $arguments]}
+} -match glob -result {irloop: run: */nophase.tsv has no phase column}
+
+test run-history-phase-unknown {a history row of an unknown phase stops the resume} -body {
+    set file [changed_history phase.tsv phase climb]
+    refusal {::irloop::run::read_history $file [::irloop::run::options $arguments]}
+} -match glob -result {irloop: run: line 4 of */phase.tsv has an unknown phase 'climb'}
+
+test run-history-move-unknown {a history row of an unknown move stops the resume} -body {
+    set file [changed_history move.tsv move {input up}]
+    refusal {::irloop::run::read_history $file [::irloop::run::options $arguments]}
+} -match glob -result {irloop: run: line 4 of */move.tsv has an unknown move 'input up'}
+
+test run-resume-family {a run stopped in its family batch resumes to the whole run's history} -body {
+    set whole [makeDirectory whole_family]
+    quiet {with_recorded 1000 {irloop::run {*}$arguments -into $whole}}
+    set stopped [makeDirectory resumed_family]
+    set message [refusal {quiet {with_recorded 1 {irloop::run {*}$arguments -into $stopped}}}]
+    set phases [lsort -unique [lmap row [rows [history $stopped]] {lindex $row 0}]]
+    quiet {with_recorded 1000 {irloop::run {*}$arguments -into $stopped -resume}}
+    list $message $phases [expr {[rows [history $stopped]] eq [rows [history $whole]]}]
+} -result {interrupted start 1}
+
+test run-no-family {a topology whose range names no input group gives no family and stops the run} -body {
+    rename ::irloop::topology::tgpl::range ::irloop::topology::tgpl::range_real
+    proc ::irloop::topology::tgpl::range {drive load} {
+        set declared [range_real $drive $load]
+        dict set declared family input {}
+        return $declared
+    }
+    set message [refusal {::irloop::run::options {-cell TGPL_X1 -jobs 1}}]
+    rename ::irloop::topology::tgpl::range {}
+    rename ::irloop::topology::tgpl::range_real ::irloop::topology::tgpl::range
+    set message
+} -result {irloop: topology tgpl gives no logical-effort family: its drawing range names no input group}
+
+test run-family-no-rule {a group of the family without an exponent stops the run} -body {
+    rename ::irloop::topology::tgpl::range ::irloop::topology::tgpl::range_real
+    proc ::irloop::topology::tgpl::range {drive load} {
+        set declared [range_real $drive $load]
+        dict set declared family follow {output {}}
+        return $declared
+    }
+    set message [refusal {::irloop::run::options {-cell TGPL_X1 -jobs 1}}]
+    rename ::irloop::topology::tgpl::range {}
+    rename ::irloop::topology::tgpl::range_real ::irloop::topology::tgpl::range
+    set message
+} -result {irloop: topology tgpl gives no rule for group output of its logical-effort family}
+
+# wiring capacitance of the probe nets
+
+test run-wiring {X sums to 2.25 fF and CP to 3.5 fF, a pF value and a net on either node included} -body {
+    ::irloop::run::wiring [file join $cases wiring.spice] {X CP}
+} -result {X 2.2500 CP 3.5000}
+
+test run-wiring-order {the nets come back in the order asked} -body {
+    ::irloop::run::wiring [file join $cases wiring.spice] {CP X}
+} -result {CP 3.5000 X 2.2500}
+
+test run-wiring-missing {a probe net that the netlist lacks stops the candidate} -body {
+    refusal {::irloop::run::wiring [file join $cases wiring.spice] {X CPN}}
+} -match glob -result {irloop: run: */wiring.spice has no net CPN}
+
+test run-wiring-garbled {a capacitor without a value in farads stops the candidate} -body {
+    set file [makeFile "X0 VDD X CP VDD sg13_lv_pmos w=0.15u l=0.13u\nC0 X VSS lots\n" garbled_wiring.spice]
+    refusal {::irloop::run::wiring $file X}
+} -match glob -result {irloop: run: capacitor C0 of */garbled_wiring.spice has no value in farads ('lots')}
 
 # candidate folders
 

@@ -56,8 +56,8 @@ module TGPL_X1 (D, CK, Q);
   always @(posedge CK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CK => (Q : D)) = (0.331574, 0.3548);
-    $setuphold(posedge CK, D, -0.0769531, 0.411094);
+    (posedge CK => (Q : D)) = (0.275591, 0.264236);
+    $setuphold(posedge CK, D, -0.0751563, 0.400156);
   endspecify
 endmodule
 `endcelldefine

@@ -12,9 +12,9 @@ set strap_offset 5.0
 # its side edge
 set fixed {
     u0_0 0 0
-    u5_9 3 119
+    u5_9 3 end
     l0_0 1 0
-    l5_1 4 102
+    l5_1 4 end
     p2_0 3 0
-    p2_1 2 87
+    p2_1 2 end
 }

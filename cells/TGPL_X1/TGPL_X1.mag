@@ -3,818 +3,1020 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -2200 -2200 4312 3208
+rect -2200 -2200 4792 3208
 << nwell >>
-rect 0 504 2112 1056
+rect 0 504 2592 1056
 << nmos >>
-rect 130 78 156 170
-rect 454 93 480 123
-rect 568 93 594 123
-rect 682 93 708 123
-rect 796 93 822 123
-rect 910 93 936 123
-rect 1120 78 1146 154
-rect 1222 78 1248 154
-rect 1324 78 1350 154
-rect 1534 93 1594 123
-rect 1682 93 1742 123
-rect 1932 93 1992 123
+rect 130 78 156 172
+rect 232 78 258 172
+rect 442 93 468 123
+rect 556 93 582 123
+rect 670 93 696 123
+rect 880 78 906 138
+rect 982 78 1008 138
+rect 1186 78 1212 138
+rect 1288 78 1314 138
+rect 1600 78 1626 172
+rect 1702 78 1728 172
+rect 1804 78 1830 172
+rect 2014 93 2074 123
+rect 2162 93 2222 123
+rect 2412 93 2472 123
 << pmos >>
-rect 130 722 156 908
-rect 340 878 366 908
-rect 454 878 480 908
-rect 568 878 594 908
-rect 682 878 708 908
-rect 892 846 918 908
-rect 1120 832 1146 908
-rect 1222 832 1248 908
-rect 1324 832 1350 908
-rect 1528 848 1588 908
-rect 1664 848 1724 908
-rect 1902 848 1962 908
+rect 130 784 156 908
+rect 232 784 258 908
+rect 334 784 360 908
+rect 652 878 678 908
+rect 766 878 792 908
+rect 880 878 906 908
+rect 1090 788 1116 908
+rect 1294 788 1320 908
+rect 1396 788 1422 908
+rect 1600 814 1626 908
+rect 1702 814 1728 908
+rect 1804 814 1830 908
+rect 2008 848 2068 908
+rect 2144 848 2204 908
+rect 2382 848 2442 908
 << ndiff >>
-rect 62 156 130 170
-rect 62 92 76 156
-rect 108 92 130 156
+rect 62 158 130 172
+rect 62 92 76 158
+rect 108 92 130 158
 rect 62 78 130 92
-rect 156 156 224 170
-rect 156 92 178 156
-rect 210 92 224 156
-rect 156 78 224 92
-rect 380 124 440 138
-rect 380 92 394 124
-rect 426 123 440 124
-rect 494 124 554 138
-rect 494 123 508 124
-rect 426 93 454 123
-rect 480 93 508 123
-rect 426 92 440 93
-rect 380 78 440 92
-rect 494 92 508 93
-rect 540 123 554 124
-rect 608 124 668 138
-rect 608 123 622 124
-rect 540 93 568 123
-rect 594 93 622 123
-rect 540 92 554 93
-rect 494 78 554 92
-rect 608 92 622 93
-rect 654 123 668 124
-rect 722 124 782 138
-rect 722 123 736 124
-rect 654 93 682 123
-rect 708 93 736 123
-rect 654 92 668 93
-rect 608 78 668 92
-rect 722 92 736 93
-rect 768 123 782 124
-rect 836 124 896 138
-rect 836 123 850 124
-rect 768 93 796 123
-rect 822 93 850 123
-rect 768 92 782 93
-rect 722 78 782 92
-rect 836 92 850 93
-rect 882 123 896 124
-rect 1052 140 1120 154
-rect 950 124 1010 138
-rect 950 123 964 124
-rect 882 93 910 123
-rect 936 93 964 123
-rect 882 92 896 93
-rect 836 78 896 92
-rect 950 92 964 93
-rect 996 92 1010 124
-rect 950 78 1010 92
-rect 1052 92 1066 140
-rect 1098 92 1120 140
-rect 1052 78 1120 92
-rect 1146 140 1222 154
-rect 1146 92 1168 140
-rect 1200 92 1222 140
-rect 1146 78 1222 92
-rect 1248 140 1324 154
-rect 1248 92 1270 140
-rect 1302 92 1324 140
-rect 1248 78 1324 92
-rect 1350 140 1418 154
-rect 1350 92 1372 140
-rect 1404 92 1418 140
-rect 1350 78 1418 92
-rect 1460 124 1520 138
-rect 1460 92 1474 124
-rect 1506 123 1520 124
-rect 1608 124 1668 138
-rect 1608 123 1622 124
-rect 1506 93 1534 123
-rect 1594 93 1622 123
-rect 1506 92 1520 93
-rect 1460 78 1520 92
-rect 1608 92 1622 93
-rect 1654 123 1668 124
-rect 1756 124 1816 138
-rect 1756 123 1770 124
-rect 1654 93 1682 123
-rect 1742 93 1770 123
-rect 1654 92 1668 93
-rect 1608 78 1668 92
-rect 1756 92 1770 93
-rect 1802 92 1816 124
-rect 1756 78 1816 92
-rect 1858 124 1918 138
-rect 1858 92 1872 124
-rect 1904 123 1918 124
-rect 2006 124 2066 138
-rect 2006 123 2020 124
-rect 1904 93 1932 123
-rect 1992 93 2020 123
-rect 1904 92 1918 93
-rect 1858 78 1918 92
-rect 2006 92 2020 93
-rect 2052 92 2066 124
-rect 2006 78 2066 92
+rect 156 158 232 172
+rect 156 92 178 158
+rect 210 92 232 158
+rect 156 78 232 92
+rect 258 158 326 172
+rect 258 92 280 158
+rect 312 92 326 158
+rect 258 78 326 92
+rect 368 124 428 138
+rect 368 92 382 124
+rect 414 123 428 124
+rect 482 124 542 138
+rect 482 123 496 124
+rect 414 93 442 123
+rect 468 93 496 123
+rect 414 92 428 93
+rect 368 78 428 92
+rect 482 92 496 93
+rect 528 123 542 124
+rect 596 124 656 138
+rect 596 123 610 124
+rect 528 93 556 123
+rect 582 93 610 123
+rect 528 92 542 93
+rect 482 78 542 92
+rect 596 92 610 93
+rect 642 123 656 124
+rect 1532 158 1600 172
+rect 710 124 770 138
+rect 710 123 724 124
+rect 642 93 670 123
+rect 696 93 724 123
+rect 642 92 656 93
+rect 596 78 656 92
+rect 710 92 724 93
+rect 756 92 770 124
+rect 710 78 770 92
+rect 812 124 880 138
+rect 812 92 826 124
+rect 858 92 880 124
+rect 812 78 880 92
+rect 906 124 982 138
+rect 906 92 928 124
+rect 960 92 982 124
+rect 906 78 982 92
+rect 1008 124 1076 138
+rect 1008 92 1030 124
+rect 1062 92 1076 124
+rect 1008 78 1076 92
+rect 1118 124 1186 138
+rect 1118 92 1132 124
+rect 1164 92 1186 124
+rect 1118 78 1186 92
+rect 1212 124 1288 138
+rect 1212 92 1234 124
+rect 1266 92 1288 124
+rect 1212 78 1288 92
+rect 1314 124 1382 138
+rect 1314 92 1336 124
+rect 1368 92 1382 124
+rect 1314 78 1382 92
+rect 1532 92 1546 158
+rect 1578 92 1600 158
+rect 1532 78 1600 92
+rect 1626 158 1702 172
+rect 1626 92 1648 158
+rect 1680 92 1702 158
+rect 1626 78 1702 92
+rect 1728 158 1804 172
+rect 1728 92 1750 158
+rect 1782 92 1804 158
+rect 1728 78 1804 92
+rect 1830 158 1898 172
+rect 1830 92 1852 158
+rect 1884 92 1898 158
+rect 1830 78 1898 92
+rect 1940 124 2000 138
+rect 1940 92 1954 124
+rect 1986 123 2000 124
+rect 2088 124 2148 138
+rect 2088 123 2102 124
+rect 1986 93 2014 123
+rect 2074 93 2102 123
+rect 1986 92 2000 93
+rect 1940 78 2000 92
+rect 2088 92 2102 93
+rect 2134 123 2148 124
+rect 2236 124 2296 138
+rect 2236 123 2250 124
+rect 2134 93 2162 123
+rect 2222 93 2250 123
+rect 2134 92 2148 93
+rect 2088 78 2148 92
+rect 2236 92 2250 93
+rect 2282 92 2296 124
+rect 2236 78 2296 92
+rect 2338 124 2398 138
+rect 2338 92 2352 124
+rect 2384 123 2398 124
+rect 2486 124 2546 138
+rect 2486 123 2500 124
+rect 2384 93 2412 123
+rect 2472 93 2500 123
+rect 2384 92 2398 93
+rect 2338 78 2398 92
+rect 2486 92 2500 93
+rect 2532 92 2546 124
+rect 2486 78 2546 92
 << pdiff >>
-rect 266 909 326 923
+rect 578 909 638 923
 rect 62 894 130 908
-rect 62 736 76 894
-rect 108 736 130 894
-rect 62 722 130 736
-rect 156 894 224 908
-rect 156 736 178 894
-rect 210 736 224 894
-rect 266 877 280 909
-rect 312 908 326 909
-rect 380 909 440 923
-rect 380 908 394 909
-rect 312 878 340 908
-rect 366 878 394 908
-rect 312 877 326 878
-rect 266 863 326 877
-rect 156 722 224 736
-rect 380 877 394 878
-rect 426 908 440 909
-rect 494 909 554 923
-rect 494 908 508 909
-rect 426 878 454 908
-rect 480 878 508 908
-rect 426 877 440 878
-rect 380 863 440 877
-rect 494 877 508 878
-rect 540 908 554 909
-rect 608 909 668 923
-rect 608 908 622 909
-rect 540 878 568 908
-rect 594 878 622 908
-rect 540 877 554 878
-rect 494 863 554 877
-rect 608 877 622 878
-rect 654 908 668 909
-rect 722 909 782 923
-rect 722 908 736 909
-rect 654 878 682 908
-rect 708 878 736 908
-rect 654 877 668 878
-rect 608 863 668 877
-rect 722 877 736 878
-rect 768 877 782 909
-rect 722 863 782 877
-rect 824 894 892 908
-rect 824 860 838 894
-rect 870 860 892 894
-rect 824 846 892 860
-rect 918 894 986 908
-rect 918 860 940 894
-rect 972 860 986 894
-rect 918 846 986 860
-rect 1052 894 1120 908
-rect 1052 846 1066 894
-rect 1098 846 1120 894
-rect 1052 832 1120 846
-rect 1146 894 1222 908
-rect 1146 846 1168 894
-rect 1200 846 1222 894
-rect 1146 832 1222 846
-rect 1248 894 1324 908
-rect 1248 846 1270 894
-rect 1302 846 1324 894
-rect 1248 832 1324 846
-rect 1350 894 1418 908
-rect 1350 846 1372 894
-rect 1404 846 1418 894
-rect 1460 894 1528 908
-rect 1460 862 1474 894
-rect 1506 862 1528 894
-rect 1460 848 1528 862
-rect 1588 894 1664 908
-rect 1588 862 1610 894
-rect 1642 862 1664 894
-rect 1588 848 1664 862
-rect 1724 894 1792 908
-rect 1724 862 1746 894
-rect 1778 862 1792 894
-rect 1724 848 1792 862
-rect 1834 894 1902 908
-rect 1834 862 1848 894
-rect 1880 862 1902 894
-rect 1834 848 1902 862
-rect 1962 894 2030 908
-rect 1962 862 1984 894
-rect 2016 862 2030 894
-rect 1962 848 2030 862
-rect 1350 832 1418 846
+rect 62 798 76 894
+rect 108 798 130 894
+rect 62 784 130 798
+rect 156 894 232 908
+rect 156 798 178 894
+rect 210 798 232 894
+rect 156 784 232 798
+rect 258 894 334 908
+rect 258 798 280 894
+rect 312 798 334 894
+rect 258 784 334 798
+rect 360 894 428 908
+rect 360 798 382 894
+rect 414 798 428 894
+rect 578 877 592 909
+rect 624 908 638 909
+rect 692 909 752 923
+rect 692 908 706 909
+rect 624 878 652 908
+rect 678 878 706 908
+rect 624 877 638 878
+rect 578 863 638 877
+rect 360 784 428 798
+rect 692 877 706 878
+rect 738 908 752 909
+rect 806 909 866 923
+rect 806 908 820 909
+rect 738 878 766 908
+rect 792 878 820 908
+rect 738 877 752 878
+rect 692 863 752 877
+rect 806 877 820 878
+rect 852 908 866 909
+rect 920 909 980 923
+rect 920 908 934 909
+rect 852 878 880 908
+rect 906 878 934 908
+rect 852 877 866 878
+rect 806 863 866 877
+rect 920 877 934 878
+rect 966 877 980 909
+rect 920 863 980 877
+rect 1022 894 1090 908
+rect 1022 802 1036 894
+rect 1068 802 1090 894
+rect 1022 788 1090 802
+rect 1116 894 1184 908
+rect 1116 802 1138 894
+rect 1170 802 1184 894
+rect 1116 788 1184 802
+rect 1226 894 1294 908
+rect 1226 802 1240 894
+rect 1272 802 1294 894
+rect 1226 788 1294 802
+rect 1320 894 1396 908
+rect 1320 802 1342 894
+rect 1374 802 1396 894
+rect 1320 788 1396 802
+rect 1422 894 1490 908
+rect 1422 802 1444 894
+rect 1476 802 1490 894
+rect 1532 894 1600 908
+rect 1532 828 1546 894
+rect 1578 828 1600 894
+rect 1532 814 1600 828
+rect 1626 894 1702 908
+rect 1626 828 1648 894
+rect 1680 828 1702 894
+rect 1626 814 1702 828
+rect 1728 894 1804 908
+rect 1728 828 1750 894
+rect 1782 828 1804 894
+rect 1728 814 1804 828
+rect 1830 894 1898 908
+rect 1830 828 1852 894
+rect 1884 828 1898 894
+rect 1940 894 2008 908
+rect 1940 862 1954 894
+rect 1986 862 2008 894
+rect 1940 848 2008 862
+rect 2068 894 2144 908
+rect 2068 862 2090 894
+rect 2122 862 2144 894
+rect 2068 848 2144 862
+rect 2204 894 2272 908
+rect 2204 862 2226 894
+rect 2258 862 2272 894
+rect 2204 848 2272 862
+rect 2314 894 2382 908
+rect 2314 862 2328 894
+rect 2360 862 2382 894
+rect 2314 848 2382 862
+rect 2442 894 2510 908
+rect 2442 862 2464 894
+rect 2496 862 2510 894
+rect 2442 848 2510 862
+rect 1830 814 1898 828
+rect 1422 788 1490 802
 << ndiffc >>
-rect 76 92 108 156
-rect 178 92 210 156
-rect 394 92 426 124
-rect 508 92 540 124
-rect 622 92 654 124
-rect 736 92 768 124
-rect 850 92 882 124
-rect 964 92 996 124
-rect 1066 92 1098 140
-rect 1168 92 1200 140
-rect 1270 92 1302 140
-rect 1372 92 1404 140
-rect 1474 92 1506 124
-rect 1622 92 1654 124
-rect 1770 92 1802 124
-rect 1872 92 1904 124
-rect 2020 92 2052 124
+rect 76 92 108 158
+rect 178 92 210 158
+rect 280 92 312 158
+rect 382 92 414 124
+rect 496 92 528 124
+rect 610 92 642 124
+rect 724 92 756 124
+rect 826 92 858 124
+rect 928 92 960 124
+rect 1030 92 1062 124
+rect 1132 92 1164 124
+rect 1234 92 1266 124
+rect 1336 92 1368 124
+rect 1546 92 1578 158
+rect 1648 92 1680 158
+rect 1750 92 1782 158
+rect 1852 92 1884 158
+rect 1954 92 1986 124
+rect 2102 92 2134 124
+rect 2250 92 2282 124
+rect 2352 92 2384 124
+rect 2500 92 2532 124
 << pdiffc >>
-rect 76 736 108 894
-rect 178 736 210 894
-rect 280 877 312 909
-rect 394 877 426 909
-rect 508 877 540 909
-rect 622 877 654 909
-rect 736 877 768 909
-rect 838 860 870 894
-rect 940 860 972 894
-rect 1066 846 1098 894
-rect 1168 846 1200 894
-rect 1270 846 1302 894
-rect 1372 846 1404 894
-rect 1474 862 1506 894
-rect 1610 862 1642 894
-rect 1746 862 1778 894
-rect 1848 862 1880 894
-rect 1984 862 2016 894
+rect 76 798 108 894
+rect 178 798 210 894
+rect 280 798 312 894
+rect 382 798 414 894
+rect 592 877 624 909
+rect 706 877 738 909
+rect 820 877 852 909
+rect 934 877 966 909
+rect 1036 802 1068 894
+rect 1138 802 1170 894
+rect 1240 802 1272 894
+rect 1342 802 1374 894
+rect 1444 802 1476 894
+rect 1546 828 1578 894
+rect 1648 828 1680 894
+rect 1750 828 1782 894
+rect 1852 828 1884 894
+rect 1954 862 1986 894
+rect 2090 862 2122 894
+rect 2226 862 2258 894
+rect 2328 862 2360 894
+rect 2464 862 2496 894
 << poly >>
 rect 130 908 156 944
-rect 340 908 366 944
-rect 130 282 156 722
-rect 340 282 366 878
-rect 454 908 480 944
-rect 454 702 480 878
-rect 568 908 594 944
-rect 437 688 497 702
-rect 437 656 451 688
-rect 483 656 497 688
-rect 437 642 497 656
-rect 437 520 497 534
-rect 437 488 451 520
-rect 483 488 497 520
-rect 437 474 497 488
-rect 113 268 173 282
-rect 113 236 127 268
-rect 159 236 173 268
-rect 113 222 173 236
-rect 323 268 383 282
-rect 323 236 337 268
-rect 369 236 383 268
-rect 323 222 383 236
-rect 130 170 156 222
-rect 454 123 480 474
-rect 568 366 594 878
-rect 682 908 708 944
-rect 682 450 708 878
-rect 892 908 918 944
-rect 1120 908 1146 944
-rect 1222 908 1248 944
-rect 1324 908 1350 944
-rect 1528 908 1588 944
-rect 1664 908 1724 944
-rect 1902 908 1962 944
-rect 779 688 839 702
-rect 779 656 793 688
-rect 825 656 839 688
-rect 779 642 839 656
-rect 665 436 725 450
-rect 665 404 679 436
-rect 711 404 725 436
-rect 665 390 725 404
-rect 551 352 611 366
-rect 551 320 565 352
-rect 597 320 611 352
-rect 551 306 611 320
+rect 232 908 258 944
+rect 334 908 360 944
+rect 652 908 678 944
+rect 130 702 156 784
+rect 232 702 258 784
+rect 334 702 360 784
+rect 652 702 678 878
+rect 766 908 792 944
+rect 113 688 173 702
+rect 113 656 127 688
+rect 159 656 173 688
+rect 113 642 173 656
+rect 215 688 275 702
+rect 215 656 229 688
+rect 261 656 275 688
+rect 215 642 275 656
+rect 317 688 377 702
+rect 317 656 331 688
+rect 363 656 377 688
+rect 317 642 377 656
+rect 425 688 485 702
+rect 425 656 439 688
+rect 471 656 485 688
+rect 425 642 485 656
+rect 635 688 695 702
+rect 635 656 649 688
+rect 681 656 695 688
+rect 635 642 695 656
+rect 130 172 156 642
+rect 232 172 258 642
+rect 442 123 468 642
+rect 766 366 792 878
+rect 880 908 906 944
+rect 880 366 906 878
+rect 1090 908 1116 944
+rect 1294 908 1320 944
+rect 1396 908 1422 944
+rect 1600 908 1626 944
+rect 1702 908 1728 944
+rect 1804 908 1830 944
+rect 2008 908 2068 944
+rect 2144 908 2204 944
+rect 2382 908 2442 944
+rect 539 352 599 366
+rect 539 320 553 352
+rect 585 320 599 352
+rect 539 306 599 320
+rect 749 352 809 366
+rect 749 320 763 352
+rect 795 320 809 352
+rect 749 306 809 320
+rect 863 352 923 366
+rect 863 320 877 352
+rect 909 320 923 352
+rect 863 306 923 320
+rect 965 352 1025 366
+rect 965 320 979 352
+rect 1011 320 1025 352
+rect 965 306 1025 320
 rect 130 42 156 78
-rect 454 57 480 93
-rect 568 123 594 306
-rect 568 57 594 93
-rect 682 123 708 390
-rect 682 57 708 93
-rect 796 123 822 642
-rect 892 534 918 846
-rect 875 520 935 534
-rect 875 488 889 520
-rect 921 488 935 520
-rect 875 474 935 488
-rect 1120 282 1146 832
-rect 1222 534 1248 832
-rect 1205 520 1265 534
-rect 1205 488 1219 520
-rect 1251 488 1265 520
-rect 1205 474 1265 488
-rect 893 268 953 282
-rect 893 236 907 268
-rect 939 236 953 268
-rect 893 222 953 236
-rect 1103 268 1163 282
-rect 1103 236 1117 268
-rect 1149 236 1163 268
-rect 1103 222 1163 236
-rect 796 57 822 93
-rect 910 123 936 222
-rect 1120 154 1146 222
-rect 1222 154 1248 474
-rect 1324 450 1350 832
-rect 1307 436 1367 450
-rect 1307 404 1321 436
-rect 1353 404 1367 436
-rect 1307 390 1367 404
-rect 1324 154 1350 390
-rect 1528 366 1588 848
-rect 1664 450 1724 848
-rect 1664 436 1742 450
-rect 1664 404 1678 436
-rect 1728 404 1742 436
-rect 1664 390 1742 404
-rect 1528 352 1594 366
-rect 1528 320 1542 352
-rect 1580 320 1594 352
-rect 1528 306 1594 320
-rect 910 57 936 93
-rect 1534 123 1594 306
-rect 1120 42 1146 78
-rect 1222 42 1248 78
-rect 1324 42 1350 78
-rect 1534 57 1594 93
-rect 1682 123 1742 390
-rect 1902 282 1962 848
-rect 1902 268 1992 282
-rect 1902 236 1916 268
-rect 1978 236 1992 268
-rect 1902 222 1992 236
-rect 1682 57 1742 93
-rect 1932 123 1992 222
-rect 1932 57 1992 93
+rect 232 42 258 78
+rect 442 57 468 93
+rect 556 123 582 306
+rect 653 268 713 282
+rect 653 236 667 268
+rect 699 236 713 268
+rect 653 222 713 236
+rect 556 57 582 93
+rect 670 123 696 222
+rect 880 138 906 306
+rect 982 138 1008 306
+rect 1090 282 1116 788
+rect 1294 450 1320 788
+rect 1396 450 1422 788
+rect 1600 534 1626 814
+rect 1702 618 1728 814
+rect 1685 604 1745 618
+rect 1685 572 1699 604
+rect 1731 572 1745 604
+rect 1685 558 1745 572
+rect 1583 520 1643 534
+rect 1583 488 1597 520
+rect 1629 488 1643 520
+rect 1583 474 1643 488
+rect 1169 436 1229 450
+rect 1169 404 1183 436
+rect 1215 404 1229 436
+rect 1169 390 1229 404
+rect 1271 436 1337 450
+rect 1271 404 1285 436
+rect 1323 404 1337 436
+rect 1271 390 1337 404
+rect 1379 436 1439 450
+rect 1379 404 1393 436
+rect 1425 404 1439 436
+rect 1379 390 1439 404
+rect 1073 268 1133 282
+rect 1073 236 1087 268
+rect 1119 236 1133 268
+rect 1073 222 1133 236
+rect 1186 138 1212 390
+rect 1288 138 1314 390
+rect 1600 172 1626 474
+rect 1702 172 1728 558
+rect 1804 282 1830 814
+rect 2008 282 2068 848
+rect 2144 366 2204 848
+rect 2382 534 2442 848
+rect 2382 520 2472 534
+rect 2382 488 2396 520
+rect 2458 488 2472 520
+rect 2382 474 2472 488
+rect 2144 352 2222 366
+rect 2144 320 2158 352
+rect 2208 320 2222 352
+rect 2144 306 2222 320
+rect 1787 268 1847 282
+rect 1787 236 1801 268
+rect 1833 236 1847 268
+rect 1787 222 1847 236
+rect 2008 268 2074 282
+rect 2008 236 2022 268
+rect 2060 236 2074 268
+rect 2008 222 2074 236
+rect 1804 172 1830 222
+rect 670 57 696 93
+rect 2014 123 2074 222
+rect 880 42 906 78
+rect 982 42 1008 78
+rect 1186 42 1212 78
+rect 1288 42 1314 78
+rect 1600 42 1626 78
+rect 1702 42 1728 78
+rect 1804 42 1830 78
+rect 2014 57 2074 93
+rect 2162 123 2222 306
+rect 2162 57 2222 93
+rect 2412 123 2472 474
+rect 2412 57 2472 93
 << polycont >>
-rect 451 656 483 688
-rect 451 488 483 520
-rect 127 236 159 268
-rect 337 236 369 268
-rect 793 656 825 688
-rect 679 404 711 436
-rect 565 320 597 352
-rect 889 488 921 520
-rect 1219 488 1251 520
-rect 907 236 939 268
-rect 1117 236 1149 268
-rect 1321 404 1353 436
-rect 1678 404 1728 436
-rect 1542 320 1580 352
-rect 1916 236 1978 268
+rect 127 656 159 688
+rect 229 656 261 688
+rect 331 656 363 688
+rect 439 656 471 688
+rect 649 656 681 688
+rect 553 320 585 352
+rect 763 320 795 352
+rect 877 320 909 352
+rect 979 320 1011 352
+rect 667 236 699 268
+rect 1699 572 1731 604
+rect 1597 488 1629 520
+rect 1183 404 1215 436
+rect 1285 404 1323 436
+rect 1393 404 1425 436
+rect 1087 236 1119 268
+rect 2396 488 2458 520
+rect 2158 320 2208 352
+rect 1801 236 1833 268
+rect 2022 236 2060 268
 << metal1 >>
-rect 0 960 2112 1056
+rect 0 960 2592 1056
 rect 168 894 220 960
-rect 384 909 436 960
-rect 66 778 76 894
-rect 63 766 76 778
-rect 108 778 118 894
-rect 108 766 121 778
-rect 63 726 72 766
-rect 112 726 121 766
-rect 168 736 178 894
-rect 210 736 220 894
-rect 267 897 280 909
-rect 312 897 325 909
-rect 267 857 276 897
-rect 316 857 325 897
-rect 384 877 394 909
-rect 426 877 436 909
-rect 495 877 508 909
-rect 540 877 553 909
-rect 267 845 325 857
-rect 495 845 553 877
-rect 609 897 622 909
-rect 654 897 667 909
-rect 609 857 618 897
-rect 658 857 667 897
-rect 609 845 667 857
-rect 723 897 736 909
-rect 768 897 781 909
-rect 723 857 732 897
-rect 772 857 781 897
-rect 930 894 982 960
-rect 723 845 781 857
-rect 825 882 838 894
-rect 870 882 883 894
-rect 825 842 834 882
-rect 874 842 883 882
-rect 930 860 940 894
-rect 972 860 982 894
-rect 1056 894 1108 960
-rect 1260 894 1312 960
-rect 1600 894 1652 960
-rect 1974 894 2026 960
-rect 1056 846 1066 894
-rect 1098 846 1108 894
-rect 1158 888 1168 894
-rect 1155 876 1168 888
-rect 1200 888 1210 894
-rect 1200 876 1213 888
-rect 825 830 883 842
-rect 1155 836 1164 876
-rect 1204 836 1213 876
-rect 1260 846 1270 894
-rect 1302 846 1312 894
-rect 1362 888 1372 894
-rect 1359 876 1372 888
-rect 1404 888 1414 894
-rect 1404 876 1417 888
-rect 1155 824 1213 836
-rect 1359 836 1368 876
-rect 1408 836 1417 876
-rect 1359 824 1417 836
-rect 1461 882 1474 894
-rect 1506 882 1519 894
-rect 1461 842 1470 882
-rect 1510 842 1519 882
-rect 1600 862 1610 894
-rect 1642 862 1652 894
-rect 1733 882 1746 894
-rect 1778 882 1791 894
-rect 1461 830 1519 842
-rect 1733 842 1742 882
-rect 1782 842 1791 882
-rect 1733 830 1791 842
-rect 1835 882 1848 894
-rect 1880 882 1893 894
-rect 1835 842 1844 882
-rect 1884 842 1893 882
-rect 1974 862 1984 894
-rect 2016 862 2026 894
-rect 1835 830 1893 842
-rect 495 776 883 777
-rect 495 736 504 776
-rect 544 736 732 776
-rect 772 736 834 776
-rect 874 736 883 776
-rect 495 735 883 736
-rect 63 714 121 726
-rect 267 692 1009 693
-rect 267 652 276 692
-rect 316 688 960 692
-rect 316 656 451 688
-rect 483 656 793 688
-rect 825 656 960 688
-rect 316 652 960 656
-rect 1000 652 1009 692
-rect 267 651 1009 652
-rect 438 520 934 525
-rect 438 488 451 520
-rect 483 488 889 520
-rect 921 488 934 520
-rect 438 483 934 488
-rect 1206 524 1519 525
-rect 1206 520 1470 524
-rect 1206 488 1219 520
-rect 1251 488 1470 520
-rect 1206 484 1470 488
-rect 1510 484 1519 524
-rect 1206 483 1519 484
-rect 666 440 1366 441
-rect 666 436 1062 440
-rect 666 404 679 436
-rect 711 404 1062 436
-rect 666 400 1062 404
-rect 1102 400 1164 440
-rect 1204 436 1366 440
-rect 1204 404 1321 436
-rect 1353 404 1366 436
-rect 1204 400 1366 404
-rect 666 399 1366 400
-rect 1665 440 1917 441
-rect 1665 436 1844 440
-rect 1665 404 1678 436
-rect 1728 404 1844 436
-rect 1665 400 1844 404
-rect 1908 400 1917 440
-rect 1665 399 1917 400
-rect 49 356 139 357
-rect 49 316 72 356
-rect 112 316 139 356
-rect 49 315 139 316
-rect 552 356 1417 357
-rect 552 352 1368 356
-rect 552 320 565 352
-rect 597 320 1368 352
-rect 552 316 1368 320
-rect 1408 316 1417 356
-rect 552 315 1417 316
-rect 1529 356 1815 357
-rect 1529 352 1742 356
-rect 1529 320 1542 352
-rect 1580 320 1742 352
-rect 1529 316 1742 320
-rect 1806 316 1815 356
-rect 1529 315 1815 316
-rect 114 272 952 273
-rect 114 268 618 272
-rect 114 236 127 268
-rect 159 236 337 268
-rect 369 236 618 268
-rect 114 232 618 236
-rect 658 268 952 272
-rect 658 236 907 268
-rect 939 236 952 268
-rect 658 232 952 236
-rect 114 231 952 232
-rect 1104 268 1991 273
-rect 1104 236 1117 268
-rect 1149 236 1916 268
-rect 1978 236 1991 268
-rect 1104 231 1991 236
-rect 63 166 121 178
-rect 63 126 72 166
-rect 112 126 121 166
-rect 63 114 76 126
-rect 66 92 76 114
-rect 108 114 121 126
-rect 108 92 118 114
-rect 168 92 178 156
-rect 210 92 220 156
-rect 495 144 553 156
+rect 372 894 424 960
+rect 696 909 748 960
+rect 66 840 76 894
+rect 63 828 76 840
+rect 108 840 118 894
+rect 108 828 121 840
+rect 63 788 72 828
+rect 112 788 121 828
+rect 168 798 178 894
+rect 210 798 220 894
+rect 270 840 280 894
+rect 267 828 280 840
+rect 312 840 322 894
+rect 312 828 325 840
+rect 63 776 121 788
+rect 267 788 276 828
+rect 316 788 325 828
+rect 372 798 382 894
+rect 414 798 424 894
+rect 579 897 592 909
+rect 624 897 637 909
+rect 579 857 588 897
+rect 628 857 637 897
+rect 696 877 706 909
+rect 738 877 748 909
+rect 807 877 820 909
+rect 852 877 865 909
+rect 579 845 637 857
+rect 807 845 865 877
+rect 921 897 934 909
+rect 966 897 979 909
+rect 921 857 930 897
+rect 970 857 979 897
+rect 1332 894 1384 960
+rect 1536 894 1588 960
+rect 1740 894 1792 960
+rect 2080 894 2132 960
+rect 2454 894 2506 960
+rect 921 845 979 857
+rect 1026 844 1036 894
+rect 1023 832 1036 844
+rect 1068 844 1078 894
+rect 1128 844 1138 894
+rect 1068 832 1081 844
+rect 267 776 325 788
+rect 1023 792 1032 832
+rect 1072 792 1081 832
+rect 1023 780 1081 792
+rect 1125 832 1138 844
+rect 1170 844 1180 894
+rect 1230 844 1240 894
+rect 1170 832 1183 844
+rect 1125 792 1134 832
+rect 1174 792 1183 832
+rect 1125 780 1183 792
+rect 1227 832 1240 844
+rect 1272 844 1282 894
+rect 1272 832 1285 844
+rect 1227 792 1236 832
+rect 1276 792 1285 832
+rect 1332 802 1342 894
+rect 1374 802 1384 894
+rect 1434 844 1444 894
+rect 1431 832 1444 844
+rect 1476 844 1486 894
+rect 1476 832 1489 844
+rect 1227 780 1285 792
+rect 1431 792 1440 832
+rect 1480 792 1489 832
+rect 1536 828 1546 894
+rect 1578 828 1588 894
+rect 1638 870 1648 894
+rect 1635 858 1648 870
+rect 1680 870 1690 894
+rect 1680 858 1693 870
+rect 1635 818 1644 858
+rect 1684 818 1693 858
+rect 1740 828 1750 894
+rect 1782 828 1792 894
+rect 1842 870 1852 894
+rect 1839 858 1852 870
+rect 1884 870 1894 894
+rect 1941 882 1954 894
+rect 1986 882 1999 894
+rect 1884 858 1897 870
+rect 1635 806 1693 818
+rect 1839 818 1848 858
+rect 1888 818 1897 858
+rect 1941 842 1950 882
+rect 1990 842 1999 882
+rect 2080 862 2090 894
+rect 2122 862 2132 894
+rect 2213 882 2226 894
+rect 2258 882 2271 894
+rect 1941 830 1999 842
+rect 2213 842 2222 882
+rect 2262 842 2271 882
+rect 2213 830 2271 842
+rect 2315 882 2328 894
+rect 2360 882 2373 894
+rect 2315 842 2324 882
+rect 2364 842 2373 882
+rect 2454 862 2464 894
+rect 2496 862 2506 894
+rect 2315 830 2373 842
+rect 1839 806 1897 818
+rect 1431 780 1489 792
+rect 114 692 1081 693
+rect 114 688 720 692
+rect 114 656 127 688
+rect 159 656 229 688
+rect 261 656 331 688
+rect 363 656 439 688
+rect 471 656 649 688
+rect 681 656 720 688
+rect 114 652 720 656
+rect 760 652 924 692
+rect 970 652 1032 692
+rect 1072 652 1081 692
+rect 114 651 1081 652
+rect 1686 608 1999 609
+rect 1686 604 1950 608
+rect 1686 572 1699 604
+rect 1731 572 1950 604
+rect 1686 568 1950 572
+rect 1990 568 1999 608
+rect 1686 567 1999 568
+rect 813 524 1489 525
+rect 813 484 822 524
+rect 862 484 1026 524
+rect 1066 484 1134 524
+rect 1174 484 1236 524
+rect 1276 484 1440 524
+rect 1480 484 1489 524
+rect 813 483 1489 484
+rect 1584 520 2471 525
+rect 1584 488 1597 520
+rect 1629 488 2396 520
+rect 2458 488 2471 520
+rect 1584 483 2471 488
+rect 1170 436 2141 441
+rect 1170 404 1183 436
+rect 1215 404 1285 436
+rect 1323 404 1393 436
+rect 1425 404 2141 436
+rect 1170 399 2141 404
+rect 369 356 808 357
+rect 369 316 378 356
+rect 418 352 588 356
+rect 418 320 553 352
+rect 585 320 588 352
+rect 418 316 588 320
+rect 628 352 808 356
+rect 628 320 763 352
+rect 795 320 808 352
+rect 628 316 808 320
+rect 369 315 808 316
+rect 864 356 1897 357
+rect 864 352 1848 356
+rect 864 320 877 352
+rect 909 320 979 352
+rect 1011 320 1848 352
+rect 864 316 1848 320
+rect 1888 316 1897 356
+rect 864 315 1897 316
+rect 2145 356 2397 357
+rect 2145 352 2324 356
+rect 2145 320 2158 352
+rect 2208 320 2324 352
+rect 2145 316 2324 320
+rect 2388 316 2397 356
+rect 2145 315 2397 316
+rect 63 272 325 273
+rect 63 232 72 272
+rect 112 232 276 272
+rect 316 232 325 272
+rect 63 231 325 232
+rect 654 272 1846 273
+rect 654 268 1542 272
+rect 654 236 667 268
+rect 699 236 1087 268
+rect 1119 236 1542 268
+rect 654 232 1542 236
+rect 1582 232 1644 272
+rect 1684 268 1846 272
+rect 1684 236 1801 268
+rect 1833 236 1846 268
+rect 1684 232 1846 236
+rect 654 231 1846 232
+rect 2009 272 2295 273
+rect 2009 268 2222 272
+rect 2009 236 2022 268
+rect 2060 236 2222 268
+rect 2009 232 2222 236
+rect 2286 232 2295 272
+rect 2009 231 2295 232
+rect 63 168 121 180
+rect 63 128 72 168
+rect 112 128 121 168
+rect 267 168 325 180
+rect 63 116 76 128
+rect 66 92 76 116
+rect 108 116 121 128
+rect 108 92 118 116
+rect 168 92 178 158
+rect 210 92 220 158
+rect 267 128 276 168
+rect 316 128 325 168
+rect 1533 168 1591 180
+rect 267 116 280 128
+rect 270 92 280 116
+rect 312 116 325 128
+rect 369 144 427 156
+rect 312 92 322 116
+rect 369 104 378 144
+rect 418 104 427 144
+rect 597 124 655 156
+rect 369 92 382 104
+rect 414 92 427 104
+rect 486 92 496 124
+rect 528 92 538 124
+rect 597 92 610 124
+rect 642 92 655 124
+rect 711 144 769 156
+rect 711 104 720 144
+rect 760 104 769 144
+rect 711 92 724 104
+rect 756 92 769 104
+rect 813 144 871 156
+rect 813 104 822 144
+rect 862 104 871 144
+rect 813 92 826 104
+rect 858 92 871 104
+rect 915 144 973 156
+rect 915 104 924 144
+rect 964 104 973 144
+rect 915 92 928 104
+rect 960 92 973 104
+rect 1017 144 1075 156
+rect 1017 104 1026 144
+rect 1066 104 1075 144
+rect 1221 144 1279 156
+rect 1017 92 1030 104
+rect 1062 92 1075 104
+rect 1122 92 1132 124
+rect 1164 92 1174 124
+rect 1221 104 1230 144
+rect 1270 104 1279 144
+rect 1533 128 1542 168
+rect 1582 128 1591 168
+rect 1221 92 1234 104
+rect 1266 92 1279 104
+rect 1326 92 1336 124
+rect 1368 92 1378 124
+rect 1533 116 1546 128
+rect 1536 92 1546 116
+rect 1578 116 1591 128
+rect 1635 158 1693 180
+rect 1839 168 1897 180
+rect 1635 116 1648 158
+rect 1578 92 1588 116
+rect 1638 92 1648 116
+rect 1680 116 1693 158
+rect 1680 92 1690 116
+rect 1740 92 1750 158
+rect 1782 92 1792 158
+rect 1839 128 1848 168
+rect 1888 128 1897 168
+rect 1839 116 1852 128
+rect 1842 92 1852 116
+rect 1884 116 1897 128
+rect 1941 144 1999 156
+rect 1884 92 1894 116
+rect 1941 104 1950 144
+rect 1990 104 1999 144
+rect 2237 144 2295 156
+rect 1941 92 1954 104
+rect 1986 92 1999 104
+rect 2092 92 2102 124
+rect 2134 92 2144 124
+rect 2237 104 2246 144
+rect 2286 104 2295 144
+rect 2237 92 2250 104
+rect 2282 92 2295 104
+rect 2339 144 2397 156
+rect 2339 104 2348 144
+rect 2388 104 2397 144
+rect 2339 92 2352 104
+rect 2384 92 2397 104
+rect 2490 92 2500 124
+rect 2532 92 2542 124
 rect 168 48 220 92
-rect 384 92 394 124
-rect 426 92 436 124
-rect 495 104 504 144
-rect 544 104 553 144
-rect 495 92 508 104
-rect 540 92 553 104
-rect 609 144 667 156
-rect 609 104 618 144
-rect 658 104 667 144
-rect 609 92 622 104
-rect 654 92 667 104
-rect 723 124 781 156
-rect 951 144 1009 156
-rect 723 92 736 124
-rect 768 92 781 124
-rect 840 92 850 124
-rect 882 92 892 124
-rect 951 104 960 144
-rect 1000 104 1009 144
-rect 951 92 964 104
-rect 996 92 1009 104
-rect 1053 150 1111 162
-rect 1053 110 1062 150
-rect 1102 110 1111 150
-rect 1053 98 1066 110
-rect 1056 92 1066 98
-rect 1098 98 1111 110
-rect 1155 140 1213 162
-rect 1359 150 1417 162
-rect 1155 98 1168 140
-rect 1098 92 1108 98
-rect 1158 92 1168 98
-rect 1200 98 1213 140
-rect 1200 92 1210 98
-rect 1260 92 1270 140
-rect 1302 92 1312 140
-rect 1359 110 1368 150
-rect 1408 110 1417 150
-rect 1359 98 1372 110
-rect 1362 92 1372 98
-rect 1404 98 1417 110
-rect 1461 144 1519 156
-rect 1461 104 1470 144
-rect 1510 104 1519 144
-rect 1757 144 1815 156
-rect 1404 92 1414 98
-rect 1461 92 1474 104
-rect 1506 92 1519 104
-rect 1612 92 1622 124
-rect 1654 92 1664 124
-rect 1757 104 1766 144
-rect 1806 104 1815 144
-rect 1757 92 1770 104
-rect 1802 92 1815 104
-rect 1859 144 1917 156
-rect 1859 104 1868 144
-rect 1908 104 1917 144
-rect 1859 92 1872 104
-rect 1904 92 1917 104
-rect 2010 92 2020 124
-rect 2052 92 2062 124
-rect 384 48 436 92
-rect 840 48 892 92
-rect 1260 48 1312 92
-rect 1612 48 1664 92
-rect 2010 48 2062 92
-rect 0 -48 2112 48
+rect 486 48 538 92
+rect 1122 48 1174 92
+rect 1326 48 1378 92
+rect 1740 48 1792 92
+rect 2092 48 2144 92
+rect 2490 48 2542 92
+rect 0 -48 2592 48
 << via1 >>
-rect 72 736 76 766
-rect 76 736 108 766
-rect 108 736 112 766
-rect 72 726 112 736
-rect 276 877 280 897
-rect 280 877 312 897
-rect 312 877 316 897
-rect 276 857 316 877
-rect 618 877 622 897
-rect 622 877 654 897
-rect 654 877 658 897
-rect 618 857 658 877
-rect 732 877 736 897
-rect 736 877 768 897
-rect 768 877 772 897
-rect 732 857 772 877
-rect 834 860 838 882
-rect 838 860 870 882
-rect 870 860 874 882
-rect 834 842 874 860
-rect 1164 846 1168 876
-rect 1168 846 1200 876
-rect 1200 846 1204 876
-rect 1164 836 1204 846
-rect 1368 846 1372 876
-rect 1372 846 1404 876
-rect 1404 846 1408 876
-rect 1368 836 1408 846
-rect 1470 862 1474 882
-rect 1474 862 1506 882
-rect 1506 862 1510 882
-rect 1470 842 1510 862
-rect 1742 862 1746 882
-rect 1746 862 1778 882
-rect 1778 862 1782 882
-rect 1742 842 1782 862
-rect 1844 862 1848 882
-rect 1848 862 1880 882
-rect 1880 862 1884 882
-rect 1844 842 1884 862
-rect 504 736 544 776
-rect 732 736 772 776
-rect 834 736 874 776
-rect 276 652 316 692
-rect 960 652 1000 692
-rect 1470 484 1510 524
-rect 1062 400 1102 440
-rect 1164 400 1204 440
-rect 1844 400 1908 440
-rect 72 316 112 356
-rect 1368 316 1408 356
-rect 1742 316 1806 356
-rect 618 232 658 272
-rect 72 156 112 166
-rect 72 126 76 156
-rect 76 126 108 156
-rect 108 126 112 156
-rect 504 124 544 144
-rect 504 104 508 124
-rect 508 104 540 124
-rect 540 104 544 124
-rect 618 124 658 144
-rect 618 104 622 124
-rect 622 104 654 124
-rect 654 104 658 124
-rect 960 124 1000 144
+rect 72 798 76 828
+rect 76 798 108 828
+rect 108 798 112 828
+rect 72 788 112 798
+rect 276 798 280 828
+rect 280 798 312 828
+rect 312 798 316 828
+rect 276 788 316 798
+rect 588 877 592 897
+rect 592 877 624 897
+rect 624 877 628 897
+rect 588 857 628 877
+rect 930 877 934 897
+rect 934 877 966 897
+rect 966 877 970 897
+rect 930 857 970 877
+rect 1032 802 1036 832
+rect 1036 802 1068 832
+rect 1068 802 1072 832
+rect 1032 792 1072 802
+rect 1134 802 1138 832
+rect 1138 802 1170 832
+rect 1170 802 1174 832
+rect 1134 792 1174 802
+rect 1236 802 1240 832
+rect 1240 802 1272 832
+rect 1272 802 1276 832
+rect 1236 792 1276 802
+rect 1440 802 1444 832
+rect 1444 802 1476 832
+rect 1476 802 1480 832
+rect 1440 792 1480 802
+rect 1644 828 1648 858
+rect 1648 828 1680 858
+rect 1680 828 1684 858
+rect 1644 818 1684 828
+rect 1848 828 1852 858
+rect 1852 828 1884 858
+rect 1884 828 1888 858
+rect 1848 818 1888 828
+rect 1950 862 1954 882
+rect 1954 862 1986 882
+rect 1986 862 1990 882
+rect 1950 842 1990 862
+rect 2222 862 2226 882
+rect 2226 862 2258 882
+rect 2258 862 2262 882
+rect 2222 842 2262 862
+rect 2324 862 2328 882
+rect 2328 862 2360 882
+rect 2360 862 2364 882
+rect 2324 842 2364 862
+rect 720 652 760 692
+rect 924 652 970 692
+rect 1032 652 1072 692
+rect 1950 568 1990 608
+rect 822 484 862 524
+rect 1026 484 1066 524
+rect 1134 484 1174 524
+rect 1236 484 1276 524
+rect 1440 484 1480 524
+rect 378 316 418 356
+rect 588 316 628 356
+rect 1848 316 1888 356
+rect 2324 316 2388 356
+rect 72 232 112 272
+rect 276 232 316 272
+rect 1542 232 1582 272
+rect 1644 232 1684 272
+rect 2222 232 2286 272
+rect 72 158 112 168
+rect 72 128 76 158
+rect 76 128 108 158
+rect 108 128 112 158
+rect 276 158 316 168
+rect 276 128 280 158
+rect 280 128 312 158
+rect 312 128 316 158
+rect 378 124 418 144
+rect 378 104 382 124
+rect 382 104 414 124
+rect 414 104 418 124
+rect 720 124 760 144
+rect 720 104 724 124
+rect 724 104 756 124
+rect 756 104 760 124
+rect 822 124 862 144
+rect 822 104 826 124
+rect 826 104 858 124
+rect 858 104 862 124
+rect 924 124 964 144
+rect 924 104 928 124
+rect 928 104 960 124
 rect 960 104 964 124
-rect 964 104 996 124
-rect 996 104 1000 124
-rect 1062 140 1102 150
-rect 1062 110 1066 140
-rect 1066 110 1098 140
-rect 1098 110 1102 140
-rect 1368 140 1408 150
-rect 1368 110 1372 140
-rect 1372 110 1404 140
-rect 1404 110 1408 140
-rect 1470 124 1510 144
-rect 1470 104 1474 124
-rect 1474 104 1506 124
-rect 1506 104 1510 124
-rect 1766 124 1806 144
-rect 1766 104 1770 124
-rect 1770 104 1802 124
-rect 1802 104 1806 124
-rect 1868 124 1908 144
-rect 1868 104 1872 124
-rect 1872 104 1904 124
-rect 1904 104 1908 124
+rect 1026 124 1066 144
+rect 1026 104 1030 124
+rect 1030 104 1062 124
+rect 1062 104 1066 124
+rect 1230 124 1270 144
+rect 1230 104 1234 124
+rect 1234 104 1266 124
+rect 1266 104 1270 124
+rect 1542 158 1582 168
+rect 1542 128 1546 158
+rect 1546 128 1578 158
+rect 1578 128 1582 158
+rect 1848 158 1888 168
+rect 1848 128 1852 158
+rect 1852 128 1884 158
+rect 1884 128 1888 158
+rect 1950 124 1990 144
+rect 1950 104 1954 124
+rect 1954 104 1986 124
+rect 1986 104 1990 124
+rect 2246 124 2286 144
+rect 2246 104 2250 124
+rect 2250 104 2282 124
+rect 2282 104 2286 124
+rect 2348 124 2388 144
+rect 2348 104 2352 124
+rect 2352 104 2384 124
+rect 2384 104 2388 124
 << metal2 >>
-rect 267 857 276 897
-rect 316 857 325 897
-rect 609 857 618 897
-rect 658 857 667 897
-rect 723 857 732 897
-rect 772 857 781 897
-rect 63 726 72 766
-rect 112 726 121 766
-rect 72 356 112 726
-rect 276 692 316 857
-rect 495 736 504 776
-rect 544 736 553 776
-rect 267 652 276 692
-rect 316 652 325 692
-rect 63 316 72 356
-rect 112 316 121 356
-rect 72 166 112 316
-rect 63 126 72 166
-rect 112 126 121 166
-rect 504 144 544 736
-rect 618 272 658 857
-rect 732 776 772 857
-rect 825 842 834 882
-rect 874 842 883 882
-rect 834 776 874 842
-rect 1155 836 1164 876
-rect 1204 836 1213 876
-rect 1359 836 1368 876
-rect 1408 836 1417 876
-rect 1461 842 1470 882
-rect 1510 842 1519 882
-rect 1733 842 1742 882
-rect 1782 842 1791 882
-rect 1835 842 1844 882
-rect 1884 842 1893 882
-rect 723 736 732 776
-rect 772 736 781 776
-rect 825 736 834 776
-rect 874 736 883 776
-rect 951 652 960 692
-rect 1000 652 1009 692
-rect 609 232 618 272
-rect 658 232 667 272
-rect 618 144 658 232
-rect 960 144 1000 652
-rect 1164 440 1204 836
-rect 1053 400 1062 440
-rect 1102 400 1111 440
-rect 1155 400 1164 440
-rect 1204 400 1213 440
-rect 1062 150 1102 400
-rect 1368 356 1408 836
-rect 1470 524 1510 842
-rect 1461 484 1470 524
-rect 1510 484 1519 524
-rect 1359 316 1368 356
-rect 1408 316 1417 356
-rect 1368 150 1408 316
-rect 495 104 504 144
-rect 544 104 553 144
-rect 609 104 618 144
-rect 658 104 667 144
-rect 951 104 960 144
-rect 1000 104 1009 144
-rect 1053 110 1062 150
-rect 1102 110 1111 150
-rect 1359 110 1368 150
-rect 1408 110 1417 150
-rect 1470 144 1510 484
-rect 1742 356 1782 842
-rect 1844 440 1884 842
-rect 1835 400 1844 440
-rect 1908 400 1917 440
-rect 1733 316 1742 356
-rect 1806 316 1815 356
-rect 1766 144 1806 316
-rect 1868 144 1908 400
-rect 1461 104 1470 144
-rect 1510 104 1519 144
-rect 1757 104 1766 144
-rect 1806 104 1815 144
-rect 1859 104 1868 144
-rect 1908 104 1917 144
+rect 579 857 588 897
+rect 628 857 637 897
+rect 921 857 930 897
+rect 970 857 979 897
+rect 63 788 72 828
+rect 112 788 121 828
+rect 267 788 276 828
+rect 316 788 325 828
+rect 72 272 112 788
+rect 276 272 316 788
+rect 588 356 628 857
+rect 930 692 970 857
+rect 1023 792 1032 832
+rect 1072 792 1081 832
+rect 1125 792 1134 832
+rect 1174 792 1183 832
+rect 1227 792 1236 832
+rect 1276 792 1285 832
+rect 1431 792 1440 832
+rect 1480 792 1489 832
+rect 1635 818 1644 858
+rect 1684 818 1693 858
+rect 1839 818 1848 858
+rect 1888 818 1897 858
+rect 1941 842 1950 882
+rect 1990 842 1999 882
+rect 2213 842 2222 882
+rect 2262 842 2271 882
+rect 2315 842 2324 882
+rect 2364 842 2373 882
+rect 1032 692 1072 792
+rect 711 652 720 692
+rect 760 652 769 692
+rect 915 652 924 692
+rect 970 652 979 692
+rect 1023 652 1032 692
+rect 1072 652 1081 692
+rect 369 316 378 356
+rect 418 316 427 356
+rect 579 316 588 356
+rect 628 316 637 356
+rect 63 232 72 272
+rect 112 232 121 272
+rect 267 232 276 272
+rect 316 232 325 272
+rect 72 168 112 232
+rect 276 168 316 232
+rect 63 128 72 168
+rect 112 128 121 168
+rect 267 128 276 168
+rect 316 128 325 168
+rect 378 144 418 316
+rect 720 144 760 652
+rect 813 484 822 524
+rect 862 484 871 524
+rect 822 144 862 484
+rect 924 144 964 652
+rect 1134 524 1174 792
+rect 1236 524 1276 792
+rect 1440 524 1480 792
+rect 1017 484 1026 524
+rect 1066 484 1075 524
+rect 1125 484 1134 524
+rect 1174 484 1236 524
+rect 1276 484 1285 524
+rect 1431 484 1440 524
+rect 1480 484 1489 524
+rect 1026 144 1066 484
+rect 1230 144 1270 484
+rect 1644 272 1684 818
+rect 1848 356 1888 818
+rect 1950 608 1990 842
+rect 1941 568 1950 608
+rect 1990 568 1999 608
+rect 1839 316 1848 356
+rect 1888 316 1897 356
+rect 1533 232 1542 272
+rect 1582 232 1591 272
+rect 1635 232 1644 272
+rect 1684 232 1693 272
+rect 1542 168 1582 232
+rect 1848 168 1888 316
+rect 369 104 378 144
+rect 418 104 427 144
+rect 711 104 720 144
+rect 760 104 769 144
+rect 813 104 822 144
+rect 862 104 871 144
+rect 915 104 924 144
+rect 964 104 973 144
+rect 1017 104 1026 144
+rect 1066 104 1075 144
+rect 1221 104 1230 144
+rect 1270 104 1279 144
+rect 1533 128 1542 168
+rect 1582 128 1591 168
+rect 1839 128 1848 168
+rect 1888 128 1897 168
+rect 1950 144 1990 568
+rect 2222 272 2262 842
+rect 2324 356 2364 842
+rect 2315 316 2324 356
+rect 2388 316 2397 356
+rect 2213 232 2222 272
+rect 2286 232 2295 272
+rect 2246 144 2286 232
+rect 2348 144 2388 316
+rect 1941 104 1950 144
+rect 1990 104 1999 144
+rect 2237 104 2246 144
+rect 2286 104 2295 144
+rect 2339 104 2348 144
+rect 2388 104 2397 144
 << labels >>
-rlabel metal1 576 504 576 504 0 D
+rlabel metal1 2112 420 2112 420 0 D
 port 1 nsew signal input
-rlabel metal1 1632 252 1632 252 0 CK
+rlabel metal1 2112 504 2112 504 0 CK
 port 2 nsew clock input
-rlabel via1 96 336 96 336 0 Q
+rlabel via1 96 252 96 252 0 Q
 port 3 nsew signal output
-rlabel metal1 1056 1008 1056 1008 0 VDD
+rlabel metal1 1296 1008 1296 1008 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 1056 0 1056 0 0 VSS
+rlabel metal1 1296 0 1296 0 0 VSS
 port 5 nsew ground bidirectional
-rlabel polycont 143 252 143 252 0 X
-rlabel polycont 581 336 581 336 0 CP
-rlabel polycont 695 420 695 420 0 CPN
+rlabel polycont 143 672 143 672 0 X
+rlabel polycont 893 336 893 336 0 CP
+rlabel polycont 683 252 683 252 0 CPN
 << properties >>
-string FIXED_BBOX 0 0 2112 1008
+string FIXED_BBOX 0 0 2592 1008
 string LEFclass CORE
 string LEFsite ir12t
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 504 2112 960
+string MASKHINTS_PSD 0 504 2592 960
 << end >>

@@ -97,7 +97,8 @@ proc ::irloop::topology::cp3l::check {cell sizes} {
 # A stacked device split into fingers breaks its stack's shared diffusion,
 # so the pulse generator's stacks stop where the pmos of X1 still fits one
 # finger (0.93 um); at three units the half latches' 0.90 um pmos leave
-# the channel no track for R
+# the channel no track for R. Along the logical-effort family W2 follows
+# W1 from (A.4) to (A.9), close to its square root at these loads.
 proc ::irloop::topology::cp3l::range {drive load} {
     variable delay_devices
     variable slow_devices
@@ -123,6 +124,7 @@ proc ::irloop::topology::cp3l::range {drive load} {
             least [expr {max(1, $delay / 2)}] most [expr {3 * $delay}]] \
         window [dict create lengths [concat $delay_devices $slow_devices] least 0.20 most 0.40]]
     return [dict create groups $groups fixed {M9 M10 M11 M12 M13 M14 M25 M26} \
+        family {input input follow {output 0.5}} \
         units $units lengths [dict get $start lengths] \
         start [dict create input $drive half $precharge output $w2 gate $gate delay $delay \
             window [dict get $start lengths M28]]]

@@ -81,7 +81,9 @@ proc ::irloop::topology::tgpl::check {cell sizes} {
 # in units of the least width: the input stage n to 4n, the output stage
 # half to three times W2 of the start, the pulse generator's gate and its
 # delay inverters half to three times their start but never under one
-# unit, and the delay inverters' length on its own; the keeper stays
+# unit, and the delay inverters' length on its own; the keeper stays.
+# Along the logical-effort family the output stage follows W1 as the
+# square root, from (A.3).
 proc ::irloop::topology::tgpl::range {drive load} {
     if {$drive ni {1 4}} {
         return {}
@@ -103,6 +105,7 @@ proc ::irloop::topology::tgpl::range {drive load} {
             least [expr {max(1, $delay / 2)}] most [expr {3 * $delay}]] \
         window [dict create lengths {M13 M14 M15 M16 M17 M18} least 0.13 most 0.30]]
     return [dict create groups $groups fixed {M7 M8 M9 M10 M11 M12} \
+        family {input input follow {output 0.5}} \
         units $units lengths [dict get $start lengths] \
         start [dict create input $drive output $w2 gate $gate delay $delay window [dict get $start lengths M13]]]
 }

@@ -59,7 +59,9 @@ layout to `build/cells/`, runs `signoff extract` on it, measures the full set of
 figures at `typ` and `slow` on that netlist and stores them in the sizes record
 (`figures`, with the netlist's md5 and the run under `measured`). While the widths
 are still those of the logical-effort start, the same figures are stored as the
-start's (`start_figures`). It then measures the reduced set that a loop candidate
+start's (`start_figures`). A record whose start has no figures, because a run at
+another load replaced it, has its start drawn, extracted the same way and measured
+first. It then measures the reduced set that a loop candidate
 needs and prints the cost of both sets per corner.
 
 ## Drawing range
@@ -194,16 +196,28 @@ inside its drawing range:
 | `-load N` | 16 per drive | minimum inverters on Q |
 | `-metric` | `ED3` | `ED`, `ED2` or `ED3`: energy at 25 % activity times the minimum D-Q to the power 1, 2 or 3, at the first corner |
 | `-corners LIST` | `typ slow` | the first sets the metric, the others are constraints |
-| `-iter K` | 12 | iterations at most |
+| `-iter K` | 12 | iterations of the pattern search at most |
 | `-start logical_effort` | | the only start |
 | `-jobs N` | the machine's cores | candidates measured side by side |
-| `-candidates N` | no limit | candidates at most, the start included |
+| `-candidates N` | no limit | distinct widths measured at most, the start included |
 | `-resume` | | goes on from the run's `history.tsv` |
 | `-into DIR` | the project | where the sizes record and the run folder go |
 
-Each iteration scales every free group of the range up and down by the current
-step, which starts at 1.25. A step past a bound lands on it, and a group on its
-bound gets no candidate past it. Every candidate is drawn, checked by Magic's DRC,
+The search has two phases. The first measures the logical-effort family: the input
+group at its start and on its ladder (the start times 1.25 to the power k, out to
+both bounds), with the output stage that the appendix gives for each input stage
+(TGPL: W2 from (A.3); CP3L: (A.4) to (A.9)) and the other groups at their start.
+The family is judged as one iteration, and its best member that passes is where
+the second phase begins. The record's start stays the logical-effort start at
+W1 = n, so the reported gain includes the family.
+
+The second phase is a pattern search. Each iteration scales every free group up
+and down by the current step, which starts at 1.25, and moves the family both ways:
+the input group by the step and the output stage by the square root of the step.
+After an iteration that kept a candidate, two pattern moves go first: the kept
+candidate's displacement repeated from where it landed, and the single moves of
+that iteration that gained, taken together from its point. A move past a bound
+lands on it, and a group on its bound gets no candidate past it. Every candidate is drawn, checked by Magic's DRC,
 extracted with its wiring capacitance and measured for the metric in two Magic runs
 of its own folder, `build/irloop/NAME/iNNcMM/`. The NWell and the substrate of the
 extracted netlist are tied to VDD and VSS, as the row's taps tie them, and the
@@ -211,8 +225,10 @@ devices are simulated as post-layout (`pre_layout=0`). The candidates are then
 taken in order of metric, and the rejection set is measured on each until one
 passes or none left gains 0.5 %. The first that passes is kept, and the others
 are recorded as not checked. When no candidate is kept, the step is halved (1.25,
-1.125, 1.0625, 1.03125), and the run stops below 1.02 or after `-iter` iterations.
-Widths measured before are never measured again. A candidate is rejected when:
+1.125, 1.0625, 1.03125), and the run stops below 1.02, after `-iter` iterations or
+when `-candidates` distinct widths have been measured. Widths measured before are
+taken from the run's own figures and never measured again. A candidate is rejected
+when:
 
 - Magic's DRC finds an error, or its extraction or measurement fails;
 - the generator refuses it, which inside the range is a generator defect: it is
@@ -221,16 +237,20 @@ Widths measured before are never measured again. A candidate is rejected when:
 - its hold at a corner is later than the start's hold there plus a quarter of the
   start's narrower pulse.
 
-`build/irloop/NAME/history.tsv` holds one row per candidate with its group values,
-widths, figures, metric, verdict and seconds, and the run prints one line per
-candidate. A stopped run started again with the same options and `-resume` takes
+`build/irloop/NAME/history.tsv` holds one row per candidate with its phase (`start`,
+`family` or `search`), its move (`start`, `family`, `input+`, `output-`, `family+`,
+`pattern`, `combined` and so on), group values, widths, figures, metric, the
+extracted wiring capacitance of the topology's probe nets (X, CP and CPN for TGPL),
+verdict and seconds, and the run prints one line per candidate. A stopped run started again with the same options and `-resume` takes
 every figure from the history and ends where the whole run would have ended. The
 run writes the sizes record only at its end, with the run's command, stop and
 gain, and the start's stored figures where the start is unchanged. The committed
 views change only through `irloop::emit`.
 
 `cells/recipes.tcl` holds the release recipe of every latch: ED3 at both corners
-with 12 iterations, X1 latches at 16 loads and X4 latches at 64.
+with 12 iterations, X1 latches at 16 loads and X4 latches at 64, and a candidate
+count that holds the run to an hour on two cores at the measured cost of a
+candidate (110 for TGPL, 75 for CP3L and CSP3L).
 `make loop CELL=NAME` runs the recipe, emits the cell with its figures measured on
 the netlist of `signoff extract`, and prints `irloop::report`, which gives the
 metric of the start and of the sized cell with the gain. `make` and `make update`
