@@ -141,7 +141,7 @@ First review
      - One candidate costs 210 to 480 s, and a CSP3L run inside a whole bank 6 to 9 h.
      - minor
      - Budgets restated; the PGEN_X2 share comes from one run on a fixed load.
-     - The release run of TGPL_X1 (``make loop CELL=TGPL_X1 JOBS=2``, 2026-12-20):
+     - The first release run of TGPL_X1 (``make loop CELL=TGPL_X1 JOBS=2``, 2026-12-20):
        52 candidates in 1267 s on 2 cores, a candidate about 35 s for its metric at
        typ and about 70 s more where its rejection set was measured (hold at typ
        16 s beside capture and hold at slow 51 s). The PGEN_X2 share is not built.
@@ -693,6 +693,34 @@ is held here, with what the runs found.
      - minor
      - The box is set over the cell before the rules are read.
      - tests/run.test (run-drc-fails finds M1.a on a Metal1 sliver).
+   * - L5
+     - The release run of CP3L_X1 drew a D pin whose only Metal2 crossing cleared
+       the risers beside it by 5 nm more than the spacing. OpenROAD's detailed router
+       then left two Metal2 shorts at the D pins of the two CP3L_X1 in ``rowcells``,
+       because Metal2 needs 0.144 um2 (a 0.2 by 0.72 um patch) around the Via1 and
+       there was no room for it either way. The range list never routes its vectors,
+       so it could not show this.
+     - serious
+     - A pin's landing must clear other nets' Metal2 with a 0.2 by 0.72 um patch,
+       upright or lying, centred on the crossing; otherwise the pin is routed again
+       on another track. The sized CP3L_X1 was drawn differently and then routed;
+       every committed cell draws as before. Routing the range vectors in a block
+       stays open in ``signoff/pending``.
+     - test channel-landing-area; ``rowcells`` with the sized CP3L_X1 routed with
+       0 violations; the range list drawn again at 129 vectors and judged clean.
+   * - L6
+     - The sized CP3L_X1 of its release run failed ``cpr_glitch``: CPR rose 40.0 % of
+       the supply at typ and 13.6 % at slow in cycles where no pulse was due. The
+       plan rejects such a candidate, but ``irloop::measure`` has no glitch figure,
+       so the loop never applied the rule. The delay stage M25 and M26 stays at its
+       start while the output stage grew, which is the first place to probe; it was
+       not probed.
+     - serious
+     - None yet. The loop's rejection set must measure the excursion of CPR and CPFN
+       as the plan defines it. Until then CP3L_X1 stays at its logical-effort start.
+     - The ``cpr_glitch`` row of ``signoff run`` (2026-12-21) on the sized cell,
+       whose widths are kept in ``tests/cases/loop/CP3L_X1_glitch.sizes.tcl``; the
+       miss stands in ``signoff/pending``.
 
 The first release run, with one group moved at a time, moved the window to its
 greatest (0.24 to 0.30 um, 0.680 of the start's ED3), the gate group to 2.5 units
@@ -772,6 +800,18 @@ none rejected. On the netlist of ``signoff extract`` the sized cell has 0.158 of
 the start's ED3 at typ (160.96 ps and 56.55 fJ against 318.37 ps and 46.35 fJ)
 and 0.123 at slow. Its area grew from 22 to 27 sites and the capacitance of D from
 1.80 to 5.41 fF at typ.
+
+The release run of CP3L_X1 (``make loop CELL=CP3L_X1 JOBS=6`` of 2026-12-21, 1112 s
+on six cores) found the family falling all the way to the input group's greatest of
+2.5 units: its members at 1, 1.25, 1.56, 1.95, 2.44 and 2.5 units gave 1.000, 0.637,
+0.435, 0.374, 0.207 and 0.197 of the start's ED3 at typ. No move at a step of 1.25
+gained on the member at 2.5 units, and at 1.125 the output stage moved to 8.53
+units (0.181). The run stopped on its step rule after five iterations, with 55
+candidates and 54 distinct widths measured, none rejected. On the netlist of
+``signoff extract``, with the layout drawn again after L5, the sized cell had 0.189
+of the start's ED3 at typ (142.85 ps and 65.42 fJ against 255.15 ps and 60.88 fJ)
+and 0.180 at slow, 39 sites against 37, and 1.98 fF on D against 1.53 fF. It then
+failed ``cpr_glitch`` (L6), so CP3L_X1 stays at its start in the library.
 
 Independent benches
 -------------------
@@ -948,7 +988,7 @@ at its logical-effort start, characterised and routed in ``rowcells``.
        10 % called a working latch dead.
      - minor
      - The ``cpr_glitch`` deck checks QD within 25 % of its rail before each edge.
-       The cell's highest toggle rate at slow is 0.65 GHz.
+       The start's highest toggle rate at slow is 0.65 GHz.
      - ``toggle`` row and the stored toggle rate.
    * - K9
      - The first runs of the latch benches with CP3L_X1 missed the stored datasheet

@@ -29,6 +29,11 @@ namespace eval ::irloop::channel {
     variable poly_pad 0.15
     variable cont    0.08
 
+    # a block's router lands a pin's Via1 with Metal2 of at least 0.144 um2
+    # (the kit's Via1_XY_s and Via1_XX_s pads, 0.2 by 0.72 um either way),
+    # so one of the two, centred on the crossing, must clear other nets
+    variable landings {{0.10 0.36} {0.36 0.10}}
+
     # two risers from opposite rows closer than this share no height
     variable reach {metal2 0.50 poly 0.48}
     # and must then end this many tracks apart
@@ -1254,7 +1259,8 @@ proc ::irloop::channel::paint {placed terminals routes supplies} {
 # clears other nets' Metal2 by the spacing, or the pin is routed again
 # with its access on another track. The router found no access point on
 # the D pin of CP3L_X1, whose one crossing lay 0.17 um from another net's
-# riser
+# riser; on the sized CP3L_X1 it shorted a landing that cleared the
+# spacing by 5 nm but had no room for Metal2's least area
 proc ::irloop::channel::reachable {cell terminals pins width tracks blocks} {
     set banned [dict create]
     while 1 {
@@ -1272,7 +1278,7 @@ proc ::irloop::channel::reachable {cell terminals pins width tracks blocks} {
 # pins with no free landing on their wire, as pin and access track
 proc ::irloop::channel::taken_pins {terminals routes pins width} {
     variable pad_x
-    variable riser
+    variable landings
     set shapes [metal2 $terminals $routes]
     set taken [dict create]
     foreach net $pins {
@@ -1287,21 +1293,27 @@ proc ::irloop::channel::taken_pins {terminals routes pins width} {
             if {$x - $pad_x < [dict get $route left] - 1e-6 || $x + $pad_x > [dict get $route right] + 1e-6} {
                 continue
             }
-            set clear 1
-            foreach shape $shapes {
-                lassign $shape owner x1 y1 x2 y2
-                if {$owner eq $net} {
-                    continue
+            foreach landing $landings {
+                lassign $landing half_x half_y
+                set clear 1
+                foreach shape $shapes {
+                    lassign $shape owner x1 y1 x2 y2
+                    if {$owner eq $net} {
+                        continue
+                    }
+                    set dx [expr {max(0.0, $x1 - $x - $half_x, $x - $half_x - $x2)}]
+                    set dy [expr {max(0.0, $y1 - $y - $half_y, $y - $half_y - $y2)}]
+                    if {hypot($dx, $dy) < $::template::metal2_space - 1e-6} {
+                        set clear 0
+                        break
+                    }
                 }
-                set dx [expr {max(0.0, $x1 - $x - $pad_x, $x - $pad_x - $x2)}]
-                set dy [expr {max(0.0, $y1 - $y - $riser, $y - $riser - $y2)}]
-                if {hypot($dx, $dy) < $::template::metal2_space - 1e-6} {
-                    set clear 0
+                if {$clear} {
+                    set free 1
                     break
                 }
             }
-            if {$clear} {
-                set free 1
+            if {$free} {
                 break
             }
         }

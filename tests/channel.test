@@ -222,4 +222,28 @@ test channel-landing-other {a second crossing of the wire that is free leaves th
     landing 8.10 {7.00 8.60}
 } -result {}
 
+# the landing 7.68 of D on track 7 (y 2.94) with another net's riser at
+# x 8.05 ending on track 6 (its pad up to y 2.62) and a third net's riser
+# at x 8.34: a Via1 pad of 0.29 by 0.20 um clears both, but neither Metal2
+# patch of the least area (0.2 by 0.72 um either way) does
+proc crowded {landings} {
+    set saved $::irloop::channel::landings
+    set ::irloop::channel::landings $landings
+    set terminals [list \
+        [dict create net D x 7.68 side top layer poly y 4.5 length 0.13] \
+        [dict create net R x 8.05 side bottom layer metal2 y 0.7] \
+        [dict create net S x 8.34 side bottom layer metal2 y 0.7]]
+    set routes [dict create \
+        D [dict create track 7 left 7.16 right 8.02 access 7.68 segments {{track 7 left 7.16 right 8.02}}] \
+        R [dict create track 6 left 7.9 right 9.0 segments {{track 6 left 7.9 right 9.0}}] \
+        S [dict create track 10 left 8.2 right 9.0 segments {{track 10 left 8.2 right 9.0}}]]
+    set taken [::irloop::channel::taken_pins $terminals $routes {D} 17.76]
+    set ::irloop::channel::landings $saved
+    return $taken
+}
+
+test channel-landing-area {a landing with no room for Metal2's least area takes the pin, where the bare Via1 pad fits} -body {
+    list [crowded $::irloop::channel::landings] [crowded {{0.145 0.10}}]
+} -result {{D 7.68} {}}
+
 cleanupTests
