@@ -75,11 +75,7 @@ proc ::irloop::emit {cell args} {
         write_file $cell.cdl [netlist::cdl $cell $space $sizes $source]
     } message options]
     cd $here
-    foreach other [cellname list allcells] {
-        if {$other ne "(UNNAMED)"} {
-            catch {cellname delete $other}
-        }
-    }
+    emit::clear_cells
     if {$failed} {
         file delete -force $stage
         catch {file delete [file join $into .stage]}
@@ -246,13 +242,18 @@ proc ::irloop::emit::draw_start {cell sizes folder} {
         save $cell
     } message]
     cd $here
+    clear_cells
+    if {$failed || ![file exists [file join $folder $cell.mag]]} {
+        ::irloop::fail "emit $cell: its start could not be drawn ([lindex [split $message \n] 0])"
+    }
+}
+
+# every cell of the session deleted, so the next draw starts afresh
+proc ::irloop::emit::clear_cells {} {
     foreach other [cellname list allcells] {
         if {$other ne "(UNNAMED)"} {
             catch {cellname delete $other}
         }
-    }
-    if {$failed || ![file exists [file join $folder $cell.mag]]} {
-        ::irloop::fail "emit $cell: its start could not be drawn ([lindex [split $message \n] 0])"
     }
 }
 
