@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root irloop]
 package require irloop
-foreach part {spice combinational sequential liberty verilog} {
+foreach part {spice combinational sequential pulse liberty verilog} {
     source [file join $here $part.tcl]
 }
 
@@ -70,7 +70,7 @@ proc main {argv} {
                 dict set plan $cell.$corner $data
                 continue
             }
-            if {$kind ni {combinational ff}} {
+            if {$kind ni {combinational ff pulse}} {
                 return -code error "char: $cell is a $kind cell, which this characteriser does not handle yet"
             }
             set netlist [file normalize [file join $netlists $cell.spice]]
@@ -84,6 +84,13 @@ proc main {argv} {
                 dict set plan $cell.$corner $data
                 continue
             }
+            set folder [file normalize [file join $out char $corner $cell]]
+            if {$kind eq "pulse"} {
+                ::pulse::check $cell $model $ports
+                lappend work {*}[::pulse::jobs $cell $corner $netlist $ports $model $folder]
+                dict set plan $cell.$corner $data
+                continue
+            }
             set inputs {}
             set outputs {}
             dict for {port info} [${space}::ports] {
@@ -92,7 +99,6 @@ proc main {argv} {
                     output { lappend outputs $port }
                 }
             }
-            set folder [file normalize [file join $out char $corner $cell]]
             lappend work [list [file join $folder static] \
                 [::comb::static_deck $cell $corner $netlist $ports $inputs $outputs]]
             foreach {output info} [dict get $model outputs] {
@@ -116,7 +122,6 @@ proc main {argv} {
 
     # tables from the logs
     foreach corner $corners {
-        set vdd [dict get [::corners::get $corner] vdd]
         set library {}
         foreach cell $cells {
             set data [dict get $plan $cell.$corner]
@@ -132,35 +137,15 @@ proc main {argv} {
             set space [::irloop::topology::for_cell $cell]
             set model [${space}::model]
             set folder [file normalize [file join $out char $corner $cell]]
+            if {[dict get $data kind] eq "pulse"} {
+                lappend library [::pulse::cell_data $cell $corner $folder $logs $data $model]
+                continue
+            }
             set inputs [dict get $data inputs]
 
-            set static [::spice::results [dict get $logs [file join $folder static]] \
-                [concat {*}[lmap pin $inputs {list cap_rise.$pin cap_fall.$pin}]] "$cell static at $corner"]
-            set count [llength $inputs]
-            set leakage {}
-            for {set state 0} {$state < (1 << $count)} {incr state} {
-                set when {}
-                set index 0
-                foreach pin $inputs {
-                    lappend when [expr {($state >> $index) & 1 ? $pin : "!$pin"}]
-                    incr index
-                }
-                if {![dict exists $static leak.$state]} {
-                    return -code error "char: $cell static at $corner: no leakage for state $state"
-                }
-                set watts [dict get $static leak.$state]
-                lappend leakage [join $when &] [format %.6g [expr {$watts * 1e12}]]
-            }
-            dict set data leakage $leakage
-
-            set pins [dict create]
-            foreach pin $inputs {
-                set rise [expr {abs([dict get $static cap_rise.$pin]) / $vdd * 1e12}]
-                set fall [expr {abs([dict get $static cap_fall.$pin]) / $vdd * 1e12}]
-                dict set pins $pin [dict create direction input \
-                    capacitance [format %.6g [expr {($rise + $fall) / 2}]] \
-                    rise_capacitance [format %.6g $rise] fall_capacitance [format %.6g $fall]]
-            }
+            set static [::comb::static_data $cell $corner [dict get $logs [file join $folder static]] $inputs]
+            dict set data leakage [dict get $static leakage]
+            set pins [dict get $static pins]
             set arcs {}
             foreach {output info} [dict get $model outputs] {
                 dict set pins $output [dict create direction output function [dict get $info function] \

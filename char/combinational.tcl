@@ -165,7 +165,7 @@ proc ::comb::static_deck {cell corner netlist ports inputs outputs} {
         append deck "vin_[node $pin] [node $pin] 0 dc 0 pwl(0 0 0.2n 0 [::spice::num [expr {0.2 + $ramp}]]n $vdd 3n $vdd [::spice::num [expr {3 + $ramp}]]n 0)\n"
     }
     foreach pin $outputs {
-        append deck "cload [node $pin] 0 [::spice::num $load]p\n"
+        append deck "cload_[node $pin] [node $pin] 0 [::spice::num $load]p\n"
     }
     append deck ".control\n"
     set count [llength $inputs]
@@ -196,4 +196,37 @@ proc ::comb::static_deck {cell corner netlist ports inputs outputs} {
     }
     append deck "quit\n.endc\n.end\n"
     return $deck
+}
+
+# leakage in each input state ({when pW ...}) and pin capacitance (pF) from
+# the log of static_deck
+proc ::comb::static_data {cell corner log inputs} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set static [::spice::results $log \
+        [concat {*}[lmap pin $inputs {list cap_rise.$pin cap_fall.$pin}]] "$cell static at $corner"]
+    set count [llength $inputs]
+    set leakage {}
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        set when {}
+        set index 0
+        foreach pin $inputs {
+            lappend when [expr {($state >> $index) & 1 ? $pin : "!$pin"}]
+            incr index
+        }
+        if {![dict exists $static leak.$state]} {
+            return -code error "char: $cell static at $corner: no leakage for state $state"
+        }
+        set watts [dict get $static leak.$state]
+        lappend leakage [join $when &] [format %.6g [expr {$watts * 1e12}]]
+    }
+
+    set pins [dict create]
+    foreach pin $inputs {
+        set rise [expr {abs([dict get $static cap_rise.$pin]) / $vdd * 1e12}]
+        set fall [expr {abs([dict get $static cap_fall.$pin]) / $vdd * 1e12}]
+        dict set pins $pin [dict create direction input \
+            capacitance [format %.6g [expr {($rise + $fall) / 2}]] \
+            rise_capacitance [format %.6g $rise] fall_capacitance [format %.6g $fall]]
+    }
+    return [dict create leakage $leakage pins $pins]
 }

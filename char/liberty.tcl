@@ -101,12 +101,15 @@ proc ::liberty::header {library corner {cells {}}} {
     append text "  power_lut_template (energy_5x5) {\n"
     append text "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
     append text "    index_1 (\"1, 2, 3, 4, 5\");\n    index_2 (\"1, 2, 3, 4, 5\");\n  }\n"
-    if {"ff" in [lmap data $cells {dict get $data kind}]} {
+    set kinds [lmap data $cells {dict get $data kind}]
+    if {"ff" in $kinds} {
         append text "  lu_table_template (constraint_3x3) {\n"
         append text "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
         append text "    index_1 (\"1, 2, 3\");\n    index_2 (\"1, 2, 3\");\n  }\n"
         append text "  lu_table_template (pulse_3) {\n"
         append text "    variable_1 : constrained_pin_transition;\n    index_1 (\"1, 2, 3\");\n  }\n"
+    }
+    if {"ff" in $kinds || "pulse" in $kinds} {
         append text "  power_lut_template (passive_5) {\n"
         append text "    variable_1 : input_transition_time;\n    index_1 (\"1, 2, 3, 4, 5\");\n  }\n"
     }
@@ -142,7 +145,7 @@ proc ::liberty::cell {data} {
         append text "    pin ($pin) {\n"
         append text "      direction : [dict get $info direction];\n"
         if {[dict get $info direction] eq "input"} {
-            foreach key {clock nextstate_type max_transition} {
+            foreach key {clock nextstate_type max_transition min_pulse_width_high} {
                 if {[dict exists $info $key]} {
                     append text "      $key : [dict get $info $key];\n"
                 }
@@ -152,7 +155,12 @@ proc ::liberty::cell {data} {
             }
             append text [constraints $data $pin]
         } else {
-            append text "      function : \"[dict get $info function]\";\n"
+            if {[dict exists $info function]} {
+                append text "      function : \"[dict get $info function]\";\n"
+            }
+            if {[dict exists $info pulse_clock]} {
+                append text "      pulse_clock : [dict get $info pulse_clock];\n"
+            }
             append text "      max_capacitance : [dict get $info max_capacitance];\n"
             foreach arc [dict get $data arcs] {
                 if {[dict get $arc pin] ne $pin} {
@@ -164,20 +172,42 @@ proc ::liberty::cell {data} {
                 append text "        timing_sense : [dict get $arc sense];\n"
                 append text "        timing_type : [dict get $arc type];\n"
                 foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                    append text [table 8 $kind delay_5x5 $tables]
+                    if {[dict exists $tables $kind]} {
+                        append text [table 8 $kind delay_5x5 $tables]
+                    }
                 }
                 append text "      }\n"
-                append text "      internal_power () {\n"
-                append text "        related_pin : \"[dict get $arc related]\";\n"
-                foreach kind {rise_power fall_power} {
-                    append text [table 8 $kind energy_5x5 $tables]
+                append text [energy [dict get $arc related] $tables]
+            }
+            if {[dict exists $data output_power]} {
+                foreach group [dict get $data output_power] {
+                    if {[dict get $group pin] eq $pin} {
+                        append text [energy [dict get $group related] [dict get $group tables]]
+                    }
                 }
-                append text "      }\n"
             }
         }
         append text "    }\n"
     }
     append text "  }\n"
+    return $text
+}
+
+# an internal_power group of the energy tables in TABLES, if it has any
+proc ::liberty::energy {related tables} {
+    set kinds [lmap kind {rise_power fall_power} {
+        if {![dict exists $tables $kind]} continue
+        set kind
+    }]
+    if {![llength $kinds]} {
+        return ""
+    }
+    set text "      internal_power () {\n"
+    append text "        related_pin : \"$related\";\n"
+    foreach kind $kinds {
+        append text [table 8 $kind energy_5x5 $tables]
+    }
+    append text "      }\n"
     return $text
 }
 
@@ -211,7 +241,9 @@ proc ::liberty::constraints {data pin} {
             set tables [dict get $group tables]
             append text "      internal_power () {\n"
             foreach kind {rise_power fall_power} {
-                append text [lookup 8 $kind passive_5 [list [dict get $tables slews]] [dict get $tables $kind]]
+                if {[dict exists $tables $kind]} {
+                    append text [lookup 8 $kind passive_5 [list [dict get $tables slews]] [dict get $tables $kind]]
+                }
             }
             append text "      }\n"
         }

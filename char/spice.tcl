@@ -96,7 +96,10 @@ proc ::spice::start {folder} {
     } else {
         set program "ngspice -b deck.sp"
     }
-    set command [list sh -c "cd '$folder' && exec $program > run.log 2>&1"]
+    # the shell stays until the run ends and holds the pipe open, so its end
+    # of file marks a finished run; with exec it came at once, and the
+    # blocking close held the whole pool until that one run ended
+    set command [list sh -c "cd '$folder' && $program > run.log 2>&1"]
     set pipe [open |$command r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ::spice::finished $pipe $folder]

@@ -645,6 +645,85 @@ proc setup_plot {} {
     return $file
 }
 
+# PGEN_X2: its widths, the Liberty's delays at the middle of the tables,
+# and the pgen_pulse bench at each corner and load case
+proc pgen_section {} {
+    set cell PGEN_X2
+    set record [::irloop::record::read $cell]
+    set chosen [dict get $record devices]
+    set area [::liberty::area [file join $::root lef irpulse.lef] $cell]
+    set length [dict get $chosen M2 l]
+    set text "$cell\n[string repeat - [string length $cell]]\n\n"
+    append text "The shared pulse generator gives a high pulse on CPR and a low pulse on CPFN after each\n"
+    append text "rising CK, for the CSP3L latches of a bank. Three inverters with $length um channels (M1 to\n"
+    append text "M6) delay CK to CK3N, and the NAND2 M7 to M10 holds the window WN low while CK and CK3N\n"
+    append text "are both high. The inverter M11 and M12 and the always-on transmission gate M13 and M14\n"
+    append text "split the window into WP and WD, and two equal output inverters (M15 to M18) drive CPFN\n"
+    append text "and CPR. The tie devices M19 to M21 hold the gate on. The widths come from the\n"
+    append text "logical-effort start for [dict get $record start load] minimum inverters on each output\n"
+    append text "(``irloop::effort $cell -record``), and the cell is $area um2.\n\n"
+
+    set rows [list [list device "width (um)" fingers length]]
+    foreach device [lsort -dictionary [dict keys $chosen]] {
+        set size [dict get $chosen $device]
+        set l [expr {[dict exists $size l] ? [dict get $size l] : $::template::device_length}]
+        lappend rows [list $device [dict get $size w] [dict get $size nf] $l]
+    }
+    append text [list_table $rows] \n
+
+    append text "The Liberty gives CPR and CPFN no function, two arcs from the rising CK each\n"
+    append text "(``combinational_rise`` and ``combinational_fall``) and ``pulse_clock``, so that\n"
+    append text "OpenSTA times a latch on CPR against both edges of the pulse. Its delays at the middle\n"
+    append text "of the tables (0.12 ns on CK and 12 fF on each output) are below, with the least time\n"
+    append text "that CK must stay high for the trailing edges to keep their time (``min_pulse_width_high``).\n"
+    set files [lmap corner $::corners {file join lib irpulse_$corner.lib}]
+    set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
+    append text "They come from ``make char`` ($stamp), ``char/char.tcl`` on the netlist of ``signoff extract``,\n"
+    append text "read from [join [lmap file $files {string cat ``$file``}] { and }].\n\n"
+    set rows [list [list figure corner CPR CPFN]]
+    foreach corner $::corners {
+        set liberty [liberty_cell $corner $cell]
+        set found [dict create]
+        foreach pin {CPR CPFN} {
+            set group [lindex [::sheet::children $liberty pin $pin] 0]
+            dict set found $pin rise [ps [middle [lindex [::sheet::children [timing $group combinational_rise] cell_rise] 0]]]
+            dict set found $pin fall [ps [middle [lindex [::sheet::children [timing $group combinational_fall] cell_fall] 0]]]
+        }
+        lappend rows [list "CK to the leading edge (ps)" $corner [dict get $found CPR rise] [dict get $found CPFN fall]]
+        lappend rows [list "CK to the trailing edge (ps)" $corner [dict get $found CPR fall] [dict get $found CPFN rise]]
+        set clock [lindex [::sheet::children $liberty pin CK] 0]
+        set high [ps [::sheet::attribute $clock min_pulse_width_high]]
+        lappend rows [list "least CK high time (ps)" $corner $high $high]
+    }
+    append text [list_table $rows] \n
+
+    append text "The ``pgen_pulse`` bench drives CK through an inverter of four times the minimum\n"
+    append text "inverter and loads each output with 100 um of Metal2 and the 12 fF of eight CSP3L inputs\n"
+    append text "at its far end, with 20 fF of routing on each net (c20) and again with 10 fF on CPR and\n"
+    append text "26 fF on CPFN (c10_26). Widths are taken at half the supply at the far end, swings from\n"
+    append text "the resting rail, and skews are CPR less CPFN, on the leading and on the trailing edge.\n"
+    append text "Each skew must stay within 10 % of the narrower pulse and each swing above 90 %. The\n"
+    append text "figures come from $::signoff_run, bench ``pgen_pulse``.\n\n"
+    set rows [list [list figure corner c20 c10_26]]
+    foreach {row label} {
+        width_cpr "CPR width (ps)"
+        width_cpfn "CPFN width (ps)"
+        swing_cpr "CPR swing (%)"
+        swing_cpfn "CPFN swing (%)"
+        lead_skew_ps "leading skew (ps)"
+        trail_skew_ps "trailing skew (ps)"
+        lead_skew "leading skew over the narrower pulse (%)"
+        trail_skew "trailing skew over the narrower pulse (%)"
+    } {
+        foreach corner $::corners {
+            lappend rows [list $label $corner [figure pgen_${row}_c20_$cell $corner] \
+                [figure pgen_${row}_c10_26_$cell $corner]]
+        }
+    }
+    append text [list_table $rows] \n
+    return $text
+}
+
 proc list_table {rows} {
     set text ".. list-table::\n   :header-rows: 1\n\n"
     foreach row $rows {
@@ -698,6 +777,7 @@ append text "Its delays lie within [format %.2g $spread] ps of the kit cell's at
 append text [latch_section TGPL_X1]
 append text [latch_section CP3L_X1]
 append text [comparison_section]
+append text [pgen_section]
 
 append text "TAP\n---\n\n"
 append text "A two-site well tap ($tap um2) that ties the NWell to VDD and the substrate to VSS.\n"

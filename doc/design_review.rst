@@ -7,7 +7,8 @@ the review of the changed measurement section, from the runs that drew and
 characterised TGPL_X1, from a routed probe of the row template and a random draw
 of inverter sizes, from the review of the drawing range and the runs that drew
 its vectors, from the runs of the independent benches, from the runs that drew,
-characterised and routed CP3L_X1, and from the review of the optimiser's two phases.
+characterised and routed CP3L_X1, from the review of the optimiser's two phases, and
+from the runs that drew PGEN_X2.
 Each gives the failing case, its severity, the fix, and the test or run that holds
 it. A part that is not built yet is named, and its rows stand in
 ``signoff/pending`` until it is.
@@ -67,14 +68,23 @@ First review
      - serious
      - No function on CPR and CPFN, a rising and a falling arc from the rising CK, and
        ``pulse_clock``.
-     - Not built: PGEN_X2 and the OpenSTA test on ``regbank8``.
+     - PGEN_X2's Liberty gives CPR and CPFN no function, a ``combinational_rise`` arc of
+       positive sense and a ``combinational_fall`` arc of negative sense from CK each,
+       and ``pulse_clock``. Tests liberty-sta and built-sta read it into OpenSTA with no
+       warning and find a rising and a falling CK arc into each output (typ: CK to CPR
+       0.14 and 0.53 ns, to CPFN 0.16 and 0.55 ns). ``signoff`` notes that it checks no
+       senses or arcs of a cell without a function. Not built: the OpenSTA test on
+       ``regbank8``.
    * - R5
      - CPFN closes about one inverter delay before CPR while CSP3L is characterised with
        the pair together, and the hold bench used the wrong reference edge.
      - serious
      - Both pulses from one window through a matched output stage, aligned within 10 %
        of the pulse width; CSP3L setup and hold refer to the falling CPR.
-     - Not built: PGEN_X2, the ``pgen_pulse`` skew row and the ``hold`` agreement row.
+     - The ``pgen_pulse`` rows pgen_lead_skew_* and pgen_trail_skew_* hold each skew
+       within 10 % of the narrower pulse at the far end, at both corners and both load
+       cases (P1). The ``hold`` agreement rows hold TGPL_X1 and CP3L_X1. Not built:
+       CSP3L_X1 and its hold row.
    * - R6
      - With ideal sources the input capacitance costs nothing, so the optimiser grows
        the input stage.
@@ -127,7 +137,11 @@ First review
        at the slow corner.
      - serious
      - Drive names count loads; PGEN_X2 is sized for 32 minimum inverters.
-     - Not built: the ``pgen_pulse`` bench with 20 fF of routing on each net.
+     - PGEN_X2's output stage and the taps that drive it come from its start for 32
+       loads (test effort-pgen). The ``pgen_pulse`` rows pgen_swing_* require 90 % of
+       the supply at the far end of 100 um of Metal2 with 20 fF of routing and 12 fF
+       of latch inputs on each net, and again with 10 and 26 fF of routing; every
+       pulse swings past the rail at both corners (P2).
    * - R11
      - Counted runs put CI at 63 to 153 min on two cores.
      - serious
@@ -220,7 +234,8 @@ Second review
      - CSP3L is characterised with the pulse of PGEN_X2 at the far end of its loaded
        nets. A bench on the extracted, routed ``regbank8`` requires all eight latches to
        capture both values at both corners and measures the skew there.
-     - Not built: PGEN_X2, CSP3L_X1 and ``regbank8``.
+     - ``pgen_pulse`` loads PGEN_X2 unequally (10 and 26 fF of routing) and holds its
+       skew and swing there. Not built: CSP3L_X1 and ``regbank8``.
    * - C3
      - Q of CP3L and CSP3L is driven only during the pulse, so with D at its setup limit
        a load above the one the setup was measured at leaves Q short of half supply and
@@ -268,7 +283,10 @@ Review of the changed measurement section
      - serious
      - CSP3L is characterised as ``signoff`` drives it; the real pulse is held by
        ``min_pulse_width``, ``pgen_pulse`` and ``bank_capture``.
-     - Not built: PGEN_X2, CSP3L_X1 and ``regbank8``.
+     - ``pgen_pulse`` gives the width of each far-end pulse at both corners and both
+       load cases (rows pgen_width_*, printed only). Not built: CSP3L_X1 with its
+       ``min_pulse_width``, the two ``pgen_pulse`` rows that set the pulse against it,
+       and ``regbank8``.
    * - M3
      - A negative setup may not be disturbed 30 % short of it, where a pulsed latch
        still captures.
@@ -1019,3 +1037,71 @@ at its logical-effort start, characterised and routed in ``rowcells``.
      - The stage times that ``.ci/run`` prints; the toggle and setup_sweep rows at
        both corners after the cut (TGPL_X1 toggle -0.67 % and CP3L_X1 -0.10 % of the
        stored rate at slow).
+
+Findings while drawing PGEN_X2
+------------------------------
+
+These were found by the project's own runs and by ``signoff sim`` and ``signoff run``
+while PGEN_X2 was drawn at its logical-effort start for 32 loads, characterised and
+routed in ``rowcells``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - With the transmission gate as wide as the split inverter, the gate handed the
+       window on faster than the inverter switched: CPR led CPFN by 22.9 ps on the
+       leading and 18.2 ps on the trailing edge at typ with 20 fF on each net, and
+       with 10 and 26 fF the skews were 14.0 and 13.3 % of the narrower pulse
+       (12.4 and 13.7 % at slow), over the 10 % limit.
+     - serious
+     - The gate's nmos, which passes the opening edge, takes half the split
+       inverter's nmos width, and its pmos three quarters of the inverter's pmos
+       width. With half on both, the trailing skew reached 10.0 % at slow once the
+       latch inputs were added to the load.
+     - Rows pgen_lead_skew_* and pgen_trail_skew_* at both corners and load cases
+       (``signoff run signoff/irpulse.toml`` of 2026-12-21: at most 8.6 %, the
+       leading edge with 10 and 26 fF at typ, 7.0 % at slow).
+   * - P2
+     - The first start counted the branch through the transmission gate as large as
+       the split inverter, but the gate hands the NAND2 the whole CPR inverter. The
+       NAND2 of 0.30 um devices pulled WN only to 0.22 V before the window closed,
+       and CPR peaked at 0.94 V at typ and 0.81 V at slow, runts of 78 and 75 %.
+     - serious
+     - The NAND2 is sized for the split inverter and the CPR inverter together, 10
+       units of input at a stage effort of 4.
+     - Test effort-pgen (by hand) and the rows pgen_swing_* at both corners.
+   * - P3
+     - The characteriser's grid for drive two reaches 120 fF, where the typical pulse
+       peaks at 0.79 V and has no 20 to 80 % transition.
+     - minor
+     - PGEN_X2's tables stop at 60 fF, twice its design load, and a grid point whose
+       pulse swings less than 90 % of the supply stops the characteriser.
+     - Test tables-swing of ``tests/pulse_char.test``; the closest point, 0.35 ns and
+       60 fF at typ, swings 92 %.
+   * - P4
+     - The window is a NAND2 of CK and CK3N, so a clock that falls before the
+       trailing edge (0.60 ns at typ and 0.99 ns at slow at the middle of the tables)
+       cuts the pulse short, and the first Liberty gave CK no least high time.
+     - minor
+     - The characteriser bisects the least CK high time that keeps both trailing
+       edges within 5 % of their time with CK held high, and the Liberty gives the
+       greatest over the clock slews as ``min_pulse_width_high`` (0.458 ns at typ,
+       0.734 ns at slow). OpenSTA reads it but checks pulse widths only at the ends
+       of a clock network, so it does not enforce it at PGEN_X2.
+     - Test second-high-time of ``tests/pulse_char.test``: with CK high for the
+       Liberty value CPR's trailing edge moved 3.1 % at typ, and 13 % with CK high
+       30 % shorter.
+   * - P5
+     - A core of 136 sites put the last TAP of a row under the cells that the
+       floorplan fixes at the row's end, and placement failed its overlap check.
+     - minor
+     - ``rowcells`` keeps 124 sites and gains a row, and PGEN_X2 is fixed at the left
+       end of row 5, clear of the taps.
+     - ``make block``: 0 violations, and the ``routed`` items of ``signoff run``.

@@ -260,8 +260,9 @@ proc ::irloop::range::family {cell load} {
 }
 
 # the list of range vectors of CELL at LOAD, in order, as NAME SIZES pairs:
-# the start, each group alone on its ladder, the logical-effort family,
-# then every group at its greatest and at its least; a vector that rounds
+# the start, each group alone on its ladder, the logical-effort family of
+# a topology that declares one, then every group at its greatest and at
+# its least; a vector that rounds
 # to one already listed is left out
 proc ::irloop::range::vectors {cell load} {
     set declared [declared $cell $load]
@@ -272,9 +273,11 @@ proc ::irloop::range::vectors {cell load} {
             lappend list ${prefix}_[string toupper $group]_$step [dict create $group $value]
         }
     }
-    set family [family $cell $load]
-    foreach step [dict get $family steps] values [dict get $family members] {
-        lappend list ${prefix}_FAMILY_$step $values
+    if {[dict exists $declared family]} {
+        set family [family $cell $load]
+        foreach step [dict get $family steps] values [dict get $family members] {
+            lappend list ${prefix}_FAMILY_$step $values
+        }
     }
     foreach {name bound} {ALL_MAX most ALL_MIN least} {
         set values [dict create]

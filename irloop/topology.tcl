@@ -89,24 +89,31 @@ proc ::irloop::topology::table_check {space cell sizes} {
     }
 }
 
-# a cell of the channel router with pins D, CK and Q and the topology's
-# probed nets labelled; returns its sites
+# a cell of the channel router with the topology's signal ports as pins
+# and its probed nets labelled; returns its sites
 proc ::irloop::topology::channel_draw {space cell sizes} {
     set terminals [dict create]
     foreach {name kind drain gate source bulk} [set ${space}::table] {
         dict set terminals $name [list $kind $drain $gate $source]
     }
+    set pins [dict create]
+    dict for {port info} [${space}::ports] {
+        if {[lindex $info 1] ni {power ground}} {
+            dict set pins $port $info
+        }
+    }
 
     ::irloop::draw::begin $cell
     lassign [::irloop::channel::draw $cell $terminals $sizes [${space}::rows] [${space}::align] \
-        {D CK Q} {VDD VSS}] sites routes
+        [dict keys $pins] {VDD VSS}] sites routes
     set width [::template::width $sites]
     ::irloop::draw::rails $sites
     ::irloop::draw::nwell $sites
 
     set top $::template::row_height
     set ports [dict create]
-    foreach {pin direction use} {D input signal CK input clock Q output signal} {
+    dict for {pin info} $pins {
+        lassign $info direction use
         set route [dict get $routes $pin]
         dict set ports $pin [list $direction $use metal1 [dict get $route access] \
             [::template::htrack [dict get $route track]]]

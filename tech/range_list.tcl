@@ -14,6 +14,7 @@ package require irloop
 set drawn {
     TGPL_X1 {16 64}
     CP3L_X1 {16}
+    PGEN_X2 {32}
 }
 
 # vectors that a review draw or a loop run found refused or dirty, kept

@@ -152,6 +152,64 @@ test effort-sizes-record {-sizes and -record together stop} -body {
     quiet irloop::effort CP3L_X1 -record -sizes $root/cells/CP3L_X1/CP3L_X1.sizes.tcl
 } -returnCodes error -result {irloop: effort: -sizes reads a record and -record writes one, not both}
 
+# PGEN_X2 at 32 loads, by hand: WL = 96 units on each output and a stage
+# effort of 4 throughout. The output inverters take 96 / 4 = 24 units of
+# gate, M16 = 8 units = 1.20 um in three fingers of 0.40 and M15 = 2.40 um
+# in three of 0.80; the split inverter 24 / 4 = 6 units, M12 = 0.30 um
+# and M11 = 0.60 um, with the gate's nmos M13 half as wide and its pmos M14
+# three quarters as wide, 0.15 and 0.45 um; the NAND2 drives
+# the split inverter and the CPR inverter through the gate, 6 + 24 = 30
+# units, so its input is (4/3) x 30 / 4 = 10 units, 5 a device: M9 =
+# 0.75 um in two fingers of 0.38 (over the 0.50 um nmos finger), M7 = 0.75 um
+test effort-pgen {PGEN_X2 at 32 loads: the output stage and its taps sized for the load} -body {
+    set sizes [quiet irloop::effort PGEN_X2]
+    list [dict get $sizes M16] [dict get $sizes M15] [dict get $sizes M18] [dict get $sizes M17] \
+        [width $sizes M12] [width $sizes M11] [width $sizes M13] [width $sizes M14] \
+        [dict get $sizes M9] [dict get $sizes M7] [dict get $sizes M2] [dict get $sizes M20]
+} -result {{w 0.40 nf 3} {w 0.80 nf 3} {w 0.40 nf 3} {w 0.80 nf 3} 0.30 0.60 0.15 0.45 {w 0.38 nf 2} {w 0.75 nf 1} {w 0.15 nf 1 l 0.30} {w 0.15 nf 1}}
+
+test effort-pgen-table {the table gives g, h and p of the three stages} -body {
+    rename ::puts ::puts_real
+    proc ::puts {line} {append ::text $line \n}
+    set ::text {}
+    catch {irloop::effort PGEN_X2}
+    rename ::puts {}
+    rename ::puts_real ::puts
+    list [regexp {for 32 minimum inverters .* WL 96\.00 units} $::text] \
+        [regexp {window NAND2 M7 to M10 into WN\s+1\.333\s+3\.000\s+2\.000\s+4\.000\s+5\.000} $::text] \
+        [regexp {split M11 M12 and gate M13 M14\s+1\.000\s+4\.000\s+1\.000\s+4\.000\s+2\.000} $::text] \
+        [regexp {output M15 to M18 into CPR, CPFN\s+1\.000\s+4\.000\s+1\.000\s+4\.000\s+8\.000} $::text]
+} -result {1 1 1 1}
+
+set pgen_devices [dict get [::irloop::record::read PGEN_X2 $root/cells/PGEN_X2/PGEN_X2.sizes.tcl] devices]
+proc pgen_record {name devices} {
+    makeFile "cell PGEN_X2\ntopology pgen\nstart {load 32}\ndevices {$devices}" $name.sizes.tcl
+}
+
+# twice the start, 16 units, is the greatest output stage at 32 loads;
+# six fingers of 0.45 um are 18 units
+foreach {name devices message} [list \
+    no_m17  [dict remove $pgen_devices M17] {irloop: sizes of PGEN_X2 have no M17} \
+    no_m16  [dict remove $pgen_devices M16] {irloop: sizes of PGEN_X2 have no M16} \
+    outside [dict replace $pgen_devices M16 {w 0.45 nf 6} M15 {w 0.90 nf 6} M18 {w 0.45 nf 6} M17 {w 0.90 nf 6}] \
+        {irloop: group output of PGEN_X2 lies above its greatest, 16.00 units (M16 2.40 um)} \
+    under   [dict replace $pgen_devices M16 {w 0.29 nf 2} M15 {w 0.58 nf 2} M18 {w 0.29 nf 2} M17 {w 0.58 nf 2}] \
+        {irloop: group output of PGEN_X2 lies under its least, 4.00 units (M16 0.60 um)} \
+] {
+    test effort-pgen-$name "effort -sizes refuses a PGEN_X2 record with $name with one line" -body {
+        quiet irloop::effort PGEN_X2 -sizes [pgen_record $name $devices]
+    } -returnCodes error -result $message
+}
+
+foreach {name arguments message} {
+    zero     {PGEN_X2 -load 0}   {irloop: effort: the load must be a count of minimum inverters above zero, not '0'}
+    negative {PGEN_X2 -load -32} {irloop: effort: the load must be a count of minimum inverters above zero, not '-32'}
+} {
+    test effort-pgen-$name "effort refuses PGEN_X2 with a $name load" -body {
+        quiet irloop::effort {*}$arguments
+    } -returnCodes error -result $message
+}
+
 # emit adds the measured figures below the widths, so the two records
 # agree on every line that effort writes
 test effort-record {the committed record starts where effort writes, and its run began from those widths} -body {

@@ -250,6 +250,33 @@ foreach {name devices message} [list \
     } -result [list 1 $message {}]
 }
 
+test emit-pgen {PGEN_X2 emits the committed views, with its pins and probed nets labelled} -body {
+    set out [makeDirectory pgen]
+    set result [irloop "irloop::emit PGEN_X2 -into $out"]
+    set mag [slurp $out/cells/PGEN_X2/PGEN_X2.mag]
+    set labels [lsort [lmap {- name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $mag] {set name}]]
+    list {*}$result [expr {$mag eq [slurp $root/cells/PGEN_X2/PGEN_X2.mag]}] \
+        [expr {[slurp $out/cells/PGEN_X2/PGEN_X2.cdl] eq [slurp $root/cells/PGEN_X2/PGEN_X2.cdl]}] $labels \
+        [lindex [regexp -inline -line {^\.SUBCKT .*$} [slurp $out/cells/PGEN_X2/PGEN_X2.cdl]] 0]
+} -result {0 {} 1 1 {CK CK3N CPFN CPR VDD VSS WD WN WP} {.SUBCKT PGEN_X2 CK CPR CPFN VDD VSS}}
+
+set pgen_devices [dict get [::irloop::record::read PGEN_X2 $root/cells/PGEN_X2/PGEN_X2.sizes.tcl] devices]
+
+# twice the start, 16 units, is the greatest output stage at 32 loads
+foreach {name devices start message} [list \
+    no-m17  [dict remove $pgen_devices M17] {load 32} {irloop: sizes of PGEN_X2 have no M17} \
+    outside [dict replace $pgen_devices M16 {w 0.45 nf 6} M15 {w 0.90 nf 6} M18 {w 0.45 nf 6} M17 {w 0.90 nf 6}] {load 32} \
+        {irloop: group output of PGEN_X2 lies above its greatest, 16.00 units (M16 2.40 um)} \
+    window  [dict replace $pgen_devices M1 {w 0.30 nf 1 l 0.45}] {load 32} \
+        {irloop: group window of PGEN_X2 does not keep one length on M1, M2, M3, M4, M5, M6} \
+    load    $pgen_devices {load 0 corner typ} {irloop: sizes record of PGEN_X2 starts from a load of '0' minimum inverters} \
+    negative $pgen_devices {load -32 corner typ} {irloop: sizes record of PGEN_X2 starts from a load of '-32' minimum inverters} \
+] {
+    test emit-pgen-$name "emit refuses a PGEN_X2 record with $name and writes nothing" -body {
+        spoiled PGEN_X2 "cell PGEN_X2\ntopology pgen\nstart {$start}\ndevices {$devices}"
+    } -result [list 1 $message {}]
+}
+
 test emit-record-option {a record named by -record is drawn, never measured} -body {
     set out [makeDirectory recorded]
     set file [makeFile "cell TGPL_X1_L16_INPUT_U1\ntopology tgpl\nstart {load 16}\ndevices {[dict replace $tgpl_devices \

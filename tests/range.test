@@ -155,12 +155,24 @@ test range-family-cp3l {the family of CP3L_X1 at 16 loads runs from 1 to 2.5 uni
     list [dict get $family steps] [lmap member [dict get $family members] {format %.3f [dict get $member output]}]
 } -result {{START U1 U2 U3 U4 MAX} {4.623 5.223 5.893 6.644 7.483 7.578}}
 
+# PGEN_X2 declares no family: the start, five ladders and both corners;
+# the output stage runs from 4 to 16 units, 8 x 1.25^3 = 15.625 the last rung
+test range-vectors-pgen {the list of PGEN_X2 at 32 loads has no family} -body {
+    set names [dict keys [::irloop::range::vectors PGEN_X2 32]]
+    list [llength $names] [lindex $names 0] [lrange $names end-1 end] \
+        [llength [lsearch -all $names *FAMILY*]] [lsearch -all -inline $names PGEN_X2_L32_OUTPUT_*]
+} -result {31 PGEN_X2_L32_START {PGEN_X2_L32_ALL_MAX PGEN_X2_L32_ALL_MIN} 0 {PGEN_X2_L32_OUTPUT_U1 PGEN_X2_L32_OUTPUT_U2 PGEN_X2_L32_OUTPUT_U3 PGEN_X2_L32_OUTPUT_MAX PGEN_X2_L32_OUTPUT_D1 PGEN_X2_L32_OUTPUT_D2 PGEN_X2_L32_OUTPUT_D3 PGEN_X2_L32_OUTPUT_MIN}}
+
+test range-family-pgen {PGEN_X2 gives no logical-effort family} -body {
+    ::irloop::range::family PGEN_X2 32
+} -returnCodes error -result {irloop: topology pgen gives no logical-effort family: its drawing range names no input group}
+
 test range-vectors-inside {every vector of the list lies inside its own range} -body {
     set outside {}
-    foreach load {16 64} {
-        foreach {name sizes} [::irloop::range::vectors TGPL_X1 $load] {
-            set record [dict create cell TGPL_X1 topology tgpl start [dict create load $load] devices $sizes]
-            if {[catch {::irloop::range::check TGPL_X1 $record} message]} {
+    foreach {cell topology load} {TGPL_X1 tgpl 16 TGPL_X1 tgpl 64 PGEN_X2 pgen 32} {
+        foreach {name sizes} [::irloop::range::vectors $cell $load] {
+            set record [dict create cell $cell topology $topology start [dict create load $load] devices $sizes]
+            if {[catch {::irloop::range::check $cell $record} message]} {
                 lappend outside "$name: $message"
             }
         }
@@ -207,7 +219,7 @@ test range-list-records {the records are written, one emit script a job} -body {
     set dir [makeDirectory list]
     exec [info nameofexecutable] [file join $root tech range_list.tcl] records $dir 2
     list [llength [glob -directory [file join $dir records] *.sizes.tcl]] [llength [glob -directory $dir emit*.tcl]]
-} -result {129 2}
+} -result {160 2}
 
 test range-draw {a draw writes its records inside the range and its own configuration, the same for one seed} -body {
     set dir [makeDirectory draw]
@@ -216,7 +228,7 @@ test range-draw {a draw writes its records inside the range and its own configur
     set names {}
     foreach file [lsort [glob -directory [file join $dir records] *.sizes.tcl]] {
         set name [file rootname [file rootname [file tail $file]]]
-        lappend names [regsub {_L(16|64)_} $name _L_]
+        lappend names [regsub {_L(16|32|64)_} $name _L_]
         if {[catch {::irloop::range::check $name [::irloop::record::read $name $file]} message]} {
             lappend outside $message
         }
@@ -224,7 +236,7 @@ test range-draw {a draw writes its records inside the range and its own configur
     set first [slurp [file join $dir draw.toml]]
     exec [info nameofexecutable] [file join $root tech range_list.tcl] draw $dir 7 3
     list $names $outside [expr {$first eq [slurp [file join $dir draw.toml]]}] [string match "*name = \"draw\"*" $first]
-} -result {{CP3L_X1_L_DRAW01 CP3L_X1_L_DRAW02 TGPL_X1_L_DRAW03} {} 1 1}
+} -result {{PGEN_X2_L_DRAW01 PGEN_X2_L_DRAW02 PGEN_X2_L_DRAW03} {} 1 1}
 
 test range-draw-bad {a draw of no vectors stops} -body {
     catch {exec [info nameofexecutable] [file join $root tech range_list.tcl] draw [makeDirectory draw] 7 0} message

@@ -43,6 +43,26 @@ endmodule
 `endcelldefine
 
 `celldefine
+module PGEN_X2 (CK, CPR, CPFN);
+  input CK;
+  output CPR;
+  output CPFN;
+  reg pulse;
+  initial pulse = 1'b0;
+  always @(posedge CK) begin
+    pulse <= 1'b1;
+    pulse <= #0.376306 1'b0;
+  end
+  assign CPR = pulse;
+  assign CPFN = ~pulse;
+  specify
+    (posedge CK => (CPR : 1'b1)) = (0.224004, 0.60031);
+    (posedge CK => (CPFN : 1'b0)) = (0.606497, 0.236146);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module TAP ();
 endmodule
 `endcelldefine

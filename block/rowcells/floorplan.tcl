@@ -1,5 +1,5 @@
 set core_sites 124
-set core_rows 6
+set core_rows 7
 set margin_sites 2
 set margin_rows 1
 set place_density 0.7
@@ -8,8 +8,8 @@ set strap_width 1.64
 set strap_pitch 20.0
 set strap_offset 5.0
 
-# an inverter and a latch at each end of a row, with no neighbour beyond
-# its side edge
+# an inverter and a latch at each end of a row, and the pulse generator
+# at the start of another, with no neighbour beyond its side edge
 set fixed {
     u0_0 0 0
     u5_9 3 end
@@ -17,4 +17,5 @@ set fixed {
     l5_1 4 end
     p2_0 3 0
     p2_1 2 end
+    g0 5 0
 }

@@ -1,9 +1,10 @@
 // six chains of ten INV_X2, port a<k> to port y<k>; y0 and y5 go through
-// two TGPL_X1 each and y2 through two CP3L_X1 on the clock ck to q0, q5 and q2
-module rowcells (a0, a1, a2, a3, a4, a5, ck, y0, y1, y2, y3, y4, y5, q0, q2, q5);
+// two TGPL_X1 each and y2 through two CP3L_X1 on the clock ck to q0, q5 and
+// q2; a PGEN_X2 on ck drives an INV_X2 from each of its pulses
+module rowcells (a0, a1, a2, a3, a4, a5, ck, y0, y1, y2, y3, y4, y5, q0, q2, q5, pr, pf);
   input a0, a1, a2, a3, a4, a5, ck;
-  output y0, y1, y2, y3, y4, y5, q0, q2, q5;
-  wire r0, r2, r5;
+  output y0, y1, y2, y3, y4, y5, q0, q2, q5, pr, pf;
+  wire r0, r2, r5, cpr, cpfn;
 
   wire c0_1, c0_2, c0_3, c0_4, c0_5, c0_6, c0_7, c0_8, c0_9;
   wire c1_1, c1_2, c1_3, c1_4, c1_5, c1_6, c1_7, c1_8, c1_9;
@@ -84,5 +85,9 @@ module rowcells (a0, a1, a2, a3, a4, a5, ck, y0, y1, y2, y3, y4, y5, q0, q2, q5)
   TGPL_X1 l5_1 (.D(r5), .CK(ck), .Q(q5));
   CP3L_X1 p2_0 (.D(y2), .CK(ck), .Q(r2));
   CP3L_X1 p2_1 (.D(r2), .CK(ck), .Q(q2));
+
+  PGEN_X2 g0 (.CK(ck), .CPR(cpr), .CPFN(cpfn));
+  INV_X2 v0 (.A(cpr), .Y(pr));
+  INV_X2 v1 (.A(cpfn), .Y(pf));
 
 endmodule

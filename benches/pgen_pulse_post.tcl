@@ -1,0 +1,110 @@
+# usage: tclsh benches/pgen_pulse_post.tcl, in a run folder given by SIGNOFF_DIR
+
+namespace eval ::pgen_pulse {
+    variable cases {c20 c10_26}
+    variable raw {cpr_peak_v cpfn_low_v cpr_rise_ps cpr_fall_ps cpfn_fall_ps cpfn_rise_ps}
+}
+
+proc ::pgen_pulse::fail {message} {
+    return -code error "pgen_pulse: $message"
+}
+
+proc ::pgen_pulse::is_number {word} {
+    return [regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $word]
+}
+
+# the one value printed under NAME
+proc ::pgen_pulse::value {figures name} {
+    if {![dict exists $figures $name]} {
+        fail "the run printed no $name"
+    }
+    set values [dict get $figures $name]
+    if {[llength $values] != 1} {
+        fail "the run printed $name [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![is_number $value]} {
+        fail "the run printed $name = $value, which is no number"
+    }
+    return $value
+}
+
+proc ::pgen_pulse::figures {text} {
+    if {![regexp -line {^DONE pgen_pulse\s*$} $text]} {
+        fail "the run did not finish"
+    }
+    if {[regexp -line {^FAULT (?:pgen_pulse: )?(.*)$} $text -> why]} {
+        fail $why
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+# widths, swings and skews of every case as a list of names and values;
+# a case with a crossing missing voids the whole run
+proc ::pgen_pulse::derive {figures} {
+    variable cases
+    variable raw
+    set supply [value $figures vdd_v]
+    if {$supply <= 0} {
+        fail "the run printed a supply of $supply V"
+    }
+    set result {}
+    foreach case $cases {
+        foreach name $raw {
+            set $name [value $figures ${name}_$case]
+        }
+        set cpr_width [expr {$cpr_fall_ps - $cpr_rise_ps}]
+        set cpfn_width [expr {$cpfn_rise_ps - $cpfn_fall_ps}]
+        if {$cpr_width <= 0 || $cpfn_width <= 0} {
+            fail "a pulse of case $case ends before it starts"
+        }
+        set narrower [expr {min($cpr_width, $cpfn_width)}]
+
+        # skews are signed, positive where CPR comes later
+        set lead [expr {$cpr_rise_ps - $cpfn_fall_ps}]
+        set trail [expr {$cpr_fall_ps - $cpfn_rise_ps}]
+        lappend result \
+            cpr_width_ps_$case $cpr_width \
+            cpfn_width_ps_$case $cpfn_width \
+            cpr_swing_pct_$case [expr {100.0 * $cpr_peak_v / $supply}] \
+            cpfn_swing_pct_$case [expr {100.0 * ($supply - $cpfn_low_v) / $supply}] \
+            lead_skew_ps_$case $lead \
+            trail_skew_ps_$case $trail \
+            lead_skew_pct_$case [expr {100.0 * abs($lead) / $narrower}] \
+            trail_skew_pct_$case [expr {100.0 * abs($trail) / $narrower}]
+    }
+    return $result
+}
+
+proc ::pgen_pulse::run {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    set log [file join $::env(SIGNOFF_DIR) run.log]
+    if {![file readable $log]} {
+        fail "no run log at $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+
+    # Everything is derived before anything is printed. Ten digits drop the
+    # float noise of the differences and keep every digit that ngspice printed.
+    set result [derive [figures $text]]
+    foreach {name value} $result {
+        puts "$name = [format %.10g $value]"
+    }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch ::pgen_pulse::run message]} {
+        puts stderr [lindex [split $message \n] 0]
+        exit 1
+    }
+}

@@ -125,10 +125,42 @@ no track for R. CP3L splits fingers at 0.50 um (nmos) and 0.93 um (pmos).
 | delay (M28) | 0.15 to 0.45 um |
 | window | 0.20 to 0.40 um |
 
+PGEN_X2 makes one window with a NAND2 of CK and CK3N, three inverters down the
+clock, and splits it into a high pulse through an inverter (WP) and a low pulse
+through a transmission gate that is always on (WD). Equal output inverters then
+drive CPFN from WP and CPR from WD, so both outputs leave the window after two
+stages. A gate as wide as the split inverter hands its edge on faster than the
+inverter switches, and CPR led CPFN by 23 ps at typ with 20 fF on each net, so the
+gate's nmos, which passes the opening edge, takes half the inverter's nmos width and
+its pmos three quarters of the inverter's pmos width. The gate is held on by tie devices (M19 to
+M21), so no gate sits on a rail. The start sizes the three stages for a stage effort of 4
+back from N minimum inverters on each output; the NAND2 drives the split inverter
+and, through the gate, the CPR inverter.
+
+| PGEN_Xn group | devices and ratios | least | greatest |
+|---|---|---|---|
+| output | M16, M18 = M16, M15 = M17 = 2 M16 | O / 2 | 2 O |
+| split | M12, M11 = 2 M12, M13 = M12 / 2, M14 = 1.5 M12 | S / 2, at least 2 | 2 S |
+| gate | M7 to M10 equal | G / 2, at least 1 | 2 G |
+| delay | M2, M4, M6, with M1, M3, M5 twice as wide | 1 | 3 |
+| window | the length of M1 to M6 | 0.20 um | 0.40 um |
+
+O = 3 N / 12, S = O / 4 and G = (S + O) / 2, in units of the least width, and the
+split stops at 2 so that M13 keeps the least width. PGEN
+declares drive X2 only and splits fingers at 0.50 um (nmos) and 0.93 um (pmos).
+
+| PGEN_X2 group | 32 loads |
+|---|---|
+| output (M16) | 0.60 to 2.40 um |
+| split (M12) | 0.30 to 0.60 um |
+| gate (M9) | 0.38 to 1.50 um |
+| delay (M2) | 0.15 to 0.45 um |
+| window | 0.20 to 0.40 um |
+
 The fixed list of range vectors is written by `tech/range_list.tcl`: for TGPL_X1 at
-16 and at 64 loads and CP3L_X1 at 16 loads, the start, each group alone on its ladder (the start times 1.25
-to the power k, out to both bounds, bounds included) and every group at its greatest
-and at its least, then the records kept in `tests/cases/range/list/`. A vector that
+16 and at 64 loads, CP3L_X1 at 16 loads and PGEN_X2 at 32 loads, the start, each group alone on its ladder (the start times 1.25
+to the power k, out to both bounds, bounds included), the logical-effort family of
+each latch, and every group at its greatest and at its least, then the records kept in `tests/cases/range/list/`. A vector that
 draws the same cell as one already listed is left out. `make range` draws them into
 `build/range/` and runs
 
@@ -309,6 +341,26 @@ and the end of its own pulse. Its row binds the worse excursion to 10 % of the
 supply; an excursion away from the pulse's level (CPR below VSS, CPFN above VDD)
 closes the half latch harder and is not counted.
 
+`pgen_pulse` runs PGEN_X2 alone, its CK through an inverter of four times the minimum
+on a 2 ns clock. Each output drives 100 um of Metal2 at 0.20 um, modelled as four pi
+sections of 88 mohm per square (3500 ppm/K), with the routing's capacitance spread
+along it and the 12 fF of eight CSP3L inputs at the far end, which is probed. Two
+copies run in one transient, one with 20 fF of routing on each net (case `c20`) and
+one with 10 fF on CPR and 26 fF on CPFN (case `c10_26`), and the cycle of the third
+rising CK is measured.
+
+| figure | definition |
+|---|---|
+| width | from the crossing of half the supply to the next one, at the far end |
+| swing | the peak of CPR above 0 V, or the dip of CPFN below the supply, as a share of the supply |
+| skew | CPR less CPFN, on the leading edges (CPR rising, CPFN falling) and on the trailing edges, in ps and as a share of the narrower pulse |
+
+A net that does not cross half the supply and come back within the cycle prints no
+crossing, and the post script `benches/pgen_pulse_post.tcl` then prints no figure at
+all, so every row of the bench fails. The binding rows hold each swing at or above
+90 % and each skew within 10 % of the narrower pulse, for both cases at both
+corners. The rows that set the pulse against CSP3L wait for CSP3L_X1.
+
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` and a `[[fault]]` entry of
@@ -338,6 +390,23 @@ design is never weakened to catch it.
 | timing and power | `lib/irpulse_typ_1p20V_25C.lib`, `lib/irpulse_slow_1p08V_125C.lib` |
 | behaviour | `verilog/irpulse.v` |
 | datasheet | `doc/datasheet.rst` |
+
+PGEN_X2 has no function in its Liberty. Each output carries `pulse_clock` and two
+arcs from the rising CK, `combinational_rise` of positive sense and
+`combinational_fall` of negative sense, so that OpenSTA times a latch on CPR against
+both edges of the pulse. Its tables run over the clock slews of the latches (0.01 to
+0.35 ns) and over loads of 1 to 60 fF, the same on both outputs, and a grid point
+whose pulse swings less than 90 % of the supply stops the characteriser. The supply
+energy of each half of the pulse, less leakage and the C V^2 of each load that it
+charges, is shared equally by the two outputs, and the CK pin carries the energy of
+the falling clock only. The least CK high time is the shortest time from the 50 %
+point of the rising CK to that of the falling CK at which the trailing edges of CPR
+and CPFN still come within 5 % (or 2 ps) of their time with CK held high, with
+0.03 pF on each output, found in 10 bisection steps at each clock slew. The Liberty
+gives the greatest over the slews as `min_pulse_width_high` on CK (0.458 ns at typ,
+0.734 ns at slow). OpenSTA reads it but checks pulse widths only where a clock ends,
+so it does not hold a design to it at PGEN_X2. The Verilog model raises CPR and lowers CPFN for the typical
+width after each rising CK, with both edges timed from it in its `specify` block.
 
 `make` rebuilds all of them into `build/`, and `signoff run` holds every committed
 view equal to the rebuilt one. After a change to a generator or a sizes record,

@@ -3,8 +3,10 @@
 A block is a structural netlist of the row cells, placed and routed by OpenROAD on
 the `ir12t` row and streamed out to GDS by KLayout. The first block is `rowcells`:
 six chains of ten INV_X2 between ports, two of them ending in a pair of TGPL_X1 and
-one in a pair of CP3L_X1 on a common clock, with an inverter and a latch at the left
-end of one row and at the right end of another, and each CP3L_X1 at a row end. With its taps and fillers it holds every row cell
+one in a pair of CP3L_X1 on a common clock, and a PGEN_X2 on the same clock whose
+pulses each drive an INV_X2 to a port. An inverter and a latch stand at the left end
+of one row and at the right end of another, each CP3L_X1 at a row end, and PGEN_X2 at
+the left end of a row. With its taps and fillers it holds every row cell
 drawn so far, and it is the `[routed]` block of `signoff/irpulse.toml`. The register
 bank `regbank8` will use the same flow.
 
@@ -83,4 +85,4 @@ stand-in for `openroad` prints.
 
 | block | size | cells | run time on 2 cores |
 |---|---|---|---|
-| `rowcells` | 50.88 x 40.32 um, 6 rows of 102 sites | INV_X2 60, TGPL_X1 4, TAP 12, FILL_X4 38, FILL_X2 20, FILL_X1 8 | 8 s (`.ci/run` on 2 cores) |
+| `rowcells` | 61.44 x 45.36 um, 7 rows of 124 sites | INV_X2 62, TGPL_X1 4, CP3L_X1 2, PGEN_X2 1, TAP 18, FILL_X4 61, FILL_X2 25, FILL_X1 16 | 25 s (`tclsh block/build.tcl` on 2 threads, 8-core machine) |
