@@ -374,6 +374,7 @@ entry's build, and requires the named check to fail where the clean project pass
 | D and CK swapped | the `.subckt` line of the committed CP3L_X1 schematic exchanges D and CK | none, so nothing is drawn again from the topology | `lvs:CP3L_X1/port_order` |
 | keeper on the wrong pulse | M11 of CP3L takes S and M10 takes R, so the keeper is off in every steady state | `make cell CELL=CP3L_X1` | `spec:retention_CP3L_X1` |
 | no delay stage | M25 and M26 of CP3L removed, M15 and M22 reading Q as in the paper's Fig. 7 | `make cell CELL=CP3L_X1` | `spec:energy25_above_stored_CP3L_X1` |
+| pass gate off | the gates of M13 and M14 of PGEN take the opposite ties, so WD is cut from the window and CPR never crosses half the supply | `make cell CELL=PGEN_X2` | `spec:pgen_swing_cpr_c20_PGEN_X2`, whose figure `pgen_pulse` then does not print |
 
 `make cell CELL=NAME` draws one cell again from its topology into `build/` and copies
 its schematic over the committed one. A fault that still passes stays in the
