@@ -2,7 +2,7 @@
 
 namespace eval ::pgen_pulse {
     variable cases {c20 c10_26}
-    variable raw {cpr_peak_v cpfn_low_v cpr_rise_ps cpr_fall_ps cpfn_fall_ps cpfn_rise_ps}
+    variable crossings {cpr_rise_ps cpr_fall_ps cpfn_fall_ps cpfn_rise_ps}
 }
 
 proc ::pgen_pulse::fail {message} {
@@ -45,19 +45,50 @@ proc ::pgen_pulse::figures {text} {
     return $figures
 }
 
-# widths, swings and skews of every case as a list of names and values;
-# a case with a crossing missing voids the whole run
-proc ::pgen_pulse::derive {figures} {
+# the notes of TEXT that explain a missing crossing, by net and case
+proc ::pgen_pulse::explained {text} {
+    set found {}
+    foreach {- net case} [regexp -all -inline -line \
+            {^(CPR|CPFN) of case (\S+) (?:stays (?:under|over) half the supply|is still (?:high|low) at the next edge)$} $text] {
+        lappend found [string tolower $net] $case
+    }
+    return $found
+}
+
+# widths, swings and skews of every case as a list of names and values.
+# The swings come from the peaks and are always given. A case whose pulse
+# misses half the supply, as the deck's note for it says, gives no width
+# and no skew, so the rows that need them have no figure; a crossing
+# missing without such a note voids the whole run.
+proc ::pgen_pulse::derive {figures {notes {}}} {
     variable cases
-    variable raw
+    variable crossings
     set supply [value $figures vdd_v]
     if {$supply <= 0} {
         fail "the run printed a supply of $supply V"
     }
     set result {}
     foreach case $cases {
-        foreach name $raw {
+        set cpr_peak_v [value $figures cpr_peak_v_$case]
+        set cpfn_low_v [value $figures cpfn_low_v_$case]
+        lappend result \
+            cpr_swing_pct_$case [expr {100.0 * $cpr_peak_v / $supply}] \
+            cpfn_swing_pct_$case [expr {100.0 * ($supply - $cpfn_low_v) / $supply}]
+
+        set missing 0
+        foreach name $crossings {
+            if {![dict exists $figures ${name}_$case]} {
+                set net [lindex [split $name _] 0]
+                if {![dict exists $notes $net] || $case ni [dict get $notes $net]} {
+                    fail "the run printed no ${name}_$case"
+                }
+                set missing 1
+                continue
+            }
             set $name [value $figures ${name}_$case]
+        }
+        if {$missing} {
+            continue
         }
         set cpr_width [expr {$cpr_fall_ps - $cpr_rise_ps}]
         set cpfn_width [expr {$cpfn_rise_ps - $cpfn_fall_ps}]
@@ -72,8 +103,6 @@ proc ::pgen_pulse::derive {figures} {
         lappend result \
             cpr_width_ps_$case $cpr_width \
             cpfn_width_ps_$case $cpfn_width \
-            cpr_swing_pct_$case [expr {100.0 * $cpr_peak_v / $supply}] \
-            cpfn_swing_pct_$case [expr {100.0 * ($supply - $cpfn_low_v) / $supply}] \
             lead_skew_ps_$case $lead \
             trail_skew_ps_$case $trail \
             lead_skew_pct_$case [expr {100.0 * abs($lead) / $narrower}] \
@@ -96,7 +125,11 @@ proc ::pgen_pulse::run {} {
 
     # Everything is derived before anything is printed. Ten digits drop the
     # float noise of the differences and keep every digit that ngspice printed.
-    set result [derive [figures $text]]
+    set notes {}
+    foreach {net case} [explained $text] {
+        dict lappend notes $net $case
+    }
+    set result [derive [figures $text] $notes]
     foreach {name value} $result {
         puts "$name = [format %.10g $value]"
     }

@@ -151,7 +151,7 @@ test post-under-limit {a skew just under 10 % of the narrower pulse comes out un
 } -result 9.999
 
 # broken runs: nothing is printed, and one line goes to stderr
-test post-missing-crossing {a missing crossing voids the run, and no figure is printed} -body {
+test post-missing-crossing {a crossing missing without the deck's note voids the run, and no figure is printed} -body {
     post_run [with $recorded cpfn_rise_ps_c10_26 {}]
 } -result {1 {} {pgen_pulse: the run printed no cpfn_rise_ps_c10_26}}
 
@@ -300,23 +300,43 @@ proc printed {log} {
     lmap {line name} [regexp -all -inline -line {^([a-z][a-z0-9_]*) = \S+$} $log] {set name}
 }
 
-test bench-runt {a CPR that stays under half the supply under 20 fF gives no crossing of that case, and the post script prints no figure} -body {
+# The runt's case gives its swings, which the swing rows then judge, but
+# no width and no skew, so the skew rows of that case have no figure and
+# signoff counts them as not measured. The other case is whole.
+test bench-runt {a CPR that stays under half the supply under 20 fF gives no crossing, width or skew of that case} -body {
     set log [standin stand_in_runt]
     set peak [figure $log cpr_peak_v_c20]
     lassign [post_run $log] status output message
     list [expr {$peak > 0.4 && $peak < 0.6}] \
         [regexp -line {^CPR of case c20 stays under half the supply$} $log] \
         [lsort [lsearch -all -inline [printed $log] *_ps_*]] \
-        $status $output $message
-} -result {1 1 {cpfn_fall_ps_c10_26 cpfn_fall_ps_c20 cpfn_rise_ps_c10_26 cpfn_rise_ps_c20 cpr_fall_ps_c10_26 cpr_rise_ps_c10_26} 1 {} {pgen_pulse: the run printed no cpr_rise_ps_c20}}
+        $status [lsort [printed $output]] $message \
+        [expr {abs([figure $output cpr_swing_pct_c20] - 100.0 * $peak / 1.2) < 0.01}]
+} -result {1 1 {cpfn_fall_ps_c10_26 cpfn_fall_ps_c20 cpfn_rise_ps_c10_26 cpfn_rise_ps_c20 cpr_fall_ps_c10_26 cpr_rise_ps_c10_26} 0 {cpfn_swing_pct_c10_26 cpfn_swing_pct_c20 cpfn_width_ps_c10_26 cpr_swing_pct_c10_26 cpr_swing_pct_c20 cpr_width_ps_c10_26 lead_skew_pct_c10_26 lead_skew_ps_c10_26 trail_skew_pct_c10_26 trail_skew_ps_c10_26} {} 1}
 
-test bench-stuck {a CPR still high at the next edge gives no falling crossing, and the post script prints no figure} -body {
+test bench-stuck {a CPR still high at the next edge gives no falling crossing, and neither case a width or a skew} -body {
     set log [standin stand_in_stuck]
     lassign [post_run $log] status output message
     list [regexp -all -line {^CPR of case c\S+ is still high at the next edge$} $log] \
         [lsort [lsearch -all -inline [printed $log] cpr_*_ps_*]] \
-        $status $output $message
-} -result {2 {cpr_rise_ps_c10_26 cpr_rise_ps_c20} 1 {} {pgen_pulse: the run printed no cpr_fall_ps_c20}}
+        $status [lsort [printed $output]] $message
+} -result {2 {cpr_rise_ps_c10_26 cpr_rise_ps_c20} 0 {cpfn_swing_pct_c10_26 cpfn_swing_pct_c20 cpr_swing_pct_c10_26 cpr_swing_pct_c20} {}}
+
+test post-explained {a crossing that the deck notes as missed leaves its case without width and skew} -body {
+    set text "[with $recorded cpfn_fall_ps_c10_26 {}]\nCPFN of case c10_26 stays over half the supply\n"
+    set text [with $text cpfn_rise_ps_c10_26 {}]
+    lassign [post_run $text] status output message
+    list $status [llength [printed $output]] [regexp -line {^cpfn_swing_pct_c10_26 = } $output] \
+        [regexp -line {_c10_26 = } [join [lsearch -all -inline -regexp [split $output \n] {(width|skew)}] \n]] $message
+} -result {0 10 1 0 {}}
+
+test post-explained-other {a note for the other net does not explain a missing crossing} -body {
+    post_run "[with $recorded cpfn_rise_ps_c10_26 {}]\nCPR of case c10_26 stays under half the supply\n"
+} -result {1 {} {pgen_pulse: the run printed no cpfn_rise_ps_c10_26}}
+
+test post-explained-case {a note for the other case does not explain a missing crossing} -body {
+    post_run "[with $recorded cpfn_rise_ps_c10_26 {}]\nCPFN of case c20 stays over half the supply\n"
+} -result {1 {} {pgen_pulse: the run printed no cpfn_rise_ps_c10_26}}
 
 test bench-stops {a transient that stops early gives a FAULT, and the post script voids the run} -body {
     set log [standin stand_in stops]

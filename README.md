@@ -356,8 +356,11 @@ rising CK is measured.
 | skew | CPR less CPFN, on the leading edges (CPR rising, CPFN falling) and on the trailing edges, in ps and as a share of the narrower pulse |
 
 A net that does not cross half the supply and come back within the cycle prints no
-crossing, and the post script `benches/pgen_pulse_post.tcl` then prints no figure at
-all, so every row of the bench fails. The binding rows hold each swing at or above
+crossing and a note that says so. The post script `benches/pgen_pulse_post.tcl` then
+gives that case its swings but no width and no skew, so its swing rows judge the runt
+and its skew rows have no figure, which `signoff` counts as not measured. A crossing
+missing without such a note, an unfinished run, a `FAULT` line or a garbled number
+voids the whole run, and nothing is printed. The binding rows hold each swing at or above
 90 % and each skew within 10 % of the narrower pulse, for both cases at both
 corners. The rows that set the pulse against CSP3L wait for CSP3L_X1.
 
@@ -374,7 +377,7 @@ entry's build, and requires the named check to fail where the clean project pass
 | D and CK swapped | the `.subckt` line of the committed CP3L_X1 schematic exchanges D and CK | none, so nothing is drawn again from the topology | `lvs:CP3L_X1/port_order` |
 | keeper on the wrong pulse | M11 of CP3L takes S and M10 takes R, so the keeper is off in every steady state | `make cell CELL=CP3L_X1` | `spec:retention_CP3L_X1` |
 | no delay stage | M25 and M26 of CP3L removed, M15 and M22 reading Q as in the paper's Fig. 7 | `make cell CELL=CP3L_X1` | `spec:energy25_above_stored_CP3L_X1` |
-| pass gate off | the gates of M13 and M14 of PGEN take the opposite ties, so WD is cut from the window and CPR never crosses half the supply | `make cell CELL=PGEN_X2` | `spec:pgen_swing_cpr_c20_PGEN_X2`, whose figure `pgen_pulse` then does not print |
+| pass gate off | the gates of M13 and M14 of PGEN take the opposite ties, so WD is cut from the window and CPR never crosses half the supply | `make cell CELL=PGEN_X2` | `spec:pgen_swing_cpr_c20_PGEN_X2` (CPR swings 0.1 %), while the widths and skews of both cases go without a figure |
 
 `make cell CELL=NAME` draws one cell again from its topology into `build/` and copies
 its schematic over the committed one. A fault that still passes stays in the
