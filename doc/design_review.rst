@@ -83,7 +83,7 @@ First review
        of the pulse width; CSP3L setup and hold refer to the falling CPR.
      - The ``pgen_pulse`` rows pgen_lead_skew_* and pgen_trail_skew_* hold each skew
        within 10 % of the narrower pulse at the far end, at both corners and both load
-       cases (P1). The ``hold`` agreement rows hold TGPL_X1 and CP3L_X1. Not built:
+       cases (S1). The ``hold`` agreement rows hold TGPL_X1 and CP3L_X1. Not built:
        CSP3L_X1 and its hold row.
    * - R6
      - With ideal sources the input capacitance costs nothing, so the optimiser grows
@@ -141,7 +141,7 @@ First review
        loads (test effort-pgen). The ``pgen_pulse`` rows pgen_swing_* require 90 % of
        the supply at the far end of 100 um of Metal2 with 20 fF of routing and 12 fF
        of latch inputs on each net, and again with 10 and 26 fF of routing; every
-       pulse swings past the rail at both corners (P2).
+       pulse swings past the rail at both corners (S2).
    * - R11
      - Counted runs put CI at 63 to 153 min on two cores.
      - serious
@@ -1054,7 +1054,7 @@ routed in ``rowcells``.
      - severity
      - fix
      - test or run
-   * - P1
+   * - S1
      - With the transmission gate as wide as the split inverter, the gate handed the
        window on faster than the inverter switched: CPR led CPFN by 22.9 ps on the
        leading and 18.2 ps on the trailing edge at typ with 20 fF on each net, and
@@ -1068,7 +1068,7 @@ routed in ``rowcells``.
      - Rows pgen_lead_skew_* and pgen_trail_skew_* at both corners and load cases
        (``signoff run signoff/irpulse.toml`` of 2026-12-21: at most 8.6 %, the
        leading edge with 10 and 26 fF at typ, 7.0 % at slow).
-   * - P2
+   * - S2
      - The first start counted the branch through the transmission gate as large as
        the split inverter, but the gate hands the NAND2 the whole CPR inverter. The
        NAND2 of 0.30 um devices pulled WN only to 0.22 V before the window closed,
@@ -1077,7 +1077,7 @@ routed in ``rowcells``.
      - The NAND2 is sized for the split inverter and the CPR inverter together, 10
        units of input at a stage effort of 4.
      - Test effort-pgen (by hand) and the rows pgen_swing_* at both corners.
-   * - P3
+   * - S3
      - The characteriser's grid for drive two reaches 120 fF, where the typical pulse
        peaks at 0.79 V and has no 20 to 80 % transition.
      - minor
@@ -1085,7 +1085,7 @@ routed in ``rowcells``.
        pulse swings less than 90 % of the supply stops the characteriser.
      - Test tables-swing of ``tests/pulse_char.test``; the closest point, 0.35 ns and
        60 fF at typ, swings 92 %.
-   * - P4
+   * - S4
      - The window is a NAND2 of CK and CK3N, so a clock that falls before the
        trailing edge (0.60 ns at typ and 0.99 ns at slow at the middle of the tables)
        cuts the pulse short, and the first Liberty gave CK no least high time.
@@ -1098,7 +1098,18 @@ routed in ``rowcells``.
      - Test second-high-time of ``tests/pulse_char.test``: with CK high for the
        Liberty value CPR's trailing edge moved 3.1 % at typ, and 13 % with CK high
        30 % shorter.
-   * - P5
+   * - S5
+     - The first post script of ``pgen_pulse`` voided the whole run when a pulse
+       missed half the supply. ``signoff`` then counted the swing rows as not
+       measured, and the planted fault pass_gate_off, whose CPR stays at 1.5 mV, as
+       not caught, because a fault is caught only by a row that goes from pass to fail.
+     - serious
+     - A case whose pulse misses half the supply, as the deck notes, keeps its swings
+       and loses only its widths and skews; a crossing missing without the note
+       still voids the run.
+     - Fault pass_gate_off (CPR swings 0.1 % at both corners), tests bench-runt,
+       bench-stuck and post-explained of ``tests/pgen_pulse.test``.
+   * - S6
      - A core of 136 sites put the last TAP of a row under the cells that the
        floorplan fixes at the row's end, and placement failed its overlap check.
      - minor
