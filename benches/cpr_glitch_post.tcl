@@ -2,6 +2,8 @@
 # the cycles of the run, and the worse of the two
 # usage: tclsh benches/cpr_glitch_post.tcl
 
+source [file join [file dirname [file normalize [info script]]] run_log.tcl]
+
 namespace eval ::cpr_glitch {
     variable cycles 16
     variable nets {cpr cpfn}
@@ -11,25 +13,8 @@ proc ::cpr_glitch::fail {message} {
     return -code error "cpr_glitch: $message"
 }
 
-proc ::cpr_glitch::is_number {word} {
-    return [regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $word]
-}
-
-# every value printed under each name of the form NAME = VALUE
 proc ::cpr_glitch::figures {text} {
-    if {![regexp -line {^DONE cpr_glitch\s*$} $text]} {
-        fail "the run did not finish"
-    }
-    if {[regexp -line {^FAULT (?:cpr_glitch: )?(.*)$} $text -> why]} {
-        fail $why
-    }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            dict lappend figures $name $value
-        }
-    }
-    return $figures
+    return [::run_log::figures $text cpr_glitch]
 }
 
 # the largest excursion of each net over every cycle, as printed, and the
@@ -46,7 +31,7 @@ proc ::cpr_glitch::largest {figures} {
                 fail "the run printed no $name"
             }
             foreach value [dict get $figures $name] {
-                if {![is_number $value]} {
+                if {![::run_log::is_number $value]} {
                     fail "the run printed $name = $value, which is no number"
                 }
                 if {$worst eq {} || $value > $worst} {
@@ -67,16 +52,7 @@ proc ::cpr_glitch::largest {figures} {
 }
 
 proc ::cpr_glitch::run {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        fail "SIGNOFF_DIR is not set"
-    }
-    set log [file join $::env(SIGNOFF_DIR) run.log]
-    if {![file readable $log]} {
-        fail "no run log at $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [::run_log::read_run cpr_glitch]
 
     # values go out as the deck printed them, so none is rounded onto a limit
     set largest [largest [figures $text]]

@@ -1,5 +1,7 @@
 # usage: tclsh benches/pgen_pulse_post.tcl, in a run folder given by SIGNOFF_DIR
 
+source [file join [file dirname [file normalize [info script]]] run_log.tcl]
+
 namespace eval ::pgen_pulse {
     variable cases {c20 c10_26}
     variable crossings {cpr_rise_ps cpr_fall_ps cpfn_fall_ps cpfn_rise_ps}
@@ -7,10 +9,6 @@ namespace eval ::pgen_pulse {
 
 proc ::pgen_pulse::fail {message} {
     return -code error "pgen_pulse: $message"
-}
-
-proc ::pgen_pulse::is_number {word} {
-    return [regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
 # the one value printed under NAME
@@ -23,26 +21,14 @@ proc ::pgen_pulse::value {figures name} {
         fail "the run printed $name [llength $values] times"
     }
     set value [lindex $values 0]
-    if {![is_number $value]} {
+    if {![::run_log::is_number $value]} {
         fail "the run printed $name = $value, which is no number"
     }
     return $value
 }
 
 proc ::pgen_pulse::figures {text} {
-    if {![regexp -line {^DONE pgen_pulse\s*$} $text]} {
-        fail "the run did not finish"
-    }
-    if {[regexp -line {^FAULT (?:pgen_pulse: )?(.*)$} $text -> why]} {
-        fail $why
-    }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            dict lappend figures $name $value
-        }
-    }
-    return $figures
+    return [::run_log::figures $text pgen_pulse]
 }
 
 # the notes of TEXT that explain a missing crossing, by net and case
@@ -112,16 +98,7 @@ proc ::pgen_pulse::derive {figures {notes {}}} {
 }
 
 proc ::pgen_pulse::run {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        fail "SIGNOFF_DIR is not set"
-    }
-    set log [file join $::env(SIGNOFF_DIR) run.log]
-    if {![file readable $log]} {
-        fail "no run log at $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [::run_log::read_run pgen_pulse]
 
     # Everything is derived before anything is printed. Ten digits drop the
     # float noise of the differences and keep every digit that ngspice printed.

@@ -200,6 +200,13 @@ proc ps {ns} {
     return [format %.1f [expr {$ns * 1000}]]
 }
 
+# the characterisation that the committed Liberty comes from
+proc char_run {} {
+    set files [lmap corner $::corners {file join lib irpulse_$corner.lib}]
+    set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
+    return "``make char`` ($stamp), ``char/char.tcl`` on the netlists of ``signoff extract``, read from [join [lmap file $files {string cat ``$file``}] { and }]"
+}
+
 # the text that opens each latch's section, by topology
 proc latch_design {cell record chosen} {
     switch -- [dict get $record topology] {
@@ -236,9 +243,7 @@ proc latch_section {cell} {
         stop "datasheet: $result"
     }
     set start [lindex $result 0]
-    set files [lmap corner $::corners {file join lib irpulse_$corner.lib}]
-    set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
-    set run "``make char`` ($stamp), ``char/char.tcl`` on the netlists of ``signoff extract``, read from [join [lmap file $files {string cat ``$file``}] { and }]"
+    set run [char_run]
 
     set text "$cell\n[string repeat - [string length $cell]]\n\n"
     append text [latch_design $cell $record $chosen]
@@ -676,10 +681,7 @@ proc pgen_section {} {
     append text "OpenSTA times a latch on CPR against both edges of the pulse. Its delays at the middle\n"
     append text "of the tables (0.12 ns on CK and 12 fF on each output) are below, with the least time\n"
     append text "that CK must stay high for the trailing edges to keep their time (``min_pulse_width_high``).\n"
-    set files [lmap corner $::corners {file join lib irpulse_$corner.lib}]
-    set stamp [clock format [file mtime [file join $::root [lindex $files 0]]] -format %Y-%m-%d -gmt 1]
-    append text "They come from ``make char`` ($stamp), ``char/char.tcl`` on the netlist of ``signoff extract``,\n"
-    append text "read from [join [lmap file $files {string cat ``$file``}] { and }].\n\n"
+    append text "They come from [char_run].\n\n"
     set rows [list [list figure corner CPR CPFN]]
     foreach corner $::corners {
         set liberty [liberty_cell $corner $cell]

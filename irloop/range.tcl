@@ -262,8 +262,7 @@ proc ::irloop::range::family {cell load} {
 # the list of range vectors of CELL at LOAD, in order, as NAME SIZES pairs:
 # the start, each group alone on its ladder, the logical-effort family of
 # a topology that declares one, then every group at its greatest and at
-# its least; a vector that rounds
-# to one already listed is left out
+# its least; a vector that rounds to one already listed is left out
 proc ::irloop::range::vectors {cell load} {
     set declared [declared $cell $load]
     set prefix ${cell}_L[format %g $load]

@@ -181,6 +181,16 @@ test effort-pgen-table {the table gives g, h and p of the three stages} -body {
         [regexp {output M15 to M18 into CPR, CPFN\s+1\.000\s+4\.000\s+1\.000\s+4\.000\s+8\.000} $::text]
 } -result {1 1 1 1}
 
+# 16 loads: WL = 48, the output stage 4 units (M16 0.60 um in two fingers
+# of 0.30) and the split 1 unit by effort, held at 2 so that M13 keeps its
+# 0.15 um; the start lies in the range that it sets
+test effort-pgen-light {PGEN_X2 at 16 loads keeps M13 at the least width} -body {
+    set sizes [quiet irloop::effort PGEN_X2 -load 16]
+    set record [dict create cell PGEN_X2 topology pgen start {load 16} devices $sizes]
+    list [dict get $sizes M16] [width $sizes M12] [width $sizes M13] [width $sizes M14] \
+        [catch {::irloop::range::check PGEN_X2 $record}]
+} -result {{w 0.30 nf 2} 0.30 0.15 0.45 0}
+
 set pgen_devices [dict get [::irloop::record::read PGEN_X2 $root/cells/PGEN_X2/PGEN_X2.sizes.tcl] devices]
 proc pgen_record {name devices} {
     makeFile "cell PGEN_X2\ntopology pgen\nstart {load 32}\ndevices {$devices}" $name.sizes.tcl

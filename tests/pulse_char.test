@@ -123,21 +123,25 @@ proc read_text {file} {
     return [::irloop::read_file $file]
 }
 
-# OpenSTA on one instance of PGEN_X2 from LIBRARY: the edges from CK to
-# each output, and every line that warns
-proc sta_edges {library} {
-    set netlist [makeFile {module top (ck, cpr, cpfn);
+# one instance of PGEN_X2 for OpenSTA
+proc sta_top {} {
+    return [makeFile {module top (ck, cpr, cpfn);
   input ck;
   output cpr, cpfn;
   PGEN_X2 u1 (.CK(ck), .CPR(cpr), .CPFN(cpfn));
 endmodule
 } pgen_top.v]
+}
+
+# OpenSTA on one instance of PGEN_X2 from LIBRARY: the edges from CK to
+# each output, and every line that warns
+proc sta_edges {library} {
     set script [makeFile [format {read_liberty %s
 read_verilog %s
 link_design top
 report_edges -from u1/CK -to u1/CPR
 report_edges -from u1/CK -to u1/CPFN
-} $library $netlist] pgen_sta.tcl]
+} $library [sta_top]] pgen_sta.tcl]
     set output [exec sta -no_init -no_splash -exit $script 2>@1]
     set edges {}
     set output_pin {}
@@ -397,17 +401,11 @@ test liberty-sta {OpenSTA finds a rising and a falling arc into each output, wit
 test liberty-sta-width {OpenSTA reads the least high time as a width arc of CK, with no warning} -body {
     set file [file join [temporaryDirectory] pgen_typ.lib]
     ::liberty::write $file pgen_typ typ [list [fake_cell]]
-    set top [makeFile {module top (ck, cpr, cpfn);
-  input ck;
-  output cpr, cpfn;
-  PGEN_X2 u1 (.CK(ck), .CPR(cpr), .CPFN(cpfn));
-endmodule
-} pgen_top.v]
     set script [makeFile [format {read_liberty %s
 read_verilog %s
 link_design top
 report_edges -from u1/CK -to u1/CK
-} $file $top] pgen_width.tcl]
+} $file [sta_top]] pgen_width.tcl]
     set output [exec sta -no_init -no_splash -exit $script 2>@1]
     list [regexp -line {^CK -> CK width$} [string trim $output]] [regexp -line {^\s*\^ -> v\s} $output] \
         [regexp -all -nocase -line {^.*(warning|error).*$} $output]
@@ -524,6 +522,36 @@ test built-sta {OpenSTA reads the built typical Liberty and finds both arcs into
     sta_edges $built
 } -result {{{CPFN combinational ^^} {CPFN combinational ^v} {CPR combinational ^^} {CPR combinational ^v}} 0}
 
+# runs a deck of TITLE and LINES on the extracted PGEN_X2 at typ in its own
+# folder under NAME, and returns the log
+proc second_deck {name title lines} {
+    if {![file readable $::netlist]} {
+        return -code error "no extracted PGEN_X2 at $::netlist"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file mkdir $folder
+    ::irloop::spiceinit $folder
+    set deck [join [list "* $title" \
+        ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
+        ".temp 25" \
+        ".option klu method=gear reltol=1e-3" \
+        ".include $::netlist" \
+        "vdd vdd 0 1.2" \
+        "vss vss 0 0" {*}$lines] \n]
+    ::irloop::write_file [file join $folder deck.sp] $deck
+    set ::env(PDK) ihp-sg13g2
+    set ::env(SPICE_USERINIT_DIR) $folder
+    catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} log
+    unset ::env(SPICE_USERINIT_DIR)
+    set problem [::irloop::ngspice_problem $log]
+    if {$problem ne ""} {
+        return -code error "the run of $name failed: $problem"
+    }
+    return $log
+}
+
 # a second simulation of the middle grid point (0.12 ns clock slew, 12 fF on
 # each output) at typ, with a pulse source, its own windows and a dc sweep
 # for the leakage
@@ -531,22 +559,7 @@ proc second_run {} {
     if {[info exists ::second_log]} {
         return $::second_log
     }
-    if {![file readable $::netlist]} {
-        return -code error "no extracted PGEN_X2 at $::netlist"
-    }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set folder [file join [temporaryDirectory] pgen_second]
-    file delete -force $folder
-    file mkdir $folder
-    ::irloop::spiceinit $folder
-    set deck [join [list \
-        "* PGEN_X2 at typ, 0.12 ns clock slew and 12 fF on each output" \
-        ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
-        ".temp 25" \
-        ".option klu method=gear reltol=1e-3" \
-        ".include $::netlist" \
-        "vdd vdd 0 1.2" \
-        "vss vss 0 0" \
+    set ::second_log [second_deck pgen_second "PGEN_X2 at typ, 0.12 ns clock slew and 12 fF on each output" [list \
         "vck ck 0 pulse(0 1.2 1n 0.2n 0.2n 3n 20n)" \
         "x1 ck cpr cpfn vdd vss PGEN_X2" \
         "c1 cpr 0 12f" \
@@ -567,18 +580,8 @@ proc second_run {} {
         "meas tran ck_fall integ i(vck) from=3.5n to=8.5n" \
         "meas tran event integ i(vdd) from=0.9n to=4.1n" \
         "meas tran reset integ i(vdd) from=4.1n to=8.9n" \
-        "quit" ".endc" ".end"] \n]
-    ::irloop::write_file [file join $folder deck.sp] $deck
-    set ::env(PDK) ihp-sg13g2
-    set ::env(SPICE_USERINIT_DIR) $folder
-    catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} log
-    unset ::env(SPICE_USERINIT_DIR)
-    set problem [::irloop::ngspice_problem $log]
-    if {$problem ne ""} {
-        return -code error "the second run failed: $problem"
-    }
-    set ::second_log $log
-    return $log
+        "quit" ".endc" ".end"]]
+    return $::second_log
 }
 
 proc measured {log name} {
@@ -666,22 +669,7 @@ test second-figures {clock capacitance, leakage and energy agree with the second
 # each output, their clocks rising with a 0.12 ns slew and high for 3 ns,
 # for WIDTH (ns) and for 30 % less
 proc width_run {width} {
-    if {![file readable $::netlist]} {
-        return -code error "no extracted PGEN_X2 at $::netlist"
-    }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set folder [file join [temporaryDirectory] pgen_width]
-    file delete -force $folder
-    file mkdir $folder
-    ::irloop::spiceinit $folder
-    set lines [list \
-        "* PGEN_X2 at typ, clock high for 3 ns, $width ns and 30 % less" \
-        ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
-        ".temp 25" \
-        ".option klu method=gear reltol=1e-3" \
-        ".include $::netlist" \
-        "vdd vdd 0 1.2" \
-        "vss vss 0 0"]
+    set lines {}
     set run 0
     foreach high [list 3.0 $width [expr {0.7 * $width}]] {
         incr run
@@ -698,16 +686,7 @@ proc width_run {width} {
             "meas tran ${name}_cpfn trig v(ck$run) val=0.6 rise=1 targ v(cpfn$run) val=0.6 rise=1"
     }
     lappend lines quit .endc .end
-    ::irloop::write_file [file join $folder deck.sp] [join $lines \n]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(SPICE_USERINIT_DIR) $folder
-    catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} log
-    unset ::env(SPICE_USERINIT_DIR)
-    set problem [::irloop::ngspice_problem $log]
-    if {$problem ne ""} {
-        return -code error "the width run failed: $problem"
-    }
-    return $log
+    return [second_deck pgen_width "PGEN_X2 at typ, clock high for 3 ns, $width ns and 30 % less" $lines]
 }
 
 test second-high-time {the least high time keeps both trailing edges within 5 % and 30 % less moves one further} -body {

@@ -119,12 +119,10 @@ proc ::irloop::topology::pgen::start {wl drive} {
     variable window_length
     variable window_devices
     variable pass_share
-    if {![string is double -strict $wl] || $wl <= 0} {
-        ::irloop::fail "PGEN needs a load above zero, not '$wl'"
-    }
 
+    # the split never so narrow that M13 falls under the least width
     set output [expr {$wl / (3 * $stage_effort)}]
-    set split [expr {max(1.0, $output / $stage_effort)}]
+    set split [expr {max(1.0 / [dict get $pass_share nmos], $output / $stage_effort)}]
 
     # NAND2 of logical effort 4/3 into the split inverter and, through
     # the transmission gate, the CPR inverter

@@ -131,11 +131,11 @@ through a transmission gate that is always on (WD). Equal output inverters then
 drive CPFN from WP and CPR from WD, so both outputs leave the window after two
 stages. A gate as wide as the split inverter hands its edge on faster than the
 inverter switches, and CPR led CPFN by 23 ps at typ with 20 fF on each net, so the
-gate's nmos, which passes the opening edge, takes half the inverter's nmos width and
-its pmos three quarters of the inverter's pmos width. The gate is held on by tie devices (M19 to
-M21), so no gate sits on a rail. The start sizes the three stages for a stage effort of 4
-back from N minimum inverters on each output; the NAND2 drives the split inverter
-and, through the gate, the CPR inverter.
+gate's nmos, which passes the opening edge, takes half the inverter's nmos width
+and its pmos three quarters of the inverter's pmos width. The gate is held on by
+tie devices (M19 to M21), so no gate sits on a rail. The start sizes the three
+stages for a stage effort of 4 back from N minimum inverters on each output; the
+NAND2 drives the split inverter and, through the gate, the CPR inverter.
 
 | PGEN_Xn group | devices and ratios | least | greatest |
 |---|---|---|---|
@@ -146,8 +146,9 @@ and, through the gate, the CPR inverter.
 | window | the length of M1 to M6 | 0.20 um | 0.40 um |
 
 O = 3 N / 12, S = O / 4 and G = (S + O) / 2, in units of the least width, and the
-split stops at 2 so that M13 keeps the least width. PGEN
-declares drive X2 only and splits fingers at 0.50 um (nmos) and 0.93 um (pmos).
+split never goes under 2, in the start as in the range, so that M13 keeps the least
+width. PGEN declares drive X2 only and splits fingers at 0.50 um (nmos) and 0.93 um
+(pmos).
 
 | PGEN_X2 group | 32 loads |
 |---|---|
@@ -158,9 +159,10 @@ declares drive X2 only and splits fingers at 0.50 um (nmos) and 0.93 um (pmos).
 | window | 0.20 to 0.40 um |
 
 The fixed list of range vectors is written by `tech/range_list.tcl`: for TGPL_X1 at
-16 and at 64 loads, CP3L_X1 at 16 loads and PGEN_X2 at 32 loads, the start, each group alone on its ladder (the start times 1.25
-to the power k, out to both bounds, bounds included), the logical-effort family of
-each latch, and every group at its greatest and at its least, then the records kept in `tests/cases/range/list/`. A vector that
+16 and at 64 loads, CP3L_X1 at 16 loads and PGEN_X2 at 32 loads, the start, each
+group alone on its ladder (the start times 1.25 to the power k, out to both bounds,
+bounds included), the logical-effort family of each latch, and every group at its
+greatest and at its least, then the records kept in `tests/cases/range/list/`. A vector that
 draws the same cell as one already listed is left out. `make range` draws them into
 `build/range/` and runs
 
@@ -360,8 +362,9 @@ crossing and a note that says so. The post script `benches/pgen_pulse_post.tcl` 
 gives that case its swings but no width and no skew, so its swing rows judge the runt
 and its skew rows have no figure, which `signoff` counts as not measured. A crossing
 missing without such a note, an unfinished run, a `FAULT` line or a garbled number
-voids the whole run, and nothing is printed. The binding rows hold each swing at or above
-90 % and each skew within 10 % of the narrower pulse, for both cases at both
+voids the whole run, and nothing is printed. The log is read by `benches/run_log.tcl`,
+which the post script of `cpr_glitch` shares. The binding rows hold each swing at or
+above 90 % and each skew within 10 % of the narrower pulse, for both cases at both
 corners. The rows that set the pulse against CSP3L wait for CSP3L_X1.
 
 ## Planted faults
@@ -409,8 +412,9 @@ and CPFN still come within 5 % (or 2 ps) of their time with CK held high, with
 0.03 pF on each output, found in 10 bisection steps at each clock slew. The Liberty
 gives the greatest over the slews as `min_pulse_width_high` on CK (0.458 ns at typ,
 0.734 ns at slow). OpenSTA reads it but checks pulse widths only where a clock ends,
-so it does not hold a design to it at PGEN_X2. The Verilog model raises CPR and lowers CPFN for the typical
-width after each rising CK, with both edges timed from it in its `specify` block.
+so it does not hold a design to it at PGEN_X2. The Verilog model raises CPR and
+lowers CPFN for the typical width after each rising CK, with both edges timed from
+it in its `specify` block.
 
 `make` rebuilds all of them into `build/`, and `signoff run` holds every committed
 view equal to the rebuilt one. After a change to a generator or a sizes record,
