@@ -238,6 +238,26 @@ proc ::agree::run {argv} {
     set short [dict get {tt typ ss slow ff fast} $::env(SIGNOFF_PROCESS)]
     set figures [figures [read_text [file join $::env(SIGNOFF_DIR) run.log] "run log"] $bench]
 
+    # the hold of each sense is the worse of Q stored at the other value
+    # and at the captured one
+    if {$bench eq "hold"} {
+        set points {}
+        foreach cell $cells {
+            lappend points hold_ps $cell
+        }
+        foreach {tag cell} $recorded {
+            lappend points hold_liberty_point_ps $tag
+        }
+        foreach {name cell} $points {
+            foreach sense {rise fall} {
+                set other [bench_figure $figures ${name}_${sense}_other_$cell]
+                set same [bench_figure $figures ${name}_${sense}_same_$cell]
+                dict set figures ${name}_${sense}_$cell [expr {max($other, $same)}]
+                line ${name}_${sense}_$cell [expr {max($other, $same)}]
+            }
+        }
+    }
+
     # worse of the two senses
     if {[dict exists $worse $bench]} {
         foreach name [dict get $worse $bench] {
@@ -284,6 +304,8 @@ proc ::agree::run {argv} {
                 set table [liberty_hold $liberty $cell $sense]
                 line hold_liberty_ps_${sense}_$tag $table
                 line hold_liberty_ps_${sense}_${tag}_band [expr {($table - $measured) / [band {either 5 2} $measured]}]
+                set same [bench_figure $figures hold_liberty_point_ps_${sense}_same_$tag]
+                line hold_liberty_ps_${sense}_same_${tag}_band [expr {($table - $same) / [band {either 5 2} $same]}]
             }
         }
     }

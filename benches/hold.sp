@@ -2,9 +2,11 @@
 .include $ROOT/benches/latches.inc
 
 * D holds the value to capture until dat, then changes back. Q starts from
-* the other value (X of TGPL_X1 and QND of CP3L_X1 hold its inverse). CK and
-* CLK stay high, and GATE of sg13g2_dlhq_1 is a pulse as wide as the
-* internal pulse of TGPL_X1.
+* the other value, then from the captured one (X of TGPL_X1 and QND of
+* CP3L_X1 hold its inverse), because a conditional latch whose Q already
+* equals D keeps its pulse open until the window ends. CK and CLK stay
+* high, and GATE of sg13g2_dlhq_1 is a pulse as wide as the internal pulse
+* of TGPL_X1.
 .param rmp=50p lrmp=0.2n t2=1.2n
 .param cl_tgpl=10f cl_dlhq=10f cl_dfrbp=10f cl_cp3l=10f cl_tgpl_lib=0.5f cl_cp3l_lib=0.5f
 .param d0_tgpl=0 d0_dlhq=0 d0_dfrbp=0 d0_cp3l=0 d0_tgpl_lib=0 d0_cp3l_lib=0
@@ -119,7 +121,8 @@ foreach c tgpl dlhq dfrbp cp3l tgpl_lib cp3l_lib
 alterparam cl_$c = $&light
 end
 
-* d0 is the captured value, so 0 is the rising hold
+* d0 is the captured value, so 0 is the rising hold; same is 1 where Q
+* already holds it at the edge
 foreach d0 0 1
 if $d0 = 0
 set dir = rise
@@ -128,7 +131,6 @@ set far = min
 set worst = max
 let sgn = 1
 let rail = 0
-let stored = vsup
 let level = 0.1 * vsup
 else
 set dir = fall
@@ -137,10 +139,17 @@ set far = max
 set worst = min
 let sgn = -1
 let rail = vsup
-let stored = 0
 let level = 0.9 * vsup
 end
+foreach same 0 1
+if $same = 1
+set kept = same
+let tmp = $d0
+else
+set kept = other
 let tmp = 1 - $d0
+end
+let stored = tmp * vsup
 foreach c tgpl dlhq dfrbp cp3l tgpl_lib cp3l_lib
 alterparam d0_$c = $d0
 alterparam q0_$c = $&tmp
@@ -193,6 +202,11 @@ if abs(m_qfrom_$c - stored) > 0.1 * vsup
 echo FAULT hold: Q of $c left its stored value before the edge
 let bad[ci] = 1
 else
+if sgn * (m_qfrom_$c - level) <= 0
+let crossed = 1
+meas tran m_qkept_$c $worst v(q_$c) from=$&from to=$&until
+let qback = m_qkept_$c
+else
 if sgn * (m_qfar_$c - level) <= 0
 meas tran m_settle_$c when v(q_$c)=$&level $across=1 td=$&from
 let crossed = 1
@@ -200,6 +214,7 @@ let after = m_settle_$c + 5e-12
 if after < until
 meas tran m_qback_$c $worst v(q_$c) from=$&after to=$&until
 let qback = m_qback_$c
+end
 end
 end
 end
@@ -227,24 +242,25 @@ destroy all
 let j = j + 1
 end
 
-* figures of this edge, the liberty points last
+* figures of this edge and stored value, the liberty points last
 let ci = 0
 foreach c tgpl dlhq dfrbp cp3l tgpl cp3l
 let tmp = hold[ci] * 1e12
 if ci > 3
 if bad[ci] = 1
-echo FAULT hold: no $dir hold at the liberty point of $c
+echo FAULT hold: no $dir hold at the liberty point of $c, Q stored $kept
 else
-echo hold_liberty_point_ps_{$dir}_$c = $&tmp
+echo hold_liberty_point_ps_{$dir}_{$kept}_$c = $&tmp
 end
 else
 if bad[ci] = 1
-echo FAULT hold: no $dir hold of $c
+echo FAULT hold: no $dir hold of $c, Q stored $kept
 else
-echo hold_ps_{$dir}_$c = $&tmp
+echo hold_ps_{$dir}_{$kept}_$c = $&tmp
 end
 end
 let ci = ci + 1
+end
 end
 end
 echo DONE hold

@@ -119,18 +119,57 @@ test agree-liberty-cp3l-hold {the Liberty hold of CP3L_X1 less the bench's, over
     set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
     list [figure $output hold_liberty_ps_rise_cp3l] [figure $output hold_liberty_ps_rise_cp3l_band] \
         [figure $output hold_liberty_ps_fall_cp3l_band]
-} -result {297.969 -0.461049 0.0641565}
+} -result {297.969 -9.70746 0.0641565}
 
 test agree-liberty-cp3l-past {a Liberty hold of CP3L_X1 just over 5 % from the bench's is past its band} -body {
-    figure [post hold typ [string map {"hold_liberty_point_ps_fall_cp3l = 409.0" "hold_liberty_point_ps_fall_cp3l = 390.7"} \
+    figure [post hold typ [string map {"hold_liberty_point_ps_fall_other_cp3l = 409.0" "hold_liberty_point_ps_fall_other_cp3l = 390.7"} \
         [case hold_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]] \
         hold_liberty_ps_fall_cp3l_band
 } -result 1.00394
 
 test agree-liberty-cp3l-unprinted {a run without the liberty point of CP3L_X1 is void} -body {
-    post hold typ [string map {"hold_liberty_point_ps_fall_cp3l = 409.0" ""} [case hold_run.txt]] \
+    post hold typ [string map {"hold_liberty_point_ps_fall_other_cp3l = 409.0" ""} [case hold_run.txt]] \
         -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]
-} -returnCodes error -result {agree: the run printed no hold_liberty_point_ps_fall_cp3l}
+} -returnCodes error -result {agree: the run printed no hold_liberty_point_ps_fall_other_cp3l}
+
+# the hold of each sense is the worse of Q stored at the other value and
+# at the captured one
+test agree-hold-same-worse {Q stored at the captured value holds CP3L_X1 longer} -body {
+    set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
+    list [figure $output hold_ps_rise_cp3l] [figure $output hold_liberty_point_ps_rise_cp3l] [figure $output hold_ps_fall_dfrbp]
+} -result {596.3 579 -50.2}
+
+test agree-hold-other-worse {Q stored at the other value holds TGPL_X1 longer} -body {
+    set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
+    list [figure $output hold_ps_rise_tgpl] [figure $output hold_liberty_point_ps_rise_tgpl] [figure $output hold_ps_fall_cp3l]
+} -result {407.5 412 350.9}
+
+test agree-hold-same-unprinted {a run without the hold of Q stored at the captured value is void} -body {
+    post hold typ [string map {"hold_ps_fall_same_dlhq = 391.7" ""} [case hold_run.txt]] \
+        -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]
+} -returnCodes error -result {agree: the run printed no hold_ps_fall_same_dlhq}
+
+test agree-hold-same-garbled {a hold of Q stored at the captured value printed as no number voids the run} -body {
+    post hold typ [string map {"hold_liberty_point_ps_rise_same_cp3l = 579.0" "hold_liberty_point_ps_rise_same_cp3l = 5.7.9"} \
+        [case hold_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]
+} -returnCodes error -result {agree: the run printed hold_liberty_point_ps_rise_same_cp3l = 5.7.9, which is no number}
+
+test agree-liberty-same {the Liberty hold less the bench's with Q stored at the captured value, over its band} -body {
+    set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
+    list [figure $output hold_liberty_ps_rise_same_cp3l_band] [figure $output hold_liberty_ps_fall_same_cp3l_band]
+} -result {-9.70746 1.59537}
+
+test agree-liberty-same-past {a Liberty hold just over 5 % under the hold with Q stored at the captured value is past its band} -body {
+    set output [post hold typ [string map {"hold_liberty_point_ps_fall_same_cp3l = 380.0" "hold_liberty_point_ps_fall_same_cp3l = 432.0"} \
+        [case hold_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
+    list [figure $output hold_liberty_ps_fall_same_cp3l_band] [figure $output hold_liberty_ps_fall_cp3l_band]
+} -result {-1.00407 -1.00407}
+
+test agree-liberty-same-inside {a Liberty hold just under 5 % under the hold with Q stored at the captured value is inside its band} -body {
+    figure [post hold typ [string map {"hold_liberty_point_ps_fall_same_cp3l = 380.0" "hold_liberty_point_ps_fall_same_cp3l = 431.8"} \
+        [case hold_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]] \
+        hold_liberty_ps_fall_same_cp3l_band
+} -result -0.995276
 
 test agree-liberty-committed {the committed Liberty of both corners has the table} -body {
     list [::agree::liberty_hold [file join $root lib irpulse_typ_1p20V_25C.lib] TGPL_X1 rise] \
@@ -205,10 +244,11 @@ test agree-cp3l-garbled {a figure of CP3L_X1 printed as no number voids the run}
         -record $record -record $cp3l
 } -returnCodes error -result {agree: the run printed ckq_ps_rise_cp3l = 450.6x2, which is no number}
 
-test agree-cp3l-hold {the hold of CP3L_X1 less its stored hold, the falling D the worse} -body {
+test agree-cp3l-hold {the hold of CP3L_X1 less its stored hold, the rising D with Q stored at the captured value the worse} -body {
     set output [post hold typ [case hold_run.txt] -record $record -record $cp3l -liberty [file join $cases liberty_hold.lib]]
-    list [figure $output hold_ps_cp3l] [figure $output hold_ps_tgpl] [figure $output hold_ps_rise_cp3l_diff]
-} -result {350.9 407.5 0.42}
+    list [figure $output hold_ps_cp3l] [figure $output hold_ps_tgpl] [figure $output hold_ps_rise_cp3l_diff] \
+        [figure $output hold_ps_fall_cp3l_diff]
+} -result {596.3 407.5 369.22 0.66}
 
 test agree-cp3l-energy {the energy of CP3L_X1 as a share of its stored value} -body {
     figure [post energy typ [case energy_run.txt] -record $record -record $cp3l] energy_fj_a25_cp3l_diff_pct
