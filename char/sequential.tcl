@@ -483,14 +483,39 @@ proc ::seq::session {plan run} {
     }
 }
 
-# searches of a corner, as kind, edge and load on Q
+# search sessions of a corner, as name, kind, edge, load on Q and the
+# value stored in Q. A setup trial starts from D's first value. A hold
+# trial captures that value, over the other one and over itself, because
+# a conditional latch whose Q already equals D keeps its pulse open until
+# the window ends and takes a late D inside it.
 proc ::seq::searches {cell} {
     set loads [::grid::loads $cell]
     set light [lindex $loads 0]
     set heavy [lindex $loads end]
-    return [list \
-        setup rise $heavy setup fall $heavy hold rise $light hold fall $light \
-        pulse_high - $light pulse_low - $light]
+    set found {}
+    foreach edge {rise fall} {
+        set first [expr {$edge eq "fall"}]
+        lappend found setup_$edge setup $edge $heavy $first
+    }
+    foreach edge {rise fall} {
+        set first [expr {$edge eq "fall"}]
+        lappend found hold_${edge}_other hold $edge $light [expr {1 - $first}] \
+            hold_${edge}_same hold $edge $light $first
+    }
+    lappend found pulse_high pulse_high - $light 0 pulse_low pulse_low - $light 0
+    return $found
+}
+
+# RESULTS with the later value of each hold in MORE, both {key seconds}
+# over the same keys
+proc ::seq::later_holds {results more} {
+    if {[lsort [dict keys $results]] ne [lsort [dict keys $more]]} {
+        return -code error "char: the hold searches of the two stored values cover different points"
+    }
+    dict for {key value} $more {
+        dict set results $key [expr {max([dict get $results $key], $value)}]
+    }
+    return $results
 }
 
 proc ::seq::search_keys {cell kind edge} {
@@ -818,14 +843,7 @@ proc ::seq::check {cell model ports probes node} {
 # {sessions runs} for one corner, each a list of run_all jobs
 proc ::seq::jobs {cell corner netlist ports folder} {
     set sessions {}
-    foreach {kind edge load} [searches $cell] {
-        set name [expr {$edge eq "-" ? $kind : "${kind}_$edge"}]
-        # a setup trial starts from D's first value; a hold trial captures
-        # that value over the other and then returns D to it
-        set state [expr {$edge eq "fall" ? 1 : 0}]
-        if {$kind eq "hold"} {
-            set state [expr {1 - $state}]
-        }
+    foreach {name kind edge load state} [searches $cell] {
         lappend sessions [list [file join $folder $name] \
             "[fixture $cell $corner $netlist $ports $load $state].end\n" \
             [dict create cell $cell corner $corner kind $kind edge $edge load $load]]
@@ -870,10 +888,14 @@ proc ::seq::cell_data {cell corner folder logs data} {
         tables [::comb::arc_tables $cell $corner $results $clock_slews]]]
 
     set found {}
-    foreach {kind edge load} [searches $cell] {
-        set name [expr {$edge eq "-" ? $kind : "${kind}_$edge"}]
-        set found [dict merge $found [::spice::results [dict get $logs [file join $folder $name]] \
-            [search_keys $cell $kind $edge] "$where $name"]]
+    foreach {name kind edge load state} [searches $cell] {
+        set keys [search_keys $cell $kind $edge]
+        set results [::spice::results [dict get $logs [file join $folder $name]] $keys "$where $name"]
+        set results [dict filter $results script {key value} {expr {$key in $keys}}]
+        if {$kind eq "hold" && [dict exists $found [lindex $keys 0]]} {
+            set results [later_holds [dict filter $found script {key value} {expr {$key in $keys}}] $results]
+        }
+        set found [dict merge $found $results]
     }
     dict set data constraints [list \
         [dict create pin D related CK type setup_rising template constraint_3x3 \

@@ -1037,6 +1037,12 @@ at its logical-effort start, characterised and routed in ``rowcells``.
      - The stage times that ``.ci/run`` prints; the toggle and setup_sweep rows at
        both corners after the cut (TGPL_X1 toggle -0.67 % and CP3L_X1 -0.10 % of the
        stored rate at slow).
+   * - K11
+     - With Q equal to D at the edge, CP3L_X1 took a rising D 596 ps after it at typ,
+       against 227 ps stored and 298 ps in the Liberty.
+     - serious
+     - Every hold takes the worse stored value.
+     - Hold rows, both corners.
 
 Findings while drawing PGEN_X2
 ------------------------------

@@ -150,8 +150,9 @@ proc ::irloop::emit::store_figures {cell corners} {
         }
         file copy -force $netlist [file join $folder $cell.spice]
         set start_figures [dict create]
-        dict for {corner values} [::irloop::measure $cell -netlist [file join $folder $cell.spice] -corners $corners \
-                -load $load -set full -dir [file join $folder emit]] {
+        dict for {corner values} [::irloop::measure $cell -netlist [file join $folder $cell.spice] \
+                -layout [file join $folder $cell.mag] -corners $corners -load $load -set full \
+                -dir [file join $folder emit]] {
             if {[dict exists $values rejected]} {
                 ::irloop::fail "emit $cell: its start [dict get $values rejected]"
             }

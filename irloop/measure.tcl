@@ -173,14 +173,16 @@ proc ::irloop::measure::control {plan probe} {
     }
 
     # a hold is named by the late change of D: on a rising one the cell
-    # captures a 0 over a stored 1
+    # captures a 0, over a stored 1 and over a stored 0
     foreach edge {rise fall} {
         if {"hold" ni $parts} {
             break
         }
         set late [expr {$edge eq "rise" ? 1 : 0}]
-        lappend lines "" "* hold $edge" {*}[levels $plan [expr {1 - $late}] $late $light]
-        lappend lines {*}[hold $plan $edge]
+        foreach stored [list $late [expr {1 - $late}]] {
+            lappend lines "" "* hold $edge, Q stored at $stored" {*}[levels $plan [expr {1 - $late}] $stored $light]
+            lappend lines {*}[hold $plan $edge $stored]
+        }
     }
     if {"leakage" in $parts} {
         lappend lines {*}[leakage $plan]
@@ -425,9 +427,9 @@ proc ::irloop::measure::liberty {plan edge} {
 }
 
 # hold: D holds the value to capture until X after the edge, then
-# changes by EDGE; Q must settle within the swing of the captured value
-# and stay there
-proc ::irloop::measure::hold {plan edge} {
+# changes by EDGE; Q, stored at STORED, must settle within the swing of
+# the captured value and stay there
+proc ::irloop::measure::hold {plan edge stored} {
     variable swing
     variable edge_at
     variable step
@@ -456,8 +458,16 @@ proc ::irloop::measure::hold {plan edge} {
         "meas tran m_tdd when v(d)=$half $edge=1" \
         "let tck = m_tck" "let tdd = m_tdd" \
         "let from = tck - [num [expr {$ramp * 1e-9}]]" \
+        "meas tran m_qfrom find v(q) at=\$&from" \
+        "if abs(m_qfrom - [num [expr {$stored * $vdd}]]) > [num [expr {$swing * $vdd}]]" \
+        {*}[stop_line hold $edge unstored] "end" \
         "meas tran m_qfar $far v(q) from=\$&from to=\$&stop" \
         "let crossed = 0" "let settle = 0" "let qback = m_qfar" \
+        "if m_qfrom $beyond $level" \
+        "let settle = from" "let crossed = 1" \
+        "meas tran m_qkept $worst_of v(q) from=\$&from to=\$&stop" \
+        "let qback = m_qkept" \
+        "else" \
         "if m_qfar $beyond $level" \
         "meas tran m_settle when v(q)=$level $direction=1 td=\$&from" \
         "let settle = m_settle" "let crossed = 1" \
@@ -467,10 +477,11 @@ proc ::irloop::measure::hold {plan edge} {
         "let qback = m_qback" \
         "end" \
         "end" \
+        "end" \
         "let moved = abs(qback - $rail)" \
         "let pass = 0" \
         "if crossed = 1 & moved <= [num [expr {$swing * $vdd}]]" "let pass = 1" "end" \
-        "echo HOLD $edge \$&x \$&tck \$&tdd \$&crossed \$&settle \$&qback \$&pass" \
+        "echo HOLD $edge $stored \$&x \$&tck \$&tdd \$&crossed \$&settle \$&qback \$&pass" \
         "destroy all"]
     return [bisection hold $edge [num [expr {$hold_low * 1e-9}]] [num [expr {$hold_high * 1e-9}]] $hold_steps $body]
 }
@@ -583,7 +594,7 @@ proc ::irloop::measure::read_log {text where} {
         BEGIN  {cell corner set}
         TRIAL  {search edge x tck tdd crossed tq qfrom qback qend pass}
         PULSE  {edge width}
-        HOLD   {edge x tck tdd crossed settle qback pass}
+        HOLD   {edge stored x tck tdd crossed settle qback pass}
         TOGGLE {x worst pass}
         ENERGY {changes edut edrv eref qa qb qhigh qlow}
         LEAK   {ck d q leak level}
@@ -882,19 +893,28 @@ proc ::irloop::measure::edge_figures {plan log edge} {
     return [list figures $figures]
 }
 
-# hold at the lightest load, named by D's late change
+# hold at the lightest load, named by D's late change: the later of Q
+# stored at the other value and at the captured one
 proc ::irloop::measure::hold_figure {plan log edge} {
     dict with plan {}
-    set where "$cell at $corner (hold, D [sense $edge])"
-    set searched {}
-    foreach trial [dict get $log holds] {
-        if {[dict get $trial edge] eq $edge} {
-            lappend searched $trial
+    set captured [expr {$edge eq "rise" ? 0 : 1}]
+    set worst {}
+    foreach stored [list [expr {1 - $captured}] $captured] {
+        set where "$cell at $corner (hold, D [sense $edge], Q stored at $stored)"
+        set searched {}
+        foreach trial [dict get $log holds] {
+            if {[dict get $trial edge] eq $edge && [dict get $trial stored] == $stored} {
+                lappend searched $trial
+            }
+        }
+        set judged [judge_all $plan $edge $searched [expr {$hold_steps + 2}] $where [list held $plan $edge]]
+        set found [least_pass $judged [expr {($hold_high - $hold_low) * 1e-9 / (1 << $hold_steps)}] $where]
+        set hold [expr {-[ckd $found]}]
+        if {$worst eq {} || $hold > $worst} {
+            set worst $hold
         }
     }
-    set judged [judge_all $plan $edge $searched [expr {$hold_steps + 2}] $where [list held $plan $edge]]
-    set found [least_pass $judged [expr {($hold_high - $hold_low) * 1e-9 / (1 << $hold_steps)}] $where]
-    return [expr {-[ckd $found]}]
+    return $worst
 }
 
 # judges every trial of a bisection with JUDGE (a command prefix that
@@ -984,7 +1004,8 @@ proc ::irloop::measure::figures {plan text} {
     }
     set stop [dict get $log stop]
     if {$stop ne {} && [dict get $stop why] ni {nocapture earliest}} {
-        set names {bracket "the search's bracket does not hold the answer" nomiss "the scan never missed a capture"}
+        set names {bracket "the search's bracket does not hold the answer" nomiss "the scan never missed a capture"
+            unstored "Q did not hold its stored value up to the edge"}
         set why [dict get $stop why]
         if {[dict exists $names $why]} {
             set why [dict get $names $why]

@@ -179,7 +179,7 @@ test agree-liberty-committed {the committed Liberty of both corners has the tabl
 test agree-liberty-committed-cp3l {the committed Liberty of both corners has the table of CP3L_X1} -body {
     list [::agree::liberty_hold [file join $root lib irpulse_typ_1p20V_25C.lib] CP3L_X1 rise] \
         [::agree::liberty_hold [file join $root lib irpulse_slow_1p08V_125C.lib] CP3L_X1 fall]
-} -match glob -result {2* 6*}
+} -match glob -result {5* 6*}
 
 foreach {name message} {
     liberty_index.lib   {agree: the hold table of TGPL_X1 in * has index_2 0.01, 0.1, 0.35, not a middle of 0.12 ns}

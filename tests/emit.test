@@ -286,4 +286,22 @@ test emit-record-option {a record named by -record is drawn, never measured} -bo
         [string match "*\nM2 DN D VSS VSS sg13_lv_nmos m=1 w=0.190u *" [slurp $out/cells/TGPL_X1_L16_INPUT_U1/TGPL_X1_L16_INPUT_U1.cdl]]
 } -result {1 {irloop: emit: a record named by -record is drawn only, never measured} 1 1}
 
+# the start's figures in the record of a sized latch belong to the start's
+# own layout, which the loop drew narrower than the sized cell
+test emit-start-area {the start's stored area is that of the start drawn from its widths} -body {
+    set out [makeDirectory start_area]
+    set file [file join $out start.sizes.tcl]
+    set result [irloop [string map [list @FILE@ $file @OUT@ $out] {
+        set record [::irloop::record::read TGPL_X1]
+        lassign [::irloop::effort::widths TGPL_X1 [dict get $record start load] [dict get $record start corner]] sizes
+        set start [dict create cell TGPL_X1 topology tgpl start [dict get $record start] devices $sizes]
+        ::irloop::write_file @FILE@ [::irloop::record::format_record $start "the start of TGPL_X1"]
+        irloop::emit TGPL_X1 -into @OUT@ -record @FILE@
+        ::irloop::write_file @OUT@/area.txt [::irloop::measure::area @OUT@/cells/TGPL_X1/TGPL_X1.mag]
+    }]]
+    set stored [dict get [::irloop::record::read TGPL_X1] start_figures]
+    list {*}$result [string trim [slurp $out/area.txt]] [dict get $stored typ area_um2] [dict get $stored slow area_um2] \
+        [dict get [::irloop::record::read TGPL_X1] figures typ area_um2]
+} -result {0 {} 53.2224 53.2224 53.2224 65.3184}
+
 cleanupTests

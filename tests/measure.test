@@ -55,7 +55,7 @@ proc refusal {script} {
 # log editing
 set fields {
     TRIAL  {search edge x tck tdd crossed tq qfrom qback qend pass}
-    HOLD   {edge x tck tdd crossed settle qback pass}
+    HOLD   {edge stored x tck tdd crossed settle qback pass}
     TOGGLE {x worst pass}
     ENERGY {changes edut edrv eref qa qb qhigh qlow}
     LEAK   {ck d q current level}
@@ -143,13 +143,13 @@ test measure-typ-full {the recorded typ run gives its figures and no toggle rate
     list [lindex $result 0] [figure $result dq_min_ps] [figure $result setup_ps] [figure $result hold_ps] \
         [figure $result setup_liberty_ps] [figure $result ckd_at_min_rise_ps] [figure $result pulse_fall_ps] \
         [figure $result leakage_pW] [figure $result energy_fJ] [dict exists [lindex $result 1] toggle_GHz]
-} -result {figures 319.43 -144.10 363.24 -95.78 -207.24 286.27 155.5 {6.25 41.75 12.5 43.16 25 45.99 50 51.64 100 62.94} 0}
+} -result {figures 160.96 -271.86 406.51 -73.41 -218.17 357.88 309.1 {6.25 50.73 12.5 52.67 25 56.55 50 64.33 100 79.87} 0}
 
 test measure-slow-full {the recorded slow run gives its figures and the toggle rate} -body {
     set result [read_as slow_full [recorded slow_full]]
     list [lindex $result 0] [figure $result dq_min_ps] [figure $result setup_ps] [figure $result hold_ps] \
         [figure $result hold_fall_ps] [figure $result leakage_pW] [figure $result toggle_GHz]
-} -result {figures 559.37 -207.89 622.23 495.91 853.4 0.9462}
+} -result {figures 260.56 -458.97 684.16 571.19 1649 1.1295}
 
 test measure-typ-first {the first corner of a candidate gives D-Q, energy at 25 % and leakage} -body {
     set figures [lindex [read_as typ_candidate [recorded typ_candidate]] 1]
@@ -161,7 +161,7 @@ test measure-slow-candidate {a later corner of a candidate gives D-Q and hold on
     set figures [lindex [read_as slow_candidate [recorded slow_candidate]] 1]
     list [dict get $figures dq_min_ps] [dict get $figures hold_ps] [dict get $figures hold_load_fF] \
         [dict exists $figures energy_fJ] [dict exists $figures leakage_pW] [dict exists $figures setup_ps]
-} -result {559.37 622.23 0.5 0 0 0}
+} -result {260.56 684.16 0.5 0 0 0}
 
 test measure-plan-parts {each set measures its own parts, the toggle rate only at slow} -body {
     lmap {corner set} {typ full slow full typ first slow candidate typ hold} {
@@ -170,10 +170,10 @@ test measure-plan-parts {each set measures its own parts, the toggle rate only a
 } -result {{scan setup liberty hold energy leakage} {scan setup liberty hold energy leakage toggle} {scan energy leakage} {scan hold} hold}
 
 # worse of rising and falling D
-test measure-worse-recorded {in the recorded run falling D is the worse but for the hold} -body {
+test measure-worse-recorded {in the recorded run falling D is the worse but for CK-Q and the hold} -body {
     set result [read_as typ_full [recorded typ_full]]
     lmap key {dq_min ckq setup setup_liberty hold} {both $result $key}
-} -result {{218.85 319.43 319.43} {349.07 390.28 390.28} {-254.21 -144.10 -144.10} {-152.44 -95.78 -95.78} {363.24 294.68 363.24}}
+} -result {{139.12 160.96 160.96} {255.64 248.77 255.64} {-367.05 -271.86 -271.86} {-126.86 -73.41 -73.41} {406.51 342.02 406.51}}
 
 test measure-worse-dq-rise {Q 150 ps later after a rising D sets the minimum D-Q, and 100 ps later the CK-Q} -body {
     set text [recorded typ_candidate]
@@ -190,11 +190,27 @@ test measure-worse-setup-rise {a rising D that must come 200 ps earlier sets bot
     set text [shift $text {TRIAL liberty rise} tdd -200e-12]
     set result [read_as typ_full $text]
     list [both $result setup] [both $result setup_liberty]
-} -result {{-54.21 -144.10 -54.21} {47.56 -95.78 47.56}}
+} -result {{-167.05 -271.86 -167.05} {73.14 -73.41 73.14}}
 
 test measure-worse-hold-fall {a falling D that must stay 100 ps longer sets the hold} -body {
     both [read_as typ_full [shift [recorded typ_full] {HOLD fall} tdd 100e-12]] hold
-} -result {363.24 394.68 394.68}
+} -result {406.51 442.02 442.02}
+
+# holds over both stored values
+test measure-hold-other-later {holds 50 ps later with Q stored at the other value set both holds} -body {
+    set text [shift [recorded typ_full] {HOLD rise 1} tdd 50e-12]
+    both [read_as typ_full [shift $text {HOLD fall 0} tdd 50e-12]] hold
+} -result {456.51 392.02 456.51}
+
+test measure-hold-same-later {holds 50 ps later with Q stored at the captured value set both holds} -body {
+    set text [shift [recorded typ_full] {HOLD rise 0} tdd 50e-12]
+    both [read_as typ_full [shift $text {HOLD fall 1} tdd 50e-12]] hold
+} -result {455.46 391.54 455.46}
+
+test measure-hold-stored-missing {a log without the rising hold trials over Q stored at 0 stops with one line} -body {
+    set lines [lsearch -all -inline -not -glob [split [recorded typ_full] \n] {HOLD rise 0 *}]
+    refusal {read_as typ_full [join $lines \n]}
+} -result {irloop: measure TGPL_X1 at typ (hold, D rising, Q stored at 0): 0 trials, not 13}
 
 # least D-Q over the scan
 proc two_points {first second} {
@@ -247,10 +263,13 @@ proc near_ckq {share pass} {
     edit $text {TRIAL liberty rise} end tq [format %.6g [expr {$tck + (1 + $share) * $reference}]] pass $pass
 }
 
+# the recorded holds of both senses come from Q stored at the other
+# value, so that search's last trial is the one moved
 proc near_hold {edge share pass} {
     set moved [expr {$share * 1.2}]
     set qback [format %.6g [expr {$edge eq "rise" ? $moved : 1.2 - $moved}]]
-    edit [recorded typ_full] [list HOLD $edge] end qback $qback pass $pass
+    set other [expr {$edge eq "rise" ? 1 : 0}]
+    edit [recorded typ_full] [list HOLD $edge $other] end qback $qback pass $pass
 }
 
 proc near_toggle {share pass} {
@@ -259,58 +278,58 @@ proc near_toggle {share pass} {
 
 test measure-dq-inside {D-Q 9.9 % over the minimum passes the datasheet setup} -body {
     figure [read_as typ_full [near_dq 0.099 1]] setup_rise_ps
-} -result -255.00
+} -result -367.82
 
 test measure-dq-outside {D-Q 10.1 % over the minimum misses the datasheet setup} -body {
     figure [read_as typ_full [near_dq 0.101 0]] setup_rise_ps
-} -result -254.21
+} -result -367.05
 
 test measure-ckq-inside {CK-Q 4.9 % over the settled one passes the Liberty setup} -body {
     figure [read_as typ_full [near_ckq 0.049 1]] setup_liberty_rise_ps
-} -result -152.44
+} -result -127.48
 
 test measure-ckq-outside {CK-Q 5.1 % over the settled one misses the Liberty setup} -body {
     figure [read_as typ_full [near_ckq 0.051 0]] setup_liberty_rise_ps
-} -result -151.90
+} -result -126.86
 
 test measure-hold-rise-inside {Q 9.9 % off ground after a rising D holds} -body {
     figure [read_as typ_full [near_hold rise 0.099 1]] hold_rise_ps
-} -result 363.24
+} -result 405.98
 
 test measure-hold-rise-outside {Q 10.1 % off ground after a rising D does not hold} -body {
     figure [read_as typ_full [near_hold rise 0.101 0]] hold_rise_ps
-} -result 363.77
+} -result 406.51
 
 test measure-hold-fall-inside {Q 9.9 % under the supply after a falling D holds} -body {
     figure [read_as typ_full [near_hold fall 0.099 1]] hold_fall_ps
-} -result 294.68
+} -result 342.02
 
 test measure-hold-fall-outside {Q 10.1 % under the supply after a falling D does not hold} -body {
     figure [read_as typ_full [near_hold fall 0.101 0]] hold_fall_ps
-} -result 295.22
+} -result 342.56
 
 test measure-hold-rail {after a rising D the captured value is 0, so Q near the supply does not hold} -body {
-    refusal {read_as typ_full [edit [recorded typ_full] {HOLD rise} end qback 1.0812 pass 1]}
-} -result {irloop: measure TGPL_X1 at typ (hold, D rising): ngspice and irloop judge the trial at x = 3.68896E-10 differently}
+    refusal {read_as typ_full [edit [recorded typ_full] {HOLD rise 0} end qback 1.0812 pass 1]}
+} -result {irloop: measure TGPL_X1 at typ (hold, D rising, Q stored at 0): ngspice and irloop judge the trial at x = 4.0542E-10 differently}
 
 test measure-toggle-inside {Q 9.9 % off its value at the edges still toggles} -body {
     figure [read_as slow_full [near_toggle 0.099 1]] toggle_GHz
-} -result 0.9487
+} -result 1.1295
 
 test measure-toggle-outside {Q 10.1 % off its value at the edges no longer toggles} -body {
     figure [read_as slow_full [near_toggle 0.101 0]] toggle_GHz
-} -result 0.9462
+} -result 1.1260
 
 # printed pass against the verdict here
 foreach {name recording script where x} {
-    dq-inside      typ_full  {near_dq 0.099 0}        {typ (rise D)}                 -2.60156E-10
-    dq-outside     typ_full  {near_dq 0.101 1}        {typ (rise D)}                 -2.60156E-10
-    ckq-inside     typ_full  {near_ckq 0.049 0}       {typ (rise D) Liberty setup}   -1.57666E-10
-    ckq-outside    typ_full  {near_ckq 0.051 1}       {typ (rise D) Liberty setup}   -1.57666E-10
-    hold-inside    typ_full  {near_hold fall 0.099 0} {typ (hold, D falling)}        2.97998E-10
-    hold-outside   typ_full  {near_hold rise 0.101 1} {typ (hold, D rising)}         3.68896E-10
-    toggle-inside  slow_full {near_toggle 0.099 0}    {slow toggle rate}             1.05406E-09
-    toggle-outside slow_full {near_toggle 0.101 1}    {slow toggle rate}             1.05406E-09
+    dq-inside      typ_full  {near_dq 0.099 0}        {typ (rise D)}                            -3.67969E-10
+    dq-outside     typ_full  {near_dq 0.101 1}        {typ (rise D)}                            -3.67969E-10
+    ckq-inside     typ_full  {near_ckq 0.049 0}       {typ (rise D) Liberty setup}              -1.28955E-10
+    ckq-outside    typ_full  {near_ckq 0.051 1}       {typ (rise D) Liberty setup}              -1.28955E-10
+    hold-inside    typ_full  {near_hold fall 0.099 0} {typ (hold, D falling, Q stored at 0)}    3.39893E-10
+    hold-outside   typ_full  {near_hold rise 0.101 1} {typ (hold, D rising, Q stored at 1)}     4.06494E-10
+    toggle-inside  slow_full {near_toggle 0.099 0}    {slow toggle rate}                        8.85313E-10
+    toggle-outside slow_full {near_toggle 0.101 1}    {slow toggle rate}                        8.85313E-10
 } {
     test measure-disagree-$name "a printed pass against the verdict at $name stops" -body {
         refusal {read_as $recording [eval $script]}
@@ -391,6 +410,11 @@ test measure-stop-nomiss {a scan that never missed stops} -body {
     refusal {read_as typ_full "$text\nSTOP scan rise nomiss\n"}
 } -result {irloop: measure TGPL_X1 at typ: scan rise: the scan never missed a capture}
 
+test measure-stop-unstored {a hold whose Q left its stored value before the edge stops} -body {
+    set text [cut [recorded typ_full] {HOLD rise 1} 1]
+    refusal {read_as typ_full "$text\nSTOP hold rise unstored\n"}
+} -result {irloop: measure TGPL_X1 at typ: hold rise: Q did not hold its stored value up to the edge}
+
 test measure-stop-reference {a settled D that is never captured rejects the cell} -body {
     read_as typ_full [::irloop::read_file [file join $cases TGPL_X1_typ_nocapture.txt]]
 } -result {rejected {no capture of a rising D at typ}}
@@ -439,11 +463,13 @@ foreach {name script message} {
     truncated    {cut $typ_full {TRIAL setup fall} 2}
     {TGPL_X1 at typ: ngspice stopped before the end of the measurement}
     short-trial  {rewrite $typ_full {TRIAL scan fall} 3 [list [lrange [words [line $typ_full {TRIAL scan fall} 3]] 0 end-1]]}
-    {TGPL_X1 at typ: unparsed line 'TRIAL scan fall 1E-10 1.22951E-09 1.126E-09 1 1.61866E-09 1.20003 0.495736 3.73125E-05'}
+    {TGPL_X1 at typ: unparsed line 'TRIAL scan fall 1E-10 1.2316E-09 1.13376E-09 1 1.47792E-09 1.20005 0.360694 1.61247E-05'}
     nan          {edit $typ_full {TRIAL scan rise} 4 tq nan}
-    {TGPL_X1 at typ: unparsed line 'TRIAL scan rise 5E-11 1.22958E-09 1.17428E-09 1 nan 7.13906E-08 0.755967 1.2 1'}
+    {TGPL_X1 at typ: unparsed line 'TRIAL scan rise 5E-11 1.23093E-09 1.18154E-09 1 nan -4.98722E-05 0.915375 1.2 1'}
     dots         {edit $typ_full {HOLD fall} 2 qback 1.2.3}
-    {TGPL_X1 at typ: unparsed line 'HOLD fall 4.5E-10 1.22949E-09 1.67599E-09 1 1.52883E-09 1.2.3 1'}
+    {TGPL_X1 at typ: unparsed line 'HOLD fall 0 4.5E-10 1.23148E-09 1.68381E-09 1 1.46995E-09 1.2.3 1'}
+    stored-word  {edit $typ_full {HOLD rise} 0 stored one}
+    {TGPL_X1 at typ: unparsed line 'HOLD rise one 1E-09 1.23149E-09 2.23148E-09 1 1.45641E-09 0.0308899 1'}
     error-line   {rewrite $typ_full BEGIN 0 {{BEGIN TGPL_X1 typ full} {Error: no such vector m_tq}}}
     {TGPL_X1 at typ: ngspice reported 'Error: no such vector m_tq'}
     timestep     {rewrite $typ_full DONE 0 {{doAnalyses: TRAN:  Timestep too small; time = 1.2e-09} DONE}}
@@ -575,7 +601,7 @@ test measure-ngspice-replay {an ngspice that replays the recorded log gives its 
         [file exists [file join $run deck.sp]] [file exists [file join $run protocol.log]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] replay_path]
-} -result {typ 319.43 65.3184 1 1}
+} -result {typ 160.96 65.3184 1 1}
 
 # report on bad input
 foreach {name arguments message} {
@@ -624,7 +650,7 @@ test measure-report-table {the report's rows take the figures of both recorded r
     lassign [::irloop::report::table $figures {} {typ slow}] header lines
     list $header [expr {[llength $lines] * 3 == [llength $::irloop::report::rows]}] \
         [lindex $lines 1] [lindex $lines 12] [lindex $lines 16] [lindex $lines end-1] [lindex $lines end]
-} -result {{figure unit typ slow} 1 {{minimum D-Q, the worse} ps 319.43 559.37} {{load on Q for the Liberty setup} fF 60 60} {{load on Q for the hold} fF 0.5 0.5} {{highest toggle rate} GHz - 0.9462} {area um2 65.3184 65.3184}}
+} -result {{figure unit typ slow} 1 {{minimum D-Q, the worse} ps 160.96 260.56} {{load on Q for the Liberty setup} fF 60 60} {{load on Q for the hold} fF 0.5 0.5} {{highest toggle rate} GHz - 1.1295} {area um2 65.3184 65.3184}}
 
 test measure-report-no-figures {a record without figures is refused with one line} -body {
     set record [::irloop::record::read TGPL_X1]

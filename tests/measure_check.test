@@ -84,20 +84,23 @@ test stored-netlist {the stored figures were measured on the netlist of this bui
 } -result 1
 
 # a plain deck: the drivers of the measurement (four minimum inverters),
-# the extracted cell and its load, D and CK ramps given at the drivers'
-# inputs (ns), and the measure lines. Its 2 ps step is finer than the
-# measurement's 5 ps.
-proc plain {corner load stored d_source d_at ck_at stop measures} {
+# the extracted cell (TGPL_X1 unless named) and its load, D and CK ramps
+# given at the drivers' inputs (ns), and the measure lines. Its 2 ps step
+# is finer than the measurement's 5 ps.
+proc plain {corner load stored d_source d_at ck_at stop measures {cell TGPL_X1}} {
     set row [::corners::get $corner]
     set vdd [dict get $row vdd]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     set d0 [expr {$d_source ? $vdd : 0}]
     set d1 [expr {$vdd - $d0}]
-    set lines [list "* second simulation of a stored TGPL_X1 figure" \
+
+    # the storage nodes of TGPL_X1 (X) and CP3L_X1 (QND) hold the inverse of Q
+    set node [string tolower [::irloop::topology::storage [::irloop::topology::for_cell $cell]]]
+    set lines [list "* second simulation of a stored $cell figure" \
         ".lib $models [dict get $row lib]" \
         ".option klu method=gear reltol=1e-3" \
         ".temp [dict get $row temp]" \
-        ".include $::netlist" \
+        ".include [file join $::root build extracted $cell.spice]" \
         ".subckt driver a y vdd vss" \
         "xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u" \
         "xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u" \
@@ -106,9 +109,9 @@ proc plain {corner load stored d_source d_at ck_at stop measures} {
         "vck cki 0 pwl(0 $vdd [expr {$ck_at - 0.025}]n $vdd [expr {$ck_at + 0.025}]n 0)" \
         "vd di 0 pwl(0 $d0 [expr {$d_at - 0.025}]n $d0 [expr {$d_at + 0.025}]n $d1)" \
         "xa cki ck vdr vss driver" "xb di d vdr vss driver" \
-        "xdut d ck q vdd vss TGPL_X1" \
+        "xdut d ck q vdd vss $cell" \
         "cload q 0 ${load}f" \
-        ".ic v(xdut.x)=[expr {(1 - $stored) * $vdd}]" \
+        ".ic v(xdut.$node)=[expr {(1 - $stored) * $vdd}]" \
         ".tran 1p ${stop}n 0 2p"]
     return "[join [concat $lines $measures] \n]\n.end\n"
 }
@@ -193,6 +196,32 @@ test second-hold {the hold of a rising D holds 2 ps late and misses 2 ps early} 
             "let from = settle + 5e-12" \
             "meas tran worst max v(q) from=\$&from to=3n" \
             "quit" ".endc"]]]
+        lappend result [expr {[measured $log worst] <= 0.12}]
+    }
+    set result
+} -result {1 0}
+
+# CP3L_X1's rising hold is that of Q stored at the captured 0, judged as
+# the measurement does: Q must stay within 0.12 V of 0 from 50 ps before
+# the CK edge on. Its CK and D pins load the drivers otherwise than
+# TGPL_X1's, so a settled run first gives its own pin times.
+test second-hold-same {CP3L_X1's hold of a rising D over Q stored at 0 holds 2 ps late and misses 2 ps early} -body {
+    set figures [dict get [::irloop::record::read CP3L_X1] figures typ]
+    set light [dict get $figures hold_load_fF]
+    set log [simulate hold_same_pins [plain typ $light 0 1 0.2 1.2 3 [list \
+        ".meas tran tck when v(ck)=$half rise=1" \
+        ".meas tran tdd when v(d)=$half rise=1"] CP3L_X1]]
+    set pin [measured $log tck]
+    set lag [expr {[measured $log tdd] - 0.2e-9}]
+    set result {}
+    foreach shift {2 -2} {
+        set at [source_for [expr {-([dict get $figures hold_rise_ps] + $shift)}] $pin $lag]
+        set log [simulate hold_same_$shift [plain typ $light 0 1 $at 1.2 3 [list \
+            ".control" "run" \
+            "meas tran tck when v(ck)=$half rise=1" \
+            "let from = tck - 50e-12" \
+            "meas tran worst max v(q) from=\$&from to=3n" \
+            "quit" ".endc"] CP3L_X1]]
         lappend result [expr {[measured $log worst] <= 0.12}]
     }
     set result

@@ -246,6 +246,37 @@ test hold-before {Q at its old value before the clock edge does not count} -body
     dict get [::seq::hold_verdict $wave $layout 1.2] pass
 } -result 1
 
+# Q already at the captured value through the edge
+foreach {name peak pass} {inside 0.119 1 past 0.121 0} {
+    test hold-same-$name "Q stored at 0 that a late D lifts to $peak V gives $pass" -body {
+        set layout [dict create start 0 clock 1.0 ramp 0.02 end 3.0]
+        set wave [wave {0 0 0.99 0 1.01 1.2} [list 0 0 1.3 0 1.4 $peak 1.5 0]]
+        dict get [::seq::hold_verdict $wave $layout 1.2] pass
+    } -result $pass
+}
+
+test hold-same-written {Q stored at 1 that a late D writes to 0 fails} -body {
+    set layout [dict create start 1 clock 1.0 ramp 0.02 end 3.0]
+    set wave [wave {0 0 0.99 0 1.01 1.2} {0 1.2 1.5 1.2 1.6 0 3.0 0}]
+    dict get [::seq::hold_verdict $wave $layout 1.2] pass
+} -result 0
+
+# the hold searches of a corner, Q stored at the other value and at the
+# captured one, and the later hold of the two at each point
+test searches-stored {each hold is searched with Q at both values, each setup from D's first} -body {
+    lmap {name kind edge load state} [::seq::searches TGPL_X1] {list $name $state}
+} -result {{setup_rise 0} {setup_fall 1} {hold_rise_other 1} {hold_rise_same 0} {hold_fall_other 0} {hold_fall_same 1} {pulse_high 0} {pulse_low 0}}
+
+test later-holds {the later hold of the two stored values, taken either way round} -body {
+    set other {hold_rise.0.0 2.1e-10 hold_rise.0.1 5.9e-10}
+    set same {hold_rise.0.0 5.8e-10 hold_rise.0.1 2.9e-10}
+    list [::seq::later_holds $other $same] [::seq::later_holds $same $other]
+} -result {{hold_rise.0.0 5.8e-10 hold_rise.0.1 5.9e-10} {hold_rise.0.0 5.8e-10 hold_rise.0.1 5.9e-10}}
+
+test later-holds-missing {hold searches over different points stop} -body {
+    ::seq::later_holds {hold_rise.0.0 2.1e-10 hold_rise.0.1 5.9e-10} {hold_rise.0.0 5.8e-10}
+} -returnCodes error -result {char: the hold searches of the two stored values cover different points}
+
 test pulse-verdict {a pulse trial passes only when every check holds} -body {
     set layout [dict create checks {{0.5 0} {1.5 1} {2.5 0}}]
     list [dict get [::seq::pulse_verdict [wave {0 0} {0 0 1.0 0 1.1 1.2 2.0 1.2 2.1 0}] $layout 1.2] pass] \

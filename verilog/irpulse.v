@@ -11,7 +11,7 @@ module CP3L_X1 (D, CK, Q);
   assign Q = IQ;
   specify
     (posedge CK => (Q : D)) = (0.44897, 0.348535);
-    $setuphold(posedge CK, D, -0.0967969, 0.410312);
+    $setuphold(posedge CK, D, -0.0967969, 0.579297);
   endspecify
 endmodule
 `endcelldefine

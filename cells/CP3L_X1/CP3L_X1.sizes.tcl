@@ -39,11 +39,11 @@ devices {
     M34 {w 0.15 nf 1 l 0.30}
 }
 measured {
-    run {irloop::emit CP3L_X1, 2026-12-20, ngspice-45}
+    run {irloop::emit CP3L_X1, 2026-12-21, ngspice-45}
     netlist build/extracted/CP3L_X1.spice
     md5 3b6ad859da8e3df6e424b6fce359b980
     load 16
-    seconds {typ {full 115.0 candidate 77.5} slow {full 229.1 candidate 64.4}}
+    seconds {typ {full 123.1 candidate 59.1} slow {full 237.3 candidate 66.1}}
 }
 figures {
     typ {
@@ -62,9 +62,9 @@ figures {
         setup_liberty_ps -106.33
         setup_liberty_rise_ps -279.12
         setup_liberty_fall_ps -106.33
-        hold_ps 350.24
-        hold_rise_ps 227.08
-        hold_fall_ps 350.24
+        hold_ps 595.78
+        hold_rise_ps 595.78
+        hold_fall_ps 381.95
         ckd_at_min_rise_ps -480.31
         pulse_rise_ps 451.02
         curve_rise_ps {-502.14 188.47 -489.65 187.35 -483.40 187.23 -480.31 187.16 -477.17 187.22 -474.03 187.30 -470.91 187.37 -464.67 187.54 -439.68 188.47 -389.65 190.48 -339.53 192.96 -289.33 197.24 -239.17 210.86 -189.13 254.23 -139.35 304.29 -89.39 358.50 -39.43 410.43 10.51 460.66 60.73 510.84 110.63 560.85 160.62 610.93 210.62 660.98 260.62 711.02}
@@ -91,9 +91,9 @@ figures {
         setup_liberty_ps -182.37
         setup_liberty_rise_ps -478.72
         setup_liberty_fall_ps -182.37
-        hold_ps 602.07
-        hold_rise_ps 385.66
-        hold_fall_ps 602.07
+        hold_ps 1003.81
+        hold_rise_ps 1003.81
+        hold_fall_ps 652.81
         ckd_at_min_rise_ps -809.09
         pulse_rise_ps 761.01
         curve_rise_ps {-844.06 315.93 -824.08 314.14 -819.08 313.99 -814.08 313.93 -809.09 313.91 -804.09 313.95 -794.10 314.14 -784.10 314.44 -744.11 316.04 -704.11 317.74 -624.07 321.25 -543.90 325.82 -463.67 335.06 -383.49 373.17 -303.58 450.14 -223.77 530.43 -143.81 617.05 -63.87 700.00 15.99 780.39 96.36 860.72 176.21 940.79 256.21 1020.94 336.21 1101.05 416.21 1181.13}
@@ -123,9 +123,9 @@ start_figures {
         setup_liberty_ps -106.33
         setup_liberty_rise_ps -279.12
         setup_liberty_fall_ps -106.33
-        hold_ps 350.24
-        hold_rise_ps 227.08
-        hold_fall_ps 350.24
+        hold_ps 595.78
+        hold_rise_ps 595.78
+        hold_fall_ps 381.95
         ckd_at_min_rise_ps -480.31
         pulse_rise_ps 451.02
         curve_rise_ps {-502.14 188.47 -489.65 187.35 -483.40 187.23 -480.31 187.16 -477.17 187.22 -474.03 187.30 -470.91 187.37 -464.67 187.54 -439.68 188.47 -389.65 190.48 -339.53 192.96 -289.33 197.24 -239.17 210.86 -189.13 254.23 -139.35 304.29 -89.39 358.50 -39.43 410.43 10.51 460.66 60.73 510.84 110.63 560.85 160.62 610.93 210.62 660.98 260.62 711.02}
@@ -152,9 +152,9 @@ start_figures {
         setup_liberty_ps -182.37
         setup_liberty_rise_ps -478.72
         setup_liberty_fall_ps -182.37
-        hold_ps 602.07
-        hold_rise_ps 385.66
-        hold_fall_ps 602.07
+        hold_ps 1003.81
+        hold_rise_ps 1003.81
+        hold_fall_ps 652.81
         ckd_at_min_rise_ps -809.09
         pulse_rise_ps 761.01
         curve_rise_ps {-844.06 315.93 -824.08 314.14 -819.08 313.99 -814.08 313.93 -809.09 313.91 -804.09 313.95 -794.10 314.14 -784.10 314.44 -744.11 316.04 -704.11 317.74 -624.07 321.25 -543.90 325.82 -463.67 335.06 -383.49 373.17 -303.58 450.14 -223.77 530.43 -143.81 617.05 -63.87 700.00 15.99 780.39 96.36 860.72 176.21 940.79 256.21 1020.94 336.21 1101.05 416.21 1181.13}

@@ -30,11 +30,11 @@ devices {
     M24 {w 0.47 nf 1}
 }
 measured {
-    run {irloop::emit TGPL_X1, 2026-12-20, ngspice-45}
+    run {irloop::emit TGPL_X1, 2026-12-21, ngspice-45}
     netlist build/extracted/TGPL_X1.spice
     md5 0c4f59dfc0a323187aec752da4e24ee8
     load 16
-    seconds {typ {full 99.1 candidate 50.2} slow {full 197.8 candidate 50.9}}
+    seconds {typ {full 116.2 candidate 71.4} slow {full 207.4 candidate 66.8}}
 }
 figures {
     typ {

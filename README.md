@@ -200,7 +200,7 @@ bracket its answer within its resolution ends the measurement with an error.
 | setup (datasheet) | least CK-D with D-Q within 10 % of the minimum, 6 bisection steps in the scan step that holds it |
 | setup (Liberty) | least CK-D with CK-Q within 5 % of its value with D settled, and Q keeping the new value, at `max_capacitance` (60 fF), 10 steps |
 | CK-Q | D settled 1 ns before the edge |
-| hold | least delay of D's change after the edge with Q moving by at most 10 % of the supply, at the lightest load of the delay tables (0.5 fF), 11 steps; named by the late change of D, as in the Liberty |
+| hold | least delay of D's change after the edge with Q moving by at most 10 % of the supply, at the lightest load of the delay tables (0.5 fF), 11 steps; named by the late change of D, as in the Liberty; the worse of a stored value equal to and opposite to the captured one |
 | energy | per cycle over 32 cycles of a 2 ns clock, D changing 2, 4, 8, 16 and 32 times, the drivers' supply counted, less the unloaded drivers and the leakage |
 | leakage | supply current times VDD, the mean of every state of CK, D and Q |
 | toggle rate | slow corner only: the highest clock rate at which Q follows D changing a quarter period before every rising CK for 32 cycles, settling within 10 % of each rail, 10 steps on the period |
@@ -315,7 +315,7 @@ the only one under 1.14 V. The decks use gear integration and a charge tolerance
 | bench | prints for each cell | search |
 |---|---|---|
 | `setup_sweep` | least D-Q, CK-Q with D settled 1 ns early, the datasheet setup and the Liberty setup (60 fF on Q), for a rising and a falling D, and the setup characteristic | scan from 400 ps of early data in 80 ps steps (128 ps at slow) to the first missed capture, 4 refinement steps, 8 bisection steps for the datasheet setup, 12 for the Liberty setup |
-| `hold` | hold after the capturing edge at 0.5 fF, for a rising and a falling late D; for TGPL_X1 and CP3L_X1 also the hold with 0.12 ns ramps on D and CK, the middle point of its Liberty table | 12 bisection steps from -0.3 to 1.2 ns |
+| `hold` | hold after the capturing edge at 0.5 fF, for a rising and a falling late D, with Q stored at the other value and at the captured one; for TGPL_X1 and CP3L_X1 also the hold with 0.12 ns ramps on D and CK, the middle point of its Liberty table | 12 bisection steps from -0.3 to 1.2 ns, for each stored value |
 | `energy` | energy per cycle at 6.25, 12.5, 25, 50 and 100 % data activity: 32 cycles of a 2 ns clock, the drivers' supply counted, less the unloaded drivers and the leakage | none |
 | `leakage` | supply power averaged over every static state of CK, D and the stored value (six for the kit's latch, whose Q follows D while GATE is high) | none |
 | `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 7 bisection steps of the period on a log scale from 0.36 to 1.28 ns (for CP3L_X1, which toggles near 1.5 ns at slow, 1.6 times that at slow) |
@@ -326,12 +326,16 @@ A deck prints `FAULT` and the reason for a search that does not bracket its answ
 a Q that leaves its stored value, and ends with `DONE` and the bench's name. The
 `post` script `benches/agree.tcl` voids the run on either, or on a figure that is
 missing or no number. It prints the worse of rising and falling data for each cell,
+each hold taken as the worse of its two stored values,
 and for TGPL_X1 and CP3L_X1 the stored figure of the sizes record, the difference
 and the difference as a share of its band. The binding rows of `signoff/irpulse.toml` hold
 the sizes record to the bench: least D-Q and CK-Q within 1 % or 1 ps, whichever is
 larger, the setups and the hold within 2 ps, energy and leakage within 1 %, the
 toggle rate within 2 % (stored at the slow corner only), the energy at 25 % at most
 0.3 % above the stored value, and the Liberty hold within 5 % or 2 ps of the bench.
+Two more rows for each latch and sense hold the Liberty hold no more than that band
+under the bench's hold with Q already at the captured value, the case in which the
+conditional pulse of CP3L_X1 stays open until its window ends.
 The retention rows bind TGPL_X1 and CP3L_X1 to a recovery within 1 ns and a droop
 under 10 % of the supply. The kit cells' rows are stretch rows and only printed. The
 datasheet sets the four cells side by side from the same run.
