@@ -41,6 +41,7 @@ namespace eval ::agree {
             toggle_ghz            toggle_GHz            {pct 2}
         }
         retention {}
+        pulse_width {}
     }
 
     # figures taken as the worse of rising and falling data
@@ -197,6 +198,45 @@ proc ::agree::liberty_hold {path cell sense} {
     return [format %.6g [expr {$value * 1000.0}]]
 }
 
+# middle value of the min_pulse_width table of CELL, the high time for
+# rise and the low time for fall, whose index must be the clock
+# transitions that the pulse_width deck drives
+proc ::agree::liberty_pulse {path cell sense} {
+    set text [read_text $path Liberty]
+    set start [string first "cell ($cell)" $text]
+    if {$start < 0} {
+        fail "agree: $path has no cell $cell"
+    }
+    set next [string first "cell (" $text [expr {$start + 1}]]
+    set group [string first "timing_type : min_pulse_width;" $text $start]
+    if {$group < 0 || ($next >= 0 && $group > $next)} {
+        fail "agree: $path has no min_pulse_width timing of $cell"
+    }
+    set begin [string first "${sense}_constraint" $text $group]
+    set end [string first "\}" $text $begin]
+    if {$begin < 0 || $end < 0 || ($next >= 0 && $end > $next)} {
+        fail "agree: $path has no ${sense}_constraint in the min_pulse_width of $cell"
+    }
+    set table [string range $text $begin $end]
+    if {![regexp {index_1 \("([^"]*)"\)} $table -> values]} {
+        fail "agree: the min_pulse_width table of $cell in $path has no index_1"
+    }
+    set values [split [string map {" " ""} $values] ,]
+    if {[llength $values] != 3 || [lindex $values 1] != 0.12} {
+        fail "agree: the min_pulse_width table of $cell in $path has index_1 [join $values {, }], not a middle of 0.12 ns"
+    }
+    if {![regexp {values\s*\(([^)]*)\)} $table -> rows]} {
+        fail "agree: the min_pulse_width table of $cell in $path has no values"
+    }
+    set rows [regexp -all -inline {"[^"]*"} $rows]
+    set row [split [string map {\" "" " " ""} [lindex $rows 0]] ,]
+    set value [lindex $row 1]
+    if {[llength $rows] != 1 || [llength $row] != 3 || ![is_number $value]} {
+        fail "agree: the min_pulse_width table of $cell in $path has a garbled row"
+    }
+    return [format %.6g [expr {$value * 1000.0}]]
+}
+
 proc ::agree::line {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -306,6 +346,22 @@ proc ::agree::run {argv} {
                 line hold_liberty_ps_${sense}_${tag}_band [expr {($table - $measured) / [band {either 5 2} $measured]}]
                 set same [bench_figure $figures hold_liberty_point_ps_${sense}_same_$tag]
                 line hold_liberty_ps_${sense}_same_${tag}_band [expr {($table - $same) / [band {either 5 2} $same]}]
+            }
+        }
+    }
+
+    # Liberty least CK high and low times at the middle of their tables,
+    # each at least the bench's with max_capacitance on Q
+    if {$bench eq "pulse_width"} {
+        if {$liberty eq {}} {
+            set liberty [file join $root lib irpulse_$corner.lib]
+        }
+        foreach {tag cell} $recorded {
+            foreach {kind sense} {high rise low fall} {
+                set measured [bench_figure $figures pulse_${kind}_ps_$tag]
+                set table [liberty_pulse $liberty $cell $sense]
+                line pulse_${kind}_liberty_ps_$tag $table
+                line pulse_${kind}_liberty_ps_${tag}_band [expr {($table - $measured) / [band {either 5 2} $measured]}]
             }
         }
     }

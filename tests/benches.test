@@ -194,6 +194,53 @@ foreach {name message} {
     } -returnCodes error -match glob -result $message
 }
 
+# the Liberty's least CK pulses against the bench's with 60 fF on Q
+test agree-liberty-pulse {the middle of each min_pulse_width table, in ps} -body {
+    lmap {cell sense} {CP3L_X1 rise CP3L_X1 fall TGPL_X1 rise TGPL_X1 fall} {
+        ::agree::liberty_pulse [file join $cases liberty_pulse.lib] $cell $sense
+    }
+} -result {232.109 433.672 197.109 296.797}
+
+test agree-pulse-band {the Liberty's least CK high and low times less the bench's, over their band} -body {
+    set output [post pulse_width typ [case pulse_width_run.txt] -record $record -record $cp3l \
+        -liberty [file join $cases liberty_pulse.lib]]
+    lmap name {pulse_high_liberty_ps_cp3l_band pulse_low_liberty_ps_cp3l_band pulse_high_liberty_ps_tgpl_band \
+            pulse_low_liberty_ps_tgpl_band} {figure $output $name}
+} -result {-8.59942 -4.03164 -3.4218 0.867178}
+
+test agree-pulse-past {a Liberty low time just over 5 % under the bench's is past its band} -body {
+    figure [post pulse_width typ [string map {"pulse_low_ps_tgpl = 284.463" "pulse_low_ps_tgpl = 312.42"} \
+        [case pulse_width_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_pulse.lib]] \
+        pulse_low_liberty_ps_tgpl_band
+} -result -1.00013
+
+test agree-pulse-inside {a Liberty low time just under 5 % under the bench's is inside its band} -body {
+    figure [post pulse_width typ [string map {"pulse_low_ps_tgpl = 284.463" "pulse_low_ps_tgpl = 312.41"} \
+        [case pulse_width_run.txt]] -record $record -record $cp3l -liberty [file join $cases liberty_pulse.lib]] \
+        pulse_low_liberty_ps_tgpl_band
+} -result -0.99952
+
+test agree-pulse-unprinted {a run without the least CK low time of CP3L_X1 is void} -body {
+    post pulse_width typ [string map {"pulse_low_ps_cp3l = 543.164" ""} [case pulse_width_run.txt]] \
+        -record $record -record $cp3l -liberty [file join $cases liberty_pulse.lib]
+} -returnCodes error -result {agree: the run printed no pulse_low_ps_cp3l}
+
+test agree-pulse-fault {a run whose search did not bracket its answer is void} -body {
+    post pulse_width typ "FAULT pulse_width: CK high for the wide end misses on cp3l\n[case pulse_width_run.txt]" \
+        -record $record -record $cp3l -liberty [file join $cases liberty_pulse.lib]
+} -returnCodes error -result {agree: pulse_width: CK high for the wide end misses on cp3l}
+
+foreach {name message} {
+    liberty_pulse_index.lib   {agree: the min_pulse_width table of TGPL_X1 in * has index_1 0.01, 0.1, 0.35, not a middle of 0.12 ns}
+    liberty_pulse_garbled.lib {agree: the min_pulse_width table of CP3L_X1 in * has a garbled row}
+    liberty_hold.lib          {agree: * has no min_pulse_width timing of TGPL_X1}
+    no_such.lib               {agree: no Liberty at *}
+} {
+    test agree-pulse-$name "a bad Liberty ($name) voids the pulse_width run" -body {
+        post pulse_width typ [case pulse_width_run.txt] -record $record -record $cp3l -liberty [file join $cases $name]
+    } -returnCodes error -match glob -result $message
+}
+
 # energy, leakage and the toggle rate against their stored shares
 test agree-energy {energy as a share of the stored value} -body {
     figure [post energy typ [case energy_run.txt] -record $record -record $cp3l] energy_fj_a25_tgpl_diff_pct

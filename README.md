@@ -320,6 +320,7 @@ the only one under 1.14 V. The decks use gear integration and a charge tolerance
 | `leakage` | supply power averaged over every static state of CK, D and the stored value (six for the kit's latch, whose Q follows D while GATE is high) | none |
 | `toggle` | highest clock rate at which Q follows D changing every cycle for 32 cycles | 7 bisection steps of the period on a log scale from 0.36 to 1.28 ns (for CP3L_X1, which toggles near 1.5 ns at slow, 1.6 times that at slow) |
 | `retention` | with the clock stopped and D at the other value, Q's droop over 2 us, and its recovery time after a kick of 30 % of the supply | none |
+| `pulse_width` | TGPL_X1 and CP3L_X1 alone, with 60 fF on Q (their `max_capacitance`) and CK a straight ramp of 0.12 ns: the least CK high time and the least CK low time at which a 1 and then a 0 are written and kept | 11 bisection steps from 0.02 to 1.2 ns (1.92 ns at slow) |
 | `cpr_glitch` | CP3L_X1 alone: the largest excursion of CPR and of CPFN toward the other rail in every cycle where no pulse is due on that net, over 16 cycles of a 2 ns clock that hold and change Q both ways | none |
 
 A deck prints `FAULT` and the reason for a search that does not bracket its answer or
@@ -335,7 +336,9 @@ toggle rate within 2 % (stored at the slow corner only), the energy at 25 % at m
 0.3 % above the stored value, and the Liberty hold within 5 % or 2 ps of the bench.
 Two more rows for each latch and sense hold the Liberty hold no more than that band
 under the bench's hold with Q already at the captured value, the case in which the
-conditional pulse of CP3L_X1 stays open until its window ends.
+conditional pulse of CP3L_X1 stays open until its window ends. The `pulse_width`
+rows hold each Liberty `min_pulse_width` at the middle of its table no more than
+the same band under the bench's least CK high and low times with 60 fF on Q.
 The retention rows bind TGPL_X1 and CP3L_X1 to a recovery within 1 ns and a droop
 under 10 % of the supply. The kit cells' rows are stretch rows and only printed. The
 datasheet sets the four cells side by side from the same run.
