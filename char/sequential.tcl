@@ -183,21 +183,22 @@ proc ::seq::constraint_layout {kind edge corner ck_slew d_slew load x} {
 }
 
 # two captures, a 1 then a 0, each through one high pulse or one low gap
-# of WIDTH
-proc ::seq::pulse_layout {kind corner ck_slew width} {
+# of WIDTH, with LOAD (pF) on Q
+proc ::seq::pulse_layout {kind corner ck_slew width load} {
     variable fast
     set k [::corners::slowness $corner]
     set rc [expr {$ck_slew / 0.6}]
+    set settle [expr {(1.0 + 20.0 * $load) * $k}]
     set first [expr {1.2 + $rc / 2.0}]
-    set change [expr {$first + $width + $rc / 2.0 + 1.0 * $k}]
+    set change [expr {$first + $width + $rc / 2.0 + $settle}]
     set second [expr {$change + 1.0}]
-    set end [expr {$second + $width + $rc / 2.0 + 1.0 * $k}]
+    set end [expr {$second + $width + $rc / 2.0 + $settle}]
     set ck {}
     foreach at [list $first $second] {
         lappend ck [list $at $rc] [list [expr {$at + $width}] $rc]
     }
     return [dict create kind $kind start 0 ck_start [expr {$kind eq "pulse_low"}] ck $ck \
-        d [list [list 0.2 $fast] [list $change $fast]] end $end \
+        d [list [list 0.2 $fast] [list $change $fast]] end $end load $load \
         checks [list {0.15 0} [list [expr {$change - 0.05}] 1] [list $end 0]]]
 }
 
@@ -393,7 +394,11 @@ proc ::seq::simulate {channel vdd layout} {
     variable trial_step
     file delete -force trial.txt
     set end [dict get $layout end]
-    ::spice::ask $channel [list \
+    set commands {}
+    if {[dict exists $layout load]} {
+        lappend commands "alter cload c=[::spice::num [dict get $layout load]]p"
+    }
+    ::spice::ask $channel [list {*}$commands \
         "alter vck pwl = \[ [pwl_text [pwl [dict get $layout ck_start] $vdd [dict get $layout ck]]] \]" \
         "alter vd pwl = \[ [pwl_text [pwl [dict get $layout start] $vdd [dict get $layout d]]] \]" \
         "tran 2p [::spice::num $end]n 0 [::spice::num $trial_step]n" \
@@ -408,7 +413,7 @@ proc ::seq::trial {run context x} {
     if {$kind in {setup hold}} {
         set layout [constraint_layout $kind $edge $corner $ck_slew $d_slew $load $x]
     } else {
-        set layout [pulse_layout $kind $corner $ck_slew $x]
+        set layout [pulse_layout $kind $corner $ck_slew $x $load]
     }
     set wave [{*}$run $layout]
     switch -- $kind {
@@ -466,21 +471,80 @@ proc ::seq::session {plan run} {
         }
     } else {
         dict set context d_slew 0
+        set loads [pulse_loads $cell]
         set j 0
         foreach slew $clock_slews {
             dict set context ck_slew $slew
-            lassign [start $kind $previous [list $slew]] guess half steps
-            if {[catch {search [list ::seq::trial $run $context] $guess $half $steps \
-                    0.005 $limit $widenings} found]} {
-                return -code error "$found ($kind at $j)"
+            set check [list ::seq::pulse_check $run $context]
+            set find [list ::seq::pulse_search $run $context $kind $j $slew $previous]
+            if {[catch {widest $loads $check $find} found]} {
+                return -code error $found
             }
-            lassign $found value trials widened
-            puts "RESULT $kind.$j [::spice::num [expr {$value * 1e-9}]]"
-            puts "SEARCH $kind.$j trials=$trials widened=$widened"
-            set previous [list $value [list $slew]]
+            lassign $found worst total
+            puts "RESULT $kind.$j [::spice::num [expr {$worst * 1e-9}]]"
+            puts "SEARCH $kind.$j trials=$total"
+            set previous [list $worst [list $slew]]
             incr j
         }
     }
+}
+
+# the least pulse widths are searched at max_capacitance and at the
+# lightest load, then tried at each load between and searched again where
+# that width no longer writes Q. CP3L_X1 needs the widest pulse at the
+# heaviest load and TGPL_X1 at the lightest.
+proc ::seq::pulse_loads {cell} {
+    set loads [::grid::loads $cell]
+    return [list [lindex $loads end] [lindex $loads 0] {*}[lreverse [lrange $loads 1 end-1]]]
+}
+
+# the greatest least width over LOADS, in their order: FIND {load
+# previous} searches the first load and gives {value trials widened}, and
+# CHECK {load width} tries each other load at the greatest width so far,
+# which it must pass or be searched too. Returns {width trials}.
+proc ::seq::widest {loads check find} {
+    set worst {}
+    set total 0
+    foreach load $loads {
+        if {$worst ne {}} {
+            incr total
+            if {[{*}$check $load $worst]} {
+                continue
+            }
+        }
+        lassign [{*}$find $load $worst] value trials widened
+        incr total $trials
+        if {$worst eq {} || $value > $worst} {
+            set worst $value
+        }
+    }
+    if {$worst eq {}} {
+        return -code error "char: no load to search the least pulse width at"
+    }
+    return [list $worst $total]
+}
+
+proc ::seq::pulse_check {run context load width} {
+    dict set context load $load
+    return [trial $run $context $width]
+}
+
+# a lighter load that missed the width so far starts from it
+proc ::seq::pulse_search {run context kind j slew previous load worst} {
+    variable limit
+    variable widenings
+    dict set context load $load
+    if {$worst ne {}} {
+        set previous [list $worst [list $slew]]
+    }
+    lassign [start $kind $previous [list $slew]] guess half steps
+    if {[catch {search [list ::seq::trial $run $context] $guess $half $steps \
+            0.005 $limit $widenings} found]} {
+        return -code error "$found ($kind at $j, [::spice::num $load] pF)"
+    }
+    lassign $found value trials widened
+    puts "SEARCH $kind.$j at [::spice::num $load] pF: [::spice::num $value] ns, trials=$trials widened=$widened"
+    return $found
 }
 
 # search sessions of a corner, as name, kind, edge, load on Q and the
@@ -502,7 +566,7 @@ proc ::seq::searches {cell} {
         lappend found hold_${edge}_other hold $edge $light [expr {1 - $first}] \
             hold_${edge}_same hold $edge $light $first
     }
-    lappend found pulse_high pulse_high - $light 0 pulse_low pulse_low - $light 0
+    lappend found pulse_high pulse_high - $heavy 0 pulse_low pulse_low - $heavy 0
     return $found
 }
 

@@ -324,7 +324,8 @@ proc latch_section {cell} {
     append text "stays within 5 % of its value with D settled 1 ns early, with ``max_capacitance`` on Q.\n"
     append text "It is negative because D may arrive while the pulse is open. The hold is taken with\n"
     append text "the lightest load of the delay tables on Q, the worse of a stored value equal to and\n"
-    append text "opposite to the captured one.\n\n"
+    append text "opposite to the captured one. The least CK high and low pulses are the shortest at\n"
+    append text "which a capture still writes Q, with any load up to max_capacitance on it.\n\n"
     append text [latch_measured $cell $record]
     return $text
 }

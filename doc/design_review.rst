@@ -1043,6 +1043,12 @@ at its logical-effort start, characterised and routed in ``rowcells``.
      - serious
      - Every hold takes the worse stored value.
      - Hold rows, both corners.
+   * - K12
+     - With 60 fF on Q, CP3L_X1 needed 407 ps of CK high at typ against 232 ps in the
+       Liberty, which took 0.5 fF only.
+     - serious
+     - Least CK pulses are the greatest over every load.
+     - pulse_width rows, both corners.
 
 Findings while drawing PGEN_X2
 ------------------------------

@@ -267,6 +267,10 @@ test searches-stored {each hold is searched with Q at both values, each setup fr
     lmap {name kind edge load state} [::seq::searches TGPL_X1] {list $name $state}
 } -result {{setup_rise 0} {setup_fall 1} {hold_rise_other 1} {hold_rise_same 0} {hold_fall_other 0} {hold_fall_same 1} {pulse_high 0} {pulse_low 0}}
 
+test searches-loads {setups and pulse widths start at max_capacitance, holds at the lightest load} -body {
+    lmap {name kind edge load state} [::seq::searches TGPL_X1] {list $name $load}
+} -result {{setup_rise 0.06} {setup_fall 0.06} {hold_rise_other 0.0005} {hold_rise_same 0.0005} {hold_fall_other 0.0005} {hold_fall_same 0.0005} {pulse_high 0.06} {pulse_low 0.06}}
+
 test later-holds {the later hold of the two stored values, taken either way round} -body {
     set other {hold_rise.0.0 2.1e-10 hold_rise.0.1 5.9e-10}
     set same {hold_rise.0.0 5.8e-10 hold_rise.0.1 2.9e-10}
@@ -299,11 +303,60 @@ test layout-hold {a hold trial moves D after the clock by x} -body {
 } -result {0 0.200}
 
 test layout-pulse {a low pulse starts from a high clock} -body {
-    set high [::seq::pulse_layout pulse_high typ 0.12 0.15]
-    set low [::seq::pulse_layout pulse_low typ 0.12 0.15]
+    set high [::seq::pulse_layout pulse_high typ 0.12 0.15 0.0005]
+    set low [::seq::pulse_layout pulse_low typ 0.12 0.15 0.0005]
     list [dict get $high ck_start] [dict get $low ck_start] [llength [dict get $low ck]] \
         [format %.3f [expr {[lindex [dict get $low ck] 1 0] - [lindex [dict get $low ck] 0 0]}]]
 } -result {0 1 4 0.150}
+
+test layout-pulse-load {Q gets 1 ns and 20 ps per fF to settle after each pulse, 1.6 times at slow} -body {
+    lmap {corner load} {typ 0.0005 typ 0.06 slow 0.06} {
+        set layout [::seq::pulse_layout pulse_high $corner 0.12 0.3 $load]
+        set pulse_end [expr {[lindex [dict get $layout ck] 1 0] + 0.1}]
+        list [dict get $layout load] [format %.3f [expr {[lindex [dict get $layout d] 1 0] - $pulse_end}]]
+    }
+} -result {{0.0005 1.010} {0.06 2.200} {0.06 3.520}}
+
+test pulse-loads {pulse widths are searched at the heaviest and the lightest load first} -body {
+    list [::grid::loads TGPL_X1] [::seq::pulse_loads TGPL_X1]
+} -result {{0.0005 0.002 0.008 0.024 0.06} {0.06 0.0005 0.024 0.008 0.002}}
+
+# the least pulse width over the loads: LIMITS gives the least width that
+# writes Q at each load, and a search finds it exactly in 5 trials
+proc widest_case {limits} {
+    set ::tried {}
+    ::seq::widest [dict keys $limits] [list widest_check $limits] [list widest_find $limits]
+}
+
+proc widest_check {limits load width} {
+    lappend ::tried check $load
+    expr {$width >= [dict get $limits $load]}
+}
+
+proc widest_find {limits load previous} {
+    lappend ::tried find $load
+    list [dict get $limits $load] 5 0
+}
+
+test widest-heavy {the heaviest load needs the widest pulse: one search and a check at each lighter load} -body {
+    list [widest_case {0.06 0.41 0.016 0.28 0.0005 0.23}] $::tried
+} -result {{0.41 7} {find 0.06 check 0.016 check 0.0005}}
+
+test widest-lighter {a lighter load that needs a wider pulse is searched and sets the width} -body {
+    list [widest_case {0.06 0.28 0.016 0.41 0.0005 0.23}] $::tried
+} -result {{0.41 12} {find 0.06 check 0.016 find 0.016 check 0.0005}}
+
+test widest-just-past {a lighter load 0.1 ps past the width so far is searched} -body {
+    list [widest_case {0.06 0.41 0.016 0.4101 0.0005 0.23}] $::tried
+} -result {{0.4101 12} {find 0.06 check 0.016 find 0.016 check 0.0005}}
+
+test widest-equal {a lighter load that needs exactly the width so far passes its check} -body {
+    list [widest_case {0.06 0.41 0.016 0.41}] $::tried
+} -result {{0.41 6} {find 0.06 check 0.016}}
+
+test widest-none {no load to search stops} -body {
+    ::seq::widest {} {} {}
+} -returnCodes error -result {char: no load to search the least pulse width at}
 
 test layout-end {a trial runs past the later of the clock and D edges} -body {
     set early [::seq::constraint_layout setup rise typ 0.01 0.01 0.0005 0.5]
