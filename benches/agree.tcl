@@ -155,25 +155,30 @@ proc ::agree::band {band stored} {
     }
 }
 
-# middle value of the hold table of CELL for D rising or falling, whose
-# indices must be the transitions that the hold deck drives
-proc ::agree::liberty_hold {path cell sense} {
+# the SENSE constraint table of the TYPE timing of CELL, as text
+proc ::agree::constraint_table {path cell type what sense} {
     set text [read_text $path Liberty]
     set start [string first "cell ($cell)" $text]
     if {$start < 0} {
         fail "agree: $path has no cell $cell"
     }
-    set hold [string first "timing_type : hold_rising;" $text $start]
+    set group [string first "timing_type : $type;" $text $start]
     set next [string first "cell (" $text [expr {$start + 1}]]
-    if {$hold < 0 || ($next >= 0 && $hold > $next)} {
-        fail "agree: $path has no hold_rising timing of $cell"
+    if {$group < 0 || ($next >= 0 && $group > $next)} {
+        fail "agree: $path has no $type timing of $cell"
     }
-    set begin [string first "${sense}_constraint" $text $hold]
+    set begin [string first "${sense}_constraint" $text $group]
     set end [string first "\}" $text $begin]
     if {$begin < 0 || $end < 0 || ($next >= 0 && $end > $next)} {
-        fail "agree: $path has no ${sense}_constraint in the hold of $cell"
+        fail "agree: $path has no ${sense}_constraint in the $what of $cell"
     }
-    set table [string range $text $begin $end]
+    return [string range $text $begin $end]
+}
+
+# middle value of the hold table of CELL for D rising or falling, whose
+# indices must be the transitions that the hold deck drives
+proc ::agree::liberty_hold {path cell sense} {
+    set table [constraint_table $path $cell hold_rising hold $sense]
     foreach index {index_1 index_2} {
         if {![regexp "$index \\(\"(\[^\"\]*)\"\\)" $table -> values]} {
             fail "agree: the hold table of $cell in $path has no $index"
@@ -202,22 +207,7 @@ proc ::agree::liberty_hold {path cell sense} {
 # rise and the low time for fall, whose index must be the clock
 # transitions that the pulse_width deck drives
 proc ::agree::liberty_pulse {path cell sense} {
-    set text [read_text $path Liberty]
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        fail "agree: $path has no cell $cell"
-    }
-    set next [string first "cell (" $text [expr {$start + 1}]]
-    set group [string first "timing_type : min_pulse_width;" $text $start]
-    if {$group < 0 || ($next >= 0 && $group > $next)} {
-        fail "agree: $path has no min_pulse_width timing of $cell"
-    }
-    set begin [string first "${sense}_constraint" $text $group]
-    set end [string first "\}" $text $begin]
-    if {$begin < 0 || $end < 0 || ($next >= 0 && $end > $next)} {
-        fail "agree: $path has no ${sense}_constraint in the min_pulse_width of $cell"
-    }
-    set table [string range $text $begin $end]
+    set table [constraint_table $path $cell min_pulse_width min_pulse_width $sense]
     if {![regexp {index_1 \("([^"]*)"\)} $table -> values]} {
         fail "agree: the min_pulse_width table of $cell in $path has no index_1"
     }
