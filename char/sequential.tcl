@@ -529,7 +529,7 @@ proc ::seq::pulse_check {run context load width} {
     return [trial $run $context $width]
 }
 
-# a lighter load that missed the width so far starts from it
+# a load that missed the greatest width so far starts its search there
 proc ::seq::pulse_search {run context kind j slew previous load worst} {
     variable limit
     variable widenings
