@@ -175,56 +175,45 @@ proc ::agree::constraint_table {path cell type what sense} {
     return [string range $text $begin $end]
 }
 
-# middle value of the hold table of CELL for D rising or falling, whose
-# indices must be the transitions that the hold deck drives
-proc ::agree::liberty_hold {path cell sense} {
-    set table [constraint_table $path $cell hold_rising hold $sense]
-    foreach index {index_1 index_2} {
+# the value at the middle of TABLE, of CELL in PATH, whose INDICES must
+# each run over the three transitions that a deck drives, 0.12 ns in the
+# middle, and whose values must be ROWS rows of three
+proc ::agree::table_middle {table what cell path indices rows} {
+    foreach index $indices {
         if {![regexp "$index \\(\"(\[^\"\]*)\"\\)" $table -> values]} {
-            fail "agree: the hold table of $cell in $path has no $index"
+            fail "agree: the $what table of $cell in $path has no $index"
         }
         set values [split [string map {" " ""} $values] ,]
         if {[llength $values] != 3 || [lindex $values 1] != 0.12} {
-            fail "agree: the hold table of $cell in $path has $index [join $values {, }], not a middle of 0.12 ns"
+            fail "agree: the $what table of $cell in $path has $index [join $values {, }], not a middle of 0.12 ns"
         }
     }
-    if {![regexp {values\s*\(([^)]*)\)} $table -> rows]} {
-        fail "agree: the hold table of $cell in $path has no values"
+    if {![regexp {values\s*\(([^)]*)\)} $table -> found]} {
+        fail "agree: the $what table of $cell in $path has no values"
     }
-    set rows [regexp -all -inline {"[^"]*"} $rows]
-    if {[llength $rows] != 3} {
-        fail "agree: the hold table of $cell in $path has [llength $rows] rows, not 3"
+    set found [regexp -all -inline {"[^"]*"} $found]
+    if {[llength $found] != $rows} {
+        fail "agree: the $what table of $cell in $path has [llength $found] rows, not $rows"
     }
-    set row [split [string map {\" "" " " ""} [lindex $rows 1]] ,]
+    set row [split [string map {\" "" " " ""} [lindex $found [expr {$rows / 2}]]] ,]
     set value [lindex $row 1]
     if {[llength $row] != 3 || ![is_number $value]} {
-        fail "agree: the hold table of $cell in $path has a garbled middle row"
+        fail "agree: the $what table of $cell in $path has a garbled [expr {$rows > 1 ? "middle row" : "row"}]"
     }
     return [format %.6g [expr {$value * 1000.0}]]
 }
 
+# middle value of the hold table of CELL for D rising or falling
+proc ::agree::liberty_hold {path cell sense} {
+    set table [constraint_table $path $cell hold_rising hold $sense]
+    return [table_middle $table hold $cell $path {index_1 index_2} 3]
+}
+
 # middle value of the min_pulse_width table of CELL, the high time for
-# rise and the low time for fall, whose index must be the clock
-# transitions that the pulse_width deck drives
+# rise and the low time for fall
 proc ::agree::liberty_pulse {path cell sense} {
     set table [constraint_table $path $cell min_pulse_width min_pulse_width $sense]
-    if {![regexp {index_1 \("([^"]*)"\)} $table -> values]} {
-        fail "agree: the min_pulse_width table of $cell in $path has no index_1"
-    }
-    set values [split [string map {" " ""} $values] ,]
-    if {[llength $values] != 3 || [lindex $values 1] != 0.12} {
-        fail "agree: the min_pulse_width table of $cell in $path has index_1 [join $values {, }], not a middle of 0.12 ns"
-    }
-    if {![regexp {values\s*\(([^)]*)\)} $table -> rows]} {
-        fail "agree: the min_pulse_width table of $cell in $path has no values"
-    }
-    set rows [regexp -all -inline {"[^"]*"} $rows]
-    set row [split [string map {\" "" " " ""} [lindex $rows 0]] ,]
-    set value [lindex $row 1]
-    if {[llength $rows] != 1 || [llength $row] != 3 || ![is_number $value]} {
-        fail "agree: the min_pulse_width table of $cell in $path has a garbled row"
-    }
-    return [format %.6g [expr {$value * 1000.0}]]
+    return [table_middle $table min_pulse_width $cell $path {index_1} 1]
 }
 
 proc ::agree::line {name value} {
@@ -323,11 +312,12 @@ proc ::agree::run {argv} {
         }
     }
 
+    if {$liberty eq {}} {
+        set liberty [file join $root lib irpulse_$corner.lib]
+    }
+
     # Liberty hold at the middle of its table
     if {$bench eq "hold"} {
-        if {$liberty eq {}} {
-            set liberty [file join $root lib irpulse_$corner.lib]
-        }
         foreach {tag cell} $recorded {
             foreach sense {rise fall} {
                 set measured [bench_figure $figures hold_liberty_point_ps_${sense}_$tag]
@@ -343,9 +333,6 @@ proc ::agree::run {argv} {
     # Liberty least CK high and low times at the middle of their tables,
     # each at least the bench's with max_capacitance on Q
     if {$bench eq "pulse_width"} {
-        if {$liberty eq {}} {
-            set liberty [file join $root lib irpulse_$corner.lib]
-        }
         foreach {tag cell} $recorded {
             foreach {kind sense} {high rise low fall} {
                 set measured [bench_figure $figures pulse_${kind}_ps_$tag]

@@ -60,6 +60,9 @@ let slowness = 1
 let qa = 0
 let qb = 0
 let qc = 0
+let settle = 0
+let tf = vector(2) * 0
+let te = vector(2) * 0
 let steps = 11
 
 * the supply tells the slow corner, the only one under 1.14 V; its
@@ -72,6 +75,10 @@ if vsup < 1.14
 let slowness = 1.6
 end
 alterparam k = $&slowness
+
+* times of the run as the deck's parameters give them: D falls at tf and
+* the run ends at te
+let settle = (1e-9 + 20e3 * 60e-15) * slowness
 
 foreach low 0 1
 if $low = 0
@@ -100,9 +107,10 @@ let x[ci] = lo[ci]
 end
 let tmp = x[ci]
 alterparam w_$c = $&tmp
-let tmp = 1.3e-9 + 2 * x[ci] + 2 * 0.1e-9 + 2 * (1e-9 + 20e3 * 60e-15) * slowness + 1e-9 + 20e-12
-if tmp > stop
-let stop = tmp
+let tf[ci] = 1.3e-9 + x[ci] + 0.1e-9 + settle
+let te[ci] = tf[ci] + 1e-9 + x[ci] + 0.1e-9 + settle
+if te[ci] + 20e-12 > stop
+let stop = te[ci] + 20e-12
 end
 let ci = ci + 1
 end
@@ -112,9 +120,9 @@ tran 2p $&stop 0 10p
 * Q at 0 before the first pulse, at 1 before D falls and at 0 at the end
 let ci = 0
 foreach c tgpl cp3l
-let tmp = 1.3e-9 + x[ci] + 0.1e-9 + (1e-9 + 20e3 * 60e-15) * slowness - 50e-12
+let tmp = tf[ci] - 50e-12
 meas tran m_qb_$c find v(q_$c) at=$&tmp
-let tmp = 1.3e-9 + 2 * x[ci] + 2 * 0.1e-9 + 2 * (1e-9 + 20e3 * 60e-15) * slowness + 1e-9
+let tmp = te[ci]
 meas tran m_qc_$c find v(q_$c) at=$&tmp
 meas tran m_qa_$c find v(q_$c) at=0.15n
 let qa = m_qa_$c

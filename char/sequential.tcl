@@ -952,14 +952,18 @@ proc ::seq::cell_data {cell corner folder logs data} {
         tables [::comb::arc_tables $cell $corner $results $clock_slews]]]
 
     set found {}
+    set holds {}
     foreach {name kind edge load state} [searches $cell] {
-        set keys [search_keys $cell $kind $edge]
-        set results [::spice::results [dict get $logs [file join $folder $name]] $keys "$where $name"]
-        set results [dict filter $results script {key value} {expr {$key in $keys}}]
-        if {$kind eq "hold" && [dict exists $found [lindex $keys 0]]} {
-            set results [later_holds [dict filter $found script {key value} {expr {$key in $keys}}] $results]
+        set results [::spice::results [dict get $logs [file join $folder $name]] \
+            [search_keys $cell $kind $edge] "$where $name"]
+        if {$kind eq "hold"} {
+            dict lappend holds $edge $results
+        } else {
+            set found [dict merge $found $results]
         }
-        set found [dict merge $found $results]
+    }
+    dict for {edge both} $holds {
+        set found [dict merge $found [later_holds {*}$both]]
     }
     dict set data constraints [list \
         [dict create pin D related CK type setup_rising template constraint_3x3 \

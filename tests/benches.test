@@ -201,6 +201,12 @@ test agree-liberty-pulse {the middle of each min_pulse_width table, in ps} -body
     }
 } -result {232.109 433.672 197.109 296.797}
 
+test agree-pulse-two-rows {a min_pulse_width table of two rows is refused} -body {
+    set row {"0.228125, 0.232109, 0.300078"}
+    set text [string map [list $row "$row, $row"] [case liberty_pulse.lib]]
+    ::agree::liberty_pulse [makeFile $text two_rows.lib] CP3L_X1 rise
+} -returnCodes error -match glob -result {agree: the min_pulse_width table of CP3L_X1 in *two_rows.lib has 2 rows, not 1}
+
 test agree-pulse-band {the Liberty's least CK high and low times less the bench's, over their band} -body {
     set output [post pulse_width typ [case pulse_width_run.txt] -record $record -record $cp3l \
         -liberty [file join $cases liberty_pulse.lib]]
